@@ -1,0 +1,38 @@
+# TROVA build: cell netlists, logic, benches and tests
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= sky130A
+export PDK
+PYTHON ?= python3
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := trova_tgate trova_tie trova_cdac trova_dacdrv trova_comparator trova_srlatch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+# xschem needs a private home with a .xschem folder, or some runs exit with no netlist
+XSCHEM_HOME := $(CURDIR)/build/home
+
+.PHONY: all netlists logic levels test clean
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< </dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+include logic/logic.mk
+
+# main job: the eight levels at the typical corner
+levels: all
+	signoff sim signoff/trova.toml adc_levels --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

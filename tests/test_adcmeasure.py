@@ -1,0 +1,155 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import adcmeasure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# wrdata reader
+
+def test_read_single_scale():
+    data = adcmeasure.read_wrdata(case("adc_wrdata_single.txt"), ["v(done)", "i(vdd)"])
+    assert list(data) == ["time", "v(done)", "i(vdd)"]
+    assert data["time"][1] == pytest.approx(1e-9)
+    assert data["v(done)"][2] == pytest.approx(1.8)
+    assert data["i(vdd)"][3] == pytest.approx(-3e-5)
+
+
+def test_read_paired_scale_and_case():
+    data = adcmeasure.read_wrdata(case("adc_wrdata_paired.txt"), ["V(DONE)", "i(vdd)"])
+    assert data["V(DONE)"][2] == pytest.approx(1.8)
+    assert data["i(vdd)"][3] == pytest.approx(-3e-5)
+    assert len(data["time"]) == 4
+
+
+@pytest.mark.parametrize("name, names", [
+    ("adc_missing.txt", ["v(done)"]),
+    ("adc_wrdata_single.txt", ["v(data[7])"]),
+    ("adc_wrdata_garbled.txt", ["v(done)"]),
+    ("adc_wrdata_short_row.txt", ["v(done)"]),
+    ("adc_wrdata_no_header.txt", ["v(done)"]),
+    ("adc_wrdata_one_row.txt", ["v(done)"]),
+    ("adc_wrdata_nan.txt", ["v(done)"]),
+    ("adc_wrdata_empty.txt", ["v(done)"]),
+])
+def test_read_rejects(name, names):
+    with pytest.raises(ValueError):
+        adcmeasure.read_wrdata(case(name), names)
+
+
+# codes at DONE
+
+VDD = 1.8
+HALF = VDD / 2
+
+
+def ramp(time, edges, levels):
+    """Piecewise-linear signal stepping to levels[i] over 0.5 ns from edges[i]."""
+    signal = np.full_like(time, levels[0])
+    for edge, level, previous in zip(edges, levels[1:], levels[:-1]):
+        fraction = np.clip((time - edge) / 0.5e-9, 0, 1)
+        signal = signal + fraction * (level - previous)
+    return signal
+
+
+def bits_of(time, edges, codes):
+    return [ramp(time, edges, [VDD * ((code >> b) & 1) for code in codes])
+            for b in range(7, -1, -1)]
+
+
+def test_codes_read_in_middle_of_pulse():
+    # each code is valid only inside its pulse, so an edge reading is wrong
+    time = np.linspace(0, 200e-9, 20001)
+    done = ramp(time, [40e-9, 80e-9, 120e-9, 160e-9], [0, VDD, 0, VDD, 0])
+    bits = bits_of(time, [42e-9, 77e-9, 122e-9, 157e-9], [0x00, 0xA5, 0x0F, 0x3C, 0x81])
+    codes = adcmeasure.codes_at_done(time, done, bits, HALF)
+    assert [code for _, code in codes] == [0xA5, 0x3C]
+    assert codes[0][0] == pytest.approx(60.25e-9, abs=0.1e-9)
+    assert codes[1][0] == pytest.approx(140.25e-9, abs=0.1e-9)
+
+
+def test_codes_bit_order():
+    time = np.linspace(0, 100e-9, 1001)
+    done = ramp(time, [20e-9, 60e-9], [0, VDD, 0])
+    bits = bits_of(time, [5e-9], [0, 0x80])
+    assert adcmeasure.codes_at_done(time, done, bits, HALF)[0][1] == 128
+    bits = bits_of(time, [5e-9], [0, 0x01])
+    assert adcmeasure.codes_at_done(time, done, bits, HALF)[0][1] == 1
+
+
+def test_codes_no_pulse():
+    time = np.linspace(0, 100e-9, 1001)
+    bits = bits_of(time, [5e-9], [0, 0x55])
+    assert adcmeasure.codes_at_done(time, np.zeros_like(time), bits, HALF) == []
+
+
+def test_codes_undecided_bit_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    done = ramp(time, [20e-9, 60e-9], [0, VDD, 0])
+    bits = bits_of(time, [5e-9], [0, 0x55])
+    bits[3] = np.full_like(time, HALF + 0.15)
+    with pytest.raises(ValueError):
+        adcmeasure.codes_at_done(time, done, bits, HALF)
+    bits[3] = np.full_like(time, HALF + 0.2)
+    assert adcmeasure.codes_at_done(time, done, bits, HALF)[0][1] == 0x55 | 0x10
+
+
+def test_codes_cut_pulse_and_bad_shapes_fail():
+    time = np.linspace(0, 100e-9, 1001)
+    bits = bits_of(time, [5e-9], [0, 0x55])
+    done = ramp(time, [60e-9], [0, VDD])
+    with pytest.raises(ValueError):
+        adcmeasure.codes_at_done(time, done, bits, HALF)
+    done = ramp(time, [20e-9, 60e-9], [0, VDD, 0])
+    with pytest.raises(ValueError):
+        adcmeasure.codes_at_done(time, done, bits[:7], HALF)
+    with pytest.raises(ValueError):
+        adcmeasure.codes_at_done(time, done[:-1], bits, HALF)
+
+
+# level error
+
+def test_level_error():
+    assert adcmeasure.level_error_lsb(0.9, 1.8, 127) == pytest.approx(0.5)
+    assert adcmeasure.level_error_lsb(0.9, 1.8, 128) == pytest.approx(0.5)
+    assert adcmeasure.level_error_lsb(0.9, 1.8, 125) == pytest.approx(2.5)
+    assert adcmeasure.level_error_lsb(0.9, 1.8, 131) == pytest.approx(3.5)
+    vin = adcmeasure.level_vin(3, 1.8)
+    assert vin / 1.8 * 256 == pytest.approx(110.45, abs=0.01)
+    assert adcmeasure.level_error_lsb(vin, 1.8, 110) == pytest.approx(0.05, abs=0.01)
+
+
+# mean current
+
+def test_mean_current_known_answer():
+    time = np.array([0.0, 1e-6, 2e-6, 4e-6])
+    current = np.array([0.0, 2e-6, 2e-6, 6e-6])
+    assert adcmeasure.mean_current(time, current, 0, 4e-6) == pytest.approx(2.75e-6)
+    # window ends between samples
+    assert adcmeasure.mean_current(time, current, 0.5e-6, 1.5e-6) == pytest.approx(1.75e-6)
+    assert adcmeasure.mean_current(time, -current, 0, 2e-6) == pytest.approx(-1.5e-6)
+
+
+def test_mean_current_uneven_steps_weighted_by_time():
+    time = np.concatenate((np.linspace(0, 1e-6, 1001), [3e-6]))
+    current = np.concatenate((np.full(1001, 4e-6), [4e-6]))
+    current[-1] = 0.0
+    assert adcmeasure.mean_current(time, current, 0, 3e-6) == pytest.approx(8e-6 / 3)
+
+
+@pytest.mark.parametrize("start, stop", [(1e-6, 1e-6), (2e-6, 1e-6), (-1e-9, 1e-6),
+                                         (0, 5e-6), (5e-6, 6e-6)])
+def test_mean_current_bad_window(start, stop):
+    time = np.array([0.0, 1e-6, 2e-6, 4e-6])
+    current = np.ones(4)
+    with pytest.raises(ValueError):
+        adcmeasure.mean_current(time, current, start, stop)
