@@ -169,3 +169,12 @@ def corner_vdd():
 def level_vin(k, vdd):
     """Input of level k, (0.02 + 0.96 k / 7) of the supply."""
     return (0.02 + 0.96 * k / 7.0) * vdd
+
+
+def crossings(time, signal, threshold, rising=True):
+    """Interpolated instants where signal crosses threshold, rising or falling."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(time) != len(signal) or len(time) < 2:
+        raise ValueError("time and signal differ in length or are too short")
+    return _crossings(time, signal, threshold, rising)

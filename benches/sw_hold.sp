@@ -1,5 +1,6 @@
 TROVA sampling switches, injection and hold droop
 .include $ROOT/spice/trova_core.spice
+.include $ROOT/spice/trova_aon.spice
 
 * level under test and the final DAC state of its ideal code
 .param frac=0.02
@@ -13,12 +14,14 @@ rvref supply vref 10
 vin vinsrc 0 {frac*vdd}
 rin vinsrc vin 1k
 
-* controls through kit buffers, as the clamps drive them
+* clock and enable: two clock edges release the logic reset, then CLK rests low
+vclk clksrc 0 pwl(0 0 5n 0 5.5n {vdd} 10n {vdd} 10.5n 0 15n 0 15.5n {vdd} 20n {vdd} 20.5n 0)
+rclk clksrc clk 50
+ven en 0 {vdd}
+
+* logic-side controls through kit buffers on the switched supply
 vsample samplesrc 0 pwl(0 {vdd} {tsample} {vdd} {tsample + 0.2n} 0)
-xbsample samplesrc 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
-xsampleb sample 0 0 vdd vdd sampleb sky130_fd_sc_hd__inv_2
 vn7 n7src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {vdd})
-xbn7 n7src 0 0 vdd vdd ndn7 sky130_fd_sc_hd__buf_1
 vp6 p6src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {pd6*vdd})
 vp5 p5src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {pd5*vdd})
 vp4 p4src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {pd4*vdd})
@@ -33,36 +36,32 @@ vn3 n3src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {nd3*vdd})
 vn2 n2src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {nd2*vdd})
 vn1 n1src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {nd1*vdd})
 vn0 n0src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {nd0*vdd})
-xbp6 p6src 0 0 vdd vdd pdn6 sky130_fd_sc_hd__buf_1
-xbp5 p5src 0 0 vdd vdd pdn5 sky130_fd_sc_hd__buf_1
-xbp4 p4src 0 0 vdd vdd pdn4 sky130_fd_sc_hd__buf_1
-xbp3 p3src 0 0 vdd vdd pdn3 sky130_fd_sc_hd__buf_1
-xbp2 p2src 0 0 vdd vdd pdn2 sky130_fd_sc_hd__buf_1
-xbp1 p1src 0 0 vdd vdd pdn1 sky130_fd_sc_hd__buf_1
-xbp0 p0src 0 0 vdd vdd pdn0 sky130_fd_sc_hd__buf_1
-xbn6 n6src 0 0 vdd vdd ndn6 sky130_fd_sc_hd__buf_1
-xbn5 n5src 0 0 vdd vdd ndn5 sky130_fd_sc_hd__buf_1
-xbn4 n4src 0 0 vdd vdd ndn4 sky130_fd_sc_hd__buf_1
-xbn3 n3src 0 0 vdd vdd ndn3 sky130_fd_sc_hd__buf_1
-xbn2 n2src 0 0 vdd vdd ndn2 sky130_fd_sc_hd__buf_1
-xbn1 n1src 0 0 vdd vdd ndn1 sky130_fd_sc_hd__buf_1
-xbn0 n0src 0 0 vdd vdd ndn0 sky130_fd_sc_hd__buf_1
+xbsample samplesrc 0 0 vsw vsw lsample sky130_fd_sc_hd__buf_2
+xbn7 n7src 0 0 vsw vsw lndn7 sky130_fd_sc_hd__buf_2
+xbp6 p6src 0 0 vsw vsw lpdn6 sky130_fd_sc_hd__buf_2
+xbp5 p5src 0 0 vsw vsw lpdn5 sky130_fd_sc_hd__buf_2
+xbp4 p4src 0 0 vsw vsw lpdn4 sky130_fd_sc_hd__buf_2
+xbp3 p3src 0 0 vsw vsw lpdn3 sky130_fd_sc_hd__buf_2
+xbp2 p2src 0 0 vsw vsw lpdn2 sky130_fd_sc_hd__buf_2
+xbp1 p1src 0 0 vsw vsw lpdn1 sky130_fd_sc_hd__buf_2
+xbp0 p0src 0 0 vsw vsw lpdn0 sky130_fd_sc_hd__buf_2
+xbn6 n6src 0 0 vsw vsw lndn6 sky130_fd_sc_hd__buf_2
+xbn5 n5src 0 0 vsw vsw lndn5 sky130_fd_sc_hd__buf_2
+xbn4 n4src 0 0 vsw vsw lndn4 sky130_fd_sc_hd__buf_2
+xbn3 n3src 0 0 vsw vsw lndn3 sky130_fd_sc_hd__buf_2
+xbn2 n2src 0 0 vsw vsw lndn2 sky130_fd_sc_hd__buf_2
+xbn1 n1src 0 0 vsw vsw lndn1 sky130_fd_sc_hd__buf_2
+xbn0 n0src 0 0 vsw vsw lndn0 sky130_fd_sc_hd__buf_2
+xlcmpclk 0 0 vsw vsw vhi_lcmpclk lcmpclk sky130_fd_sc_hd__conb_1
 
-* sampling network of trova_core, the comparator held in reset as its load
-xtgate vin topp sample sampleb vdd 0 trova_tgate
-xtie vref topn sampleb vdd trova_tie
-xcdacp topp bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 trova_cdac
-xdrvp 0 pdn6 pdn5 pdn4 pdn3 pdn2 pdn1 pdn0 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 trova_dacdrv
-xcdacn topn bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 trova_cdac
-xdrvn ndn7 ndn6 ndn5 ndn4 ndn3 ndn2 ndn1 ndn0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 trova_dacdrv
-xtrimn topn 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1 m=1
-cwtopp topp 0 5f
-cwtopn topn 0 5f
-xcmp topp topn 0 outp outn vdd 0 trova_comparator
-xlatch outp outn cmp vdd 0 trova_srlatch
+* converter core, comparator held in reset; DATA and DONE stay clamped low
+xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
++ vsw lclk lrst_n lcmp lsample lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
++ lndn7 lndn6 lndn5 lndn4 lndn3 lndn2 lndn1 lndn0
++ 0 0 0 0 0 0 0 0 0 trova_core
 
 .control
-save v(topp) v(topn) v(vdd)
+save v(xcore.topp) v(xcore.topn) v(vdd)
 let worst_inj = 0
 let worst_droop = 0
 * level, then P and N pull-downs of its ideal code (5, 110, 145, 250)
@@ -137,11 +136,11 @@ foreach level 0 3 4 7
   end
   reset
   tran 0.1n 520n
-  meas tran vp_before find v(topp) at=145n
-  meas tran vn_before find v(topn) at=145n
-  meas tran vp_held find v(topp) at=161n
-  meas tran vn_held find v(topn) at=161n
-  let vdiff = v(topp) - v(topn)
+  meas tran vp_before find v(xcore.topp) at=145n
+  meas tran vn_before find v(xcore.topn) at=145n
+  meas tran vp_held find v(xcore.topp) at=161n
+  meas tran vn_held find v(xcore.topn) at=161n
+  let vdiff = v(xcore.topp) - v(xcore.topn)
   meas tran vd_start find vdiff at=196n
   meas tran vd_end find vdiff at=496n
   meas tran vref_mean avg v(vdd) from=100n to=140n

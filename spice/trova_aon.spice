@@ -10,13 +10,16 @@
 Xenb EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 
 * logic supply header
-* HVT for leakage, W=20 in 4 fingers for the logic's clock-edge current
-XMH VSW ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=20 nf=4
+* HVT for leakage: about 20 nA with the logic at ff_hot in power-down. W=60 in 12 fingers
+* with the decaps below holds VSW within about 20 mV of VDD at the logic's falling clock
+* edges at ss_cold, where W=20 let it drop 43 mV.
+XMH VSW ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=60 nf=12
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * VSW decoupling
+* 32 decap_12 of 52 fF each (1.65 pF) carry the first nanosecond of every clock edge
 Xdecap0 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap1 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap2 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
@@ -33,6 +36,22 @@ Xdecap12 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap13 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap14 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap15 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap16 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap17 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap18 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap19 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap20 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap21 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap22 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap23 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap24 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap25 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap26 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap27 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap28 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap29 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap30 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap31 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 
 * logic clock, low while EN is low
 * CLK on A, the upper device of the NAND stack, so a running clock moves no internal node
@@ -45,24 +64,27 @@ Xsync2 LCLK SYNC EN VSS VSS VDD VDD LRST_N sky130_fd_sc_hd__dfrtp_1
 
 * output clamps
 * The logic's output goes to A, above LRST_N in the NAND stack, so a floating
-* VSW-side level draws no current while LRST_N is low.
-Xsample LSAMPLE LRST_N VSS VSS VDD VDD SAMPLE sky130_fd_sc_hd__and2_0
+* VSW-side level draws no current while LRST_N is low. SAMPLE and the DAC controls
+* get at least the drive of the buffers the switch and driver cells were sized with
+* (and2_2 as buf_2, and2_1 for buf_1). CMPCLK keeps the and2_0 that the comparator
+* benches use, and DATA and DONE only see an output load.
+Xsample LSAMPLE LRST_N VSS VSS VDD VDD SAMPLE sky130_fd_sc_hd__and2_2
 Xcmpclk LCMPCLK LRST_N VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__and2_0
-Xpdn6 LPDN[6] LRST_N VSS VSS VDD VDD PDN[6] sky130_fd_sc_hd__and2_0
-Xpdn5 LPDN[5] LRST_N VSS VSS VDD VDD PDN[5] sky130_fd_sc_hd__and2_0
-Xpdn4 LPDN[4] LRST_N VSS VSS VDD VDD PDN[4] sky130_fd_sc_hd__and2_0
-Xpdn3 LPDN[3] LRST_N VSS VSS VDD VDD PDN[3] sky130_fd_sc_hd__and2_0
-Xpdn2 LPDN[2] LRST_N VSS VSS VDD VDD PDN[2] sky130_fd_sc_hd__and2_0
-Xpdn1 LPDN[1] LRST_N VSS VSS VDD VDD PDN[1] sky130_fd_sc_hd__and2_0
-Xpdn0 LPDN[0] LRST_N VSS VSS VDD VDD PDN[0] sky130_fd_sc_hd__and2_0
-Xndn7 LNDN[7] LRST_N VSS VSS VDD VDD NDN[7] sky130_fd_sc_hd__and2_0
-Xndn6 LNDN[6] LRST_N VSS VSS VDD VDD NDN[6] sky130_fd_sc_hd__and2_0
-Xndn5 LNDN[5] LRST_N VSS VSS VDD VDD NDN[5] sky130_fd_sc_hd__and2_0
-Xndn4 LNDN[4] LRST_N VSS VSS VDD VDD NDN[4] sky130_fd_sc_hd__and2_0
-Xndn3 LNDN[3] LRST_N VSS VSS VDD VDD NDN[3] sky130_fd_sc_hd__and2_0
-Xndn2 LNDN[2] LRST_N VSS VSS VDD VDD NDN[2] sky130_fd_sc_hd__and2_0
-Xndn1 LNDN[1] LRST_N VSS VSS VDD VDD NDN[1] sky130_fd_sc_hd__and2_0
-Xndn0 LNDN[0] LRST_N VSS VSS VDD VDD NDN[0] sky130_fd_sc_hd__and2_0
+Xpdn6 LPDN[6] LRST_N VSS VSS VDD VDD PDN[6] sky130_fd_sc_hd__and2_1
+Xpdn5 LPDN[5] LRST_N VSS VSS VDD VDD PDN[5] sky130_fd_sc_hd__and2_1
+Xpdn4 LPDN[4] LRST_N VSS VSS VDD VDD PDN[4] sky130_fd_sc_hd__and2_1
+Xpdn3 LPDN[3] LRST_N VSS VSS VDD VDD PDN[3] sky130_fd_sc_hd__and2_1
+Xpdn2 LPDN[2] LRST_N VSS VSS VDD VDD PDN[2] sky130_fd_sc_hd__and2_1
+Xpdn1 LPDN[1] LRST_N VSS VSS VDD VDD PDN[1] sky130_fd_sc_hd__and2_1
+Xpdn0 LPDN[0] LRST_N VSS VSS VDD VDD PDN[0] sky130_fd_sc_hd__and2_1
+Xndn7 LNDN[7] LRST_N VSS VSS VDD VDD NDN[7] sky130_fd_sc_hd__and2_1
+Xndn6 LNDN[6] LRST_N VSS VSS VDD VDD NDN[6] sky130_fd_sc_hd__and2_1
+Xndn5 LNDN[5] LRST_N VSS VSS VDD VDD NDN[5] sky130_fd_sc_hd__and2_1
+Xndn4 LNDN[4] LRST_N VSS VSS VDD VDD NDN[4] sky130_fd_sc_hd__and2_1
+Xndn3 LNDN[3] LRST_N VSS VSS VDD VDD NDN[3] sky130_fd_sc_hd__and2_1
+Xndn2 LNDN[2] LRST_N VSS VSS VDD VDD NDN[2] sky130_fd_sc_hd__and2_1
+Xndn1 LNDN[1] LRST_N VSS VSS VDD VDD NDN[1] sky130_fd_sc_hd__and2_1
+Xndn0 LNDN[0] LRST_N VSS VSS VDD VDD NDN[0] sky130_fd_sc_hd__and2_1
 Xdata7 LDATA[7] LRST_N VSS VSS VDD VDD DATA[7] sky130_fd_sc_hd__and2_0
 Xdata6 LDATA[6] LRST_N VSS VSS VDD VDD DATA[6] sky130_fd_sc_hd__and2_0
 Xdata5 LDATA[5] LRST_N VSS VSS VDD VDD DATA[5] sky130_fd_sc_hd__and2_0

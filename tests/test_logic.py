@@ -130,6 +130,14 @@ def test_first_done_carries_a_completed_conversion(result, release):
     assert data == ideal == EXPECTED_CODES[release][0]
 
 
+@pytest.mark.parametrize("release", sorted(EXPECTED_CODES))
+def test_no_done_within_twelve_cycles_of_release(result, release):
+    edges = [event[1] for event in result["dones"] if event[0] == release]
+    assert edges and all(edge >= 12 for edge in edges)
+    count, failures = result["checks"]["done"]
+    assert count > 200 and failures == 0
+
+
 def test_aborted_conversions_are_never_reported(result):
     reported = [event[2] for event in result["dones"]]
     assert not set(ABORTED_CODES) & set(reported)
@@ -147,7 +155,8 @@ def test_eight_cmp_clk_pulses_each_frame(result):
 
 
 def test_sample_high_from_c11_falling_to_c3_rising(result):
-    assert len(result["sample_ns"]) >= 10
+    # Seven after the first release and two after the second. The others end in reset.
+    assert len(result["sample_ns"]) == 9
     for high in result["sample_ns"]:
         assert high == pytest.approx(3.5 * PERIOD_NS, abs=0.01)
 

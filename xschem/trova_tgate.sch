@@ -10,13 +10,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=A}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=S}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=B}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {LVT, because a standard pair leaves tens of kOhm at mid-supply at ss_cold. 10 um with the PMOS gives 1.45 kOhm at 0.88 V there} 60 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP W=30 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT, because a standard pair leaves 20 to 145 kOhm at mid-supply at ss_cold} 60 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP W=16 L=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=A}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=SB}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=B}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VDD}
-T {LVT for mid-supply Ron. L = 0.5 rather than the minimum 0.35 cuts its leakage with VIN near VDD at ff_hot from 2.2 to 0.29 uA} 60 180 0 0 0.3 0.3 {}
+T {LVT for mid-supply Ron (3.0 kOhm worst at ss_cold). Small gate area for injection near VDD, and L = 0.6 for leakage near VDD at ff_hot (0.18 uA at VDD/2 across it)} 60 180 0 0 0.3 0.3 {}
 C {capa.sym} 300 100 0 0 {name=CWA m=1 value=5f}
 C {lab_pin.sym} 300 70 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 300 130 0 0 {name=l10 lab=VSS}

@@ -1,0 +1,73 @@
+TROVA power-down current and first conversion after enable, logic as kit gates
+.include $ROOT/spice/trova_core.spice
+.include $ROOT/spice/trova_aon.spice
+.include $ROOT/build/logic/trova_sar.spice
+
+.param tclk=41.6667n
+* CLK crosses mid-supply rising at 10.25 ns + k tclk
+.param tedge={10.25n + 24*tclk}
+.param tmid={10.25n + 48.5*tclk}
+.param thigh={17*tclk}
+.param f0={0.02 + 0.96*0/7} f7={0.02 + 0.96*7/7}
+
+* one source, VDD and VREF each through an ammeter and 10 Ohm
+vsupply supply 0 {vdd}
+vivdd supply supplyvdd 0
+rvdd supplyvdd vdd 10
+vivref supply supplyvref 0
+rvref supplyvref vref 10
+
+* CLK runs throughout
+vclk clksrc 0 pulse(0 {vdd} 10n 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+rclk clksrc clk 50
+
+* EN low for the first microsecond, then crossing mid-supply 0.05 ns before
+* CLK's rising edge 24. It rises again halfway between edges 48 and 49, where
+* CLK falls, so the clock gate sees both inputs move together.
+ven ensrc 0 pwl(0 0
++ {tedge - 0.3n} 0 {tedge + 0.2n} {vdd}
++ {tedge + thigh} {vdd} {tedge + thigh + 0.5n} 0
++ {tmid - 0.25n} 0 {tmid + 0.25n} {vdd})
+ren ensrc en 50
+
+* level 0 for the first conversion, level 7 once EN has fallen
+vin vinsrc 0 pwl(0 {f0*vdd} {tedge + thigh + 2n} {f0*vdd} {tedge + thigh + 3n} {f7*vdd})
+rin vinsrc vin 1k
+
+* converter
+xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
++ vsw lclk lrst_n lcmp lsample lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
++ lndn7 lndn6 lndn5 lndn4 lndn3 lndn2 lndn1 lndn0
++ ldata7 ldata6 ldata5 ldata4 ldata3 ldata2 ldata1 ldata0 ldone trova_core
+xsar lclk lrst_n lcmp lsample lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
++ lndn7 lndn6 lndn5 lndn4 lndn3 lndn2 lndn1 lndn0
++ ldata7 ldata6 ldata5 ldata4 ldata3 ldata2 ldata1 ldata0 ldone vsw 0 trova_sar
+
+* output loads
+xload7 data7 0 0 vdd vdd out7 sky130_fd_sc_hd__inv_1
+xload6 data6 0 0 vdd vdd out6 sky130_fd_sc_hd__inv_1
+xload5 data5 0 0 vdd vdd out5 sky130_fd_sc_hd__inv_1
+xload4 data4 0 0 vdd vdd out4 sky130_fd_sc_hd__inv_1
+xload3 data3 0 0 vdd vdd out3 sky130_fd_sc_hd__inv_1
+xload2 data2 0 0 vdd vdd out2 sky130_fd_sc_hd__inv_1
+xload1 data1 0 0 vdd vdd out1 sky130_fd_sc_hd__inv_1
+xload0 data0 0 0 vdd vdd out0 sky130_fd_sc_hd__inv_1
+xloaddone done 0 0 vdd vdd outdone sky130_fd_sc_hd__inv_1
+cload7 data7 0 10f
+cload6 data6 0 10f
+cload5 data5 0 10f
+cload4 data4 0 10f
+cload3 data3 0 10f
+cload2 data2 0 10f
+cload1 data1 0 10f
+cload0 data0 0 10f
+cloaddone done 0 10f
+
+.control
+save i(vivdd) i(vivref) v(en) v(clk) v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+tran 0.1n 2.76u
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.txt i(vivdd) i(vivref) v(en) v(clk) v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+.endc
+.end

@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+"""Comparator trip point at mid-supply, one mismatch sample per run."""
+
+import sys
+
+import cmp_cm
+import cmpmeasure
+
+
+def main():
+    header, netlist, directory, vdd = cmp_cm.environment()
+    common = round(vdd / 2, 4)
+    control = ["", ".control", "save v(clk) v(q)", f"let center = {cmp_cm.RESOLUTION / 2}",
+               cmp_cm.search_block(common, vdd), ".endc", ".end", ""]
+    lines = cmp_cm.run_ngspice(directory, "cmp_offset",
+                               cmp_cm.circuit(header, netlist, vdd) + "\n".join(control))
+    searches = cmpmeasure.parse_search(lines, vdd)
+    if list(searches) != [round(common, 6)]:
+        raise RuntimeError(f"search lines for {sorted(searches)}, expected {common} V only")
+    trip = cmpmeasure.trip_point(searches[round(common, 6)], cmp_cm.RESOLUTION)
+    print(f"offset_mv = {trip * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

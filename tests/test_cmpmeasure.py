@@ -1,0 +1,195 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import cmpmeasure  # noqa: E402
+from adcmeasure import read_wrdata  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def lines(name):
+    with open(case(name)) as handle:
+        return handle.read().splitlines()
+
+
+# search log
+
+def test_parse_search():
+    found = cmpmeasure.parse_search(lines("cmp_search.log"), VDD)
+    assert sorted(found) == [0.03, 0.39]
+    assert len(found[0.03]) == 8
+    assert found[0.03][0] == (pytest.approx(-0.00315), False)
+    assert found[0.03][1] == (pytest.approx(0.00325), True)
+    assert found[0.39][1] == (pytest.approx(0.00315), False)
+
+
+@pytest.mark.parametrize("name", [
+    "cmp_search_garbled.log",
+    "cmp_search_short.log",
+    "cmp_search_midlevel.log",
+    "cmp_search_none.log",
+])
+def test_parse_search_rejects(name):
+    with pytest.raises(ValueError):
+        cmpmeasure.parse_search(lines(name), VDD)
+
+
+def test_parse_search_no_lines():
+    with pytest.raises(ValueError):
+        cmpmeasure.parse_search([], VDD)
+
+
+# trip point
+
+def test_trip_points_from_log():
+    found = cmpmeasure.parse_search(lines("cmp_search.log"), VDD)
+    assert cmpmeasure.trip_point(found[0.03], 0.1e-3) == pytest.approx(0.0, abs=1e-9)
+    assert cmpmeasure.trip_point(found[0.39], 0.1e-3) == pytest.approx(3.5e-3, abs=1e-9)
+
+
+def bisect(trip, low=-3.25e-3, high=3.25e-3, resolution=0.1e-3):
+    """Decisions of an ideal comparator that flips at trip, searched as the bench does."""
+    seen = [(low, low > trip), (high, high > trip)]
+    while high - low > resolution * 1.0001:
+        middle = (low + high) / 2
+        seen.append((middle, middle > trip))
+        if middle > trip:
+            high = middle
+        else:
+            low = middle
+    return seen
+
+
+@pytest.mark.parametrize("trip", [1.23e-3, -1.23e-3, -2.9e-3])
+def test_trip_point_known(trip):
+    found = cmpmeasure.trip_point(bisect(trip), 0.1e-3)
+    assert found == pytest.approx(trip, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("decisions", [
+    [(-1e-3, False), (1e-3, False)],
+    [(-1e-3, True), (1e-3, True)],
+    [(-1e-3, False), (0.0, True), (0.05e-3, False), (1e-3, True)],
+    [(-1e-3, False), (1e-3, True)],
+    [],
+])
+def test_trip_point_rejects(decisions):
+    with pytest.raises(ValueError):
+        cmpmeasure.trip_point(decisions, 0.1e-3)
+
+
+# counts and spread
+
+def test_count_wrong():
+    assert cmpmeasure.count_wrong([True, False, True], [True, True, True]) == 1
+    assert cmpmeasure.count_wrong([True, False], [False, True]) == 2
+    with pytest.raises(ValueError):
+        cmpmeasure.count_wrong([True], [True, False])
+
+
+def test_shift_both_orders():
+    trips = {0.03: 1.0e-3, 0.5: -0.5e-3, 1.77: 0.2e-3}
+    assert cmpmeasure.shift(trips, 0.03, 1.77) == pytest.approx(1.5e-3)
+    reverse = dict(reversed(list(trips.items())))
+    assert cmpmeasure.shift(reverse, 0.03, 1.77) == pytest.approx(1.5e-3)
+    swapped = {0.03: -0.5e-3, 0.5: 1.0e-3, 1.77: 0.2e-3}
+    assert cmpmeasure.shift(swapped, 0.03, 1.77) == pytest.approx(1.5e-3)
+
+
+def test_shift_keeps_to_span():
+    trips = {0.015: 9e-3, 0.03: 1.0e-3, 0.9: 0.4e-3}
+    assert cmpmeasure.shift(trips, 0.03, 1.77) == pytest.approx(0.6e-3)
+    with pytest.raises(ValueError):
+        cmpmeasure.shift({0.015: 9e-3, 0.03: 1e-3}, 0.03, 1.77)
+
+
+# decisions from waveforms
+
+def test_decisions_from_file():
+    data = read_wrdata(case("cmp_sequence.txt"), ["v(clk)", "v(q)"])
+    results = cmpmeasure.decisions(data["time"], data["v(clk)"], data["v(q)"], VDD, [True, False])
+    assert results[0][0] is True
+    assert results[0][1] == pytest.approx(4.4e-9, abs=1e-12)
+    assert results[1][0] is False
+    assert results[1][1] == pytest.approx(6.3e-9, abs=1e-12)
+
+
+def test_decisions_wrong_way():
+    data = read_wrdata(case("cmp_sequence.txt"), ["v(clk)", "v(q)"])
+    results = cmpmeasure.decisions(data["time"], data["v(clk)"], data["v(q)"], VDD, [False, True])
+    assert results[0] == (True, None)
+    assert results[1] == (False, None)
+
+
+@pytest.mark.parametrize("name", ["cmp_sequence_garbled.txt", "cmp_sequence_missing.txt"])
+def test_sequence_file_rejects(name):
+    with pytest.raises(ValueError):
+        read_wrdata(case(name), ["v(clk)", "v(q)"])
+
+
+def pulses(delays, levels, vdd=VDD):
+    """Clock pulses every 40 ns and Q ramping over 0.5 ns to each level, delay after each rise."""
+    time = np.arange(0, 40e-9 * len(delays) + 1e-9, 10e-12)
+    clk = np.zeros_like(time)
+    q = np.zeros_like(time)
+    level = 0.0
+    for k, (delay, target) in enumerate(zip(delays, levels)):
+        rise = 2e-9 + 40e-9 * k
+        clk += vdd * (np.clip((time - rise) / 0.5e-9, 0, 1) - np.clip((time - rise - 20.8e-9) / 0.5e-9, 0, 1))
+        start = rise + 0.25e-9 + delay
+        q += (target - level) * np.clip((time - start) / 0.5e-9, 0, 1)
+        level = target
+    return time, clk, q
+
+
+def test_sequence_figures_known():
+    time, clk, q = pulses([2e-9, 3e-9, 4e-9, 5e-9], [VDD, 0, VDD, 0])
+    wrong, slowest, late = cmpmeasure.sequence_figures(
+        time, clk, q, VDD, [2e-3, -2e-3, 1e-3, -1e-3], 2e-3, 1e-3)
+    assert wrong == 0
+    assert late == []
+    # Q enters the band 0.45 ns into its 0.5 ns ramp
+    assert slowest == pytest.approx(5e-9 + 0.45e-9, abs=2e-12)
+
+
+def test_sequence_figures_worst_both_orders():
+    offsets = [2e-3, -2e-3, 1e-3, -1e-3]
+    levels = [VDD, 0, VDD, 0]
+    for delays in ([1e-9, 1e-9, 3e-9, 6e-9], [1e-9, 1e-9, 6e-9, 3e-9]):
+        time, clk, q = pulses(delays, levels)
+        _, slowest, _ = cmpmeasure.sequence_figures(time, clk, q, VDD, offsets, 2e-3, 1e-3)
+        assert slowest == pytest.approx(6.45e-9, abs=2e-12)
+
+
+def test_sequence_figures_counts_wrong_and_late():
+    time, clk, q = pulses([2e-9, 2e-9, 2e-9, 2e-9], [VDD, VDD, 0, 0])
+    wrong, slowest, late = cmpmeasure.sequence_figures(
+        time, clk, q, VDD, [2e-3, -2e-3, 1e-3, -1e-3], 2e-3, 1e-3)
+    assert wrong == 1
+    assert late == [2]
+    assert slowest == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "backwards", "pulses"])
+def test_decisions_rejects(damage):
+    time, clk, q = pulses([2e-9, 3e-9], [VDD, 0])
+    expected = [True, False]
+    if damage == "short":
+        q = q[:-5]
+    elif damage == "nan":
+        q[100] = np.nan
+    elif damage == "backwards":
+        time[50], time[51] = time[51], time[50]
+    else:
+        expected = [True, False, True]
+    with pytest.raises(ValueError):
+        cmpmeasure.decisions(time, clk, q, VDD, expected)
