@@ -53,7 +53,8 @@ cload0 data0 0 10f
 cloaddone done 0 10f
 
 * The first sampling instant is at 219 ns and frames repeat every 500 ns, so
-* 1.73 us leaves two whole frames after the first one.
+* 1.73 us leaves two whole frames after the first one. Keep the step at 0.1 ns,
+* because at 0.5 ns the average current read 6% high.
 .control
 save i(vivdd) i(vivref) v(lsample) v(done) v(vdd) v(vsw)
 tran 0.1n 1.73u

@@ -14,11 +14,9 @@ SLOT = 4 * PERIOD
 FIRST_EDGE = 5e-9
 STEP = 50e-12
 
-# The search points sit half a step off the 0.1 mV grid, so the nominal circuit
-# is never run at exactly zero input, where it would stay metastable.
 RESOLUTION = 0.1e-3
 HALF_WIDTH = 3.2e-3
-WIDEN = 12.8e-3
+MAX_HALF_WIDTH = 51.2e-3
 WINDOW = 2e-3
 DECIDE = 1e-3
 
@@ -43,25 +41,25 @@ def common_modes(vdd):
 
 def circuit(header, netlist, vdd):
     """Comparator and latch with their sources and loads, shared by both benches."""
-    levels = []
+    params = []
     points = []
     for k, offset in enumerate(SEQUENCE):
         term = f"pulses*order*{abs(offset):g}"
         difference = f"(base + {term})" if offset > 0 else f"(base - {term})"
-        levels.append(f".param inp{k} = {{vcm + {difference}/2}} inn{k} = {{vcm - {difference}/2}}")
+        params.append(f".param inp{k} = {{vcm + {difference}/2}} inn{k} = {{vcm - {difference}/2}}")
         if k == 0:
             points.append("0 {NODE0}")
         else:
             change = FIRST_EDGE + (k - 1) * SLOT + EVALUATE + 4e-9
             points.append(f"{change:.6g} {{NODE{k - 1}}} {change + 1e-9:.6g} {{NODE{k}}}")
     wave = " ".join(points)
-    levels = "\n".join(levels)
+    params = "\n".join(params)
     return f"""* TROVA comparator bench
 .include {header}
 .include {netlist}
 
 .param vcm=0.9 base=0 pulses=0 order=1
-{levels}
+{params}
 
 * supply through 10 Ohm
 vsupply supply 0 {vdd}
@@ -90,73 +88,65 @@ cwq q 0 10f
 """
 
 
+# Vectors that the search keeps across runs. They must exist before the first
+# tran, or `let` puts them in that run's plot and `destroy all` loses them.
+SEARCH_VECTORS = [f"let {name} = 0" for name in ("trip", "width", "lo", "hi", "mid", "dlo", "dhi", "dmid")]
+
+
 def search_block(common, vdd):
-    """Control lines that find the trip point at one common mode by bisection."""
+    """Control lines that find the trip point at one common mode by bisection.
+
+    The bracket doubles until its ends decide differently, whichever way round,
+    so that a comparator with inverted polarity still gets a trip point and its
+    wrong decisions are counted rather than stopping the run.
+    """
     half = vdd / 2
     stop = FIRST_EDGE + EVALUATE + 2e-9
-    run = f"""  reset
+
+    def run(value, decision):
+        return f"""  alterparam base = $&{value}
+  reset
   tran {STEP:.3g} {stop:.6g}
-  meas tran qv find v(q) when v(clk)={half:.6g} fall=1"""
+  meas tran qv find v(q) when v(clk)={half:.6g} fall=1
+  echo "search {common} $&{value} $&qv"
+  let {decision} = qv gt {half:.6g}
+  destroy all"""
+
     return f"""
 * common mode {common}
 alterparam vcm = {common}
 alterparam pulses = 0
-let lo = center - {HALF_WIDTH}
-let hi = center + {HALF_WIDTH}
-let tries = 0
-let high = 1
-while high
-  alterparam base = $&lo
-{run}
-  echo "search {common} $&lo $&qv"
-  let high = qv gt {half:.6g}
-  if high
-    let hi = lo
-    let lo = lo - {WIDEN}
-  end
-  destroy all
-  let tries = tries + 1
-  if tries gt 4
-    echo "search_failed {common}"
-    quit 1
-  end
+let width = {HALF_WIDTH}
+let lo = center - width
+let hi = center + width
+{run("lo", "dlo")}
+{run("hi", "dhi")}
+while dlo eq dhi and width lt {MAX_HALF_WIDTH * 0.999:.6g}
+  let width = 2 * width
+  let lo = center - width
+  let hi = center + width
+{run("lo", "dlo")}
+{run("hi", "dhi")}
 end
-let tries = 0
-let low = 1
-while low
-  alterparam base = $&hi
-{run}
-  echo "search {common} $&hi $&qv"
-  let low = qv lt {half:.6g}
-  if low
-    let lo = hi
-    let hi = hi + {WIDEN}
+if dlo eq dhi
+  let trip = center
+else
+  while hi - lo gt {RESOLUTION * 1.0001:.6g}
+    let mid = (lo + hi) / 2
+{run("mid", "dmid")}
+    if dmid eq dlo
+      let lo = mid
+    else
+      let hi = mid
+    end
   end
-  destroy all
-  let tries = tries + 1
-  if tries gt 4
-    echo "search_failed {common}"
-    quit 1
-  end
+  let trip = (lo + hi) / 2
+  let center = lo
 end
-while hi - lo gt {RESOLUTION * 1.0001:.6g}
-  let mid = (lo + hi) / 2
-  alterparam base = $&mid
-{run}
-  echo "search {common} $&mid $&qv"
-  if qv gt {half:.6g}
-    let hi = mid
-  else
-    let lo = mid
-  end
-  destroy all
-end
-let trip = (lo + hi) / 2
-let center = lo
 """
 
 
-def sequence_block(common, sign, path):
+def sequence_block(sign, path):
     """Control lines that run the pulse sequence about the trip point just found."""
     stop = FIRST_EDGE + (len(SEQUENCE) - 1) * SLOT + EVALUATE + 3e-9
     return f"""alterparam base = $&trip
@@ -180,8 +170,7 @@ def run_ngspice(directory, name, text):
     with open(log, "w") as handle:
         handle.write(result.stdout)
     lines = result.stdout.splitlines()
-    errors = [line for line in lines
-              if line.lower().startswith("error") or "search_failed" in line]
+    errors = [line for line in lines if line.lower().startswith("error")]
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:5]) or f"exit status {result.returncode}"
         raise RuntimeError(f"ngspice failed in {log}: {detail}")
@@ -203,11 +192,13 @@ def environment():
 def main():
     header, netlist, directory, vdd = environment()
     span = common_modes(vdd)
-    design = [0.015, 0.02]
+    below_span = [0.015, 0.02]
 
+    # Start half a step off the 0.1 mV grid, so that the nominal circuit is never
+    # run at exactly zero input, where it would stay metastable.
     control = ["", ".control", "set wr_vecnames", "set wr_singlescale",
-               "save v(clk) v(q)", f"let center = {RESOLUTION / 2}", "let trip = 0"]
-    for common in design:
+               "save v(clk) v(q)", f"let center = {RESOLUTION / 2}"] + SEARCH_VECTORS
+    for common in below_span:
         control.append(search_block(common, vdd))
     files = {}
     for index, common in enumerate(span):
@@ -215,16 +206,20 @@ def main():
         path = os.path.join(directory, f"sequence_{index:02d}.txt")
         files[common] = (sign, path)
         control.append(search_block(common, vdd))
-        control.append(sequence_block(common, sign, path))
+        control.append(sequence_block(sign, path))
     control += [".endc", ".end", ""]
 
     lines = run_ngspice(directory, "cmp_cm", circuit(header, netlist, vdd) + "\n".join(control))
     searches = cmpmeasure.parse_search(lines, vdd)
     trips = {}
-    for common in design + span:
+    missing = []
+    for common in below_span + span:
         if round(common, 6) not in searches:
             raise RuntimeError(f"no search at {common} V")
-        trips[common] = cmpmeasure.trip_point(searches[round(common, 6)], RESOLUTION)
+        try:
+            trips[common] = cmpmeasure.trip_point(searches[round(common, 6)], RESOLUTION)
+        except ValueError as error:
+            missing.append(f"{common} V ({error})")
 
     wrong = 0
     slowest = 0.0
@@ -235,20 +230,22 @@ def main():
         count, settle, late = cmpmeasure.sequence_figures(
             data["time"], data["v(clk)"], data["v(q)"], vdd, offsets, WINDOW, DECIDE)
         wrong += count
-        if settle is not None:
-            slowest = max(slowest, settle)
-        unsettled += [f"{common} V, {offsets[k] * 1e3:+.0f} mV" for k in late]
+        slowest = max(slowest, settle)
+        unsettled += [f"{common} V at {offsets[k] * 1e3:+.0f} mV" for k in late]
 
+    # A figure whose trip points are missing is left out, so that its row fails.
     print(f"wrong = {wrong}")
-    print(f"shift_mv = {cmpmeasure.shift(trips, span[0], span[-1]) * 1e3:.4f}")
-    print(f"trip_0p39_mv = {trips[0.39] * 1e3:.4f}")
-    print(f"trip_0p52_mv = {trips[0.52] * 1e3:.4f}")
-    print(f"trip_15mv_mv = {trips[0.015] * 1e3:.4f}")
-    print(f"trip_20mv_mv = {trips[0.02] * 1e3:.4f}")
-    if unsettled:
-        print("Q never settled at the right level for " + "; ".join(unsettled), file=sys.stderr)
-        return 1
+    if all(common in trips for common in span):
+        print(f"shift_mv = {cmpmeasure.shift(trips, span[0], span[-1]) * 1e3:.4f}")
+    for name, common in (("0p39", 0.39), ("0p52", 0.52), ("15mv", 0.015), ("20mv", 0.02)):
+        if common in trips:
+            print(f"trip_{name}_mv = {trips[common] * 1e3:.4f}")
     print(f"decide_ns = {slowest * 1e9:.4f}")
+    if missing:
+        print("no trip point at " + "; ".join(missing), file=sys.stderr)
+    if unsettled:
+        print("decide_ns counts the whole pulse where Q never settled at the right level: "
+              + "; ".join(unsettled), file=sys.stderr)
     return 0
 
 

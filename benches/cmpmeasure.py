@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from adcmeasure import crossings
+
 
 def parse_search(lines, vdd):
     """Collect the search decisions that the deck echoes as `search CM VDIFF Q`.
@@ -37,16 +39,20 @@ def parse_search(lines, vdd):
 def trip_point(decisions, resolution):
     """Trip point from (vdiff, decided high) pairs, to within resolution.
 
-    Every low decision must lie below every high one, and the closest pair must
-    be no further apart than the resolution.
+    The decisions must split into two runs along vdiff, low then high or, for
+    a comparator with inverted polarity, high then low. The closest pair across
+    the split must be no further apart than the resolution.
     """
     low = [vdiff for vdiff, high in decisions if not high]
     high = [vdiff for vdiff, high in decisions if high]
     if not low or not high:
         raise ValueError("the search never saw both decisions")
-    below, above = max(low), min(high)
-    if below >= above:
-        raise ValueError(f"decisions are not monotonic: low at {below}, high at {above}")
+    if max(low) < min(high):
+        below, above = max(low), min(high)
+    elif max(high) < min(low):
+        below, above = max(high), min(low)
+    else:
+        raise ValueError("decisions are not monotonic in the input")
     if above - below > resolution * 1.001:
         raise ValueError(f"bracket {above - below} is wider than {resolution}")
     return (below + above) / 2
@@ -67,17 +73,6 @@ def shift(trips, low, high):
     return max(inside) - min(inside)
 
 
-def _crossings(time, signal, level, rising):
-    """Interpolated instants at which signal crosses level in one direction."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    start, stop = signal[index], signal[index + 1]
-    return time[index] + (level - start) / (stop - start) * (time[index + 1] - time[index])
-
-
 def _value_at(time, signal, instant):
     return float(np.interp(instant, time, signal))
 
@@ -87,8 +82,8 @@ def decisions(time, clk, q, vdd, expected):
 
     For pulse k the decision is Q at the falling clock edge, and the decision
     time runs from the rising edge until Q last enters the band within 10% of
-    VDD of the expected level. Returns (decided high, time or None) per pulse;
-    None means Q was not in that band at the falling edge.
+    VDD of the expected level. Returns (decided high, time or None, pulse
+    width) per pulse; None means Q was not in that band at the falling edge.
     """
     time, clk, q = (np.asarray(values, dtype=float) for values in (time, clk, q))
     if not (time.shape == clk.shape == q.shape) or time.ndim != 1 or len(time) < 2:
@@ -99,8 +94,8 @@ def decisions(time, clk, q, vdd, expected):
         raise ValueError("time does not increase")
 
     half = vdd / 2
-    rises = _crossings(time, clk, half, rising=True)
-    falls = _crossings(time, clk, half, rising=False)
+    rises = crossings(time, clk, half, rising=True)
+    falls = crossings(time, clk, half, rising=False)
     if len(rises) != len(expected):
         raise ValueError(f"{len(rises)} clock pulses, {len(expected)} expected")
 
@@ -117,16 +112,16 @@ def decisions(time, clk, q, vdd, expected):
         span_q = np.concatenate(([_value_at(time, q, rise)], q[window], [_value_at(time, q, fall)]))
         outside = np.abs(span_q - rail) > 0.1 * vdd
         if outside[-1]:
-            results.append((decided, None))
+            results.append((decided, None, fall - rise))
             continue
         if not outside.any():
-            results.append((decided, 0.0))
+            results.append((decided, 0.0, fall - rise))
             continue
         last = np.nonzero(outside)[0][-1]
         edge = rail - 0.1 * vdd if want else rail + 0.1 * vdd
         start, stop = span_q[last], span_q[last + 1]
         entry = span_time[last] + (edge - start) / (stop - start) * (span_time[last + 1] - span_time[last])
-        results.append((decided, float(entry - rise)))
+        results.append((decided, float(entry - rise), fall - rise))
     return results
 
 
@@ -135,7 +130,9 @@ def sequence_figures(time, clk, q, vdd, offsets, window, decide):
 
     offsets are the inputs of the pulses relative to the trip point. Pulses at
     +-window are counted when decided wrongly, and pulses at +-decide give the
-    decision time. Returns (wrong, slowest time, unsettled pulse indices).
+    decision time. A timed pulse that never settles at the right level counts
+    with its whole width, as a lower bound. Returns (wrong, slowest time,
+    indices of the timed pulses that never settled).
     """
     expected = [offset > 0 for offset in offsets]
     results = decisions(time, clk, q, vdd, expected)
@@ -145,5 +142,5 @@ def sequence_figures(time, clk, q, vdd, offsets, window, decide):
         raise ValueError("the sequence has no window pulse or no timed pulse")
     wrong = count_wrong([results[k][0] for k in checked], [expected[k] for k in checked])
     unsettled = [k for k in timed if results[k][1] is None]
-    settled = [results[k][1] for k in timed if results[k][1] is not None]
-    return wrong, max(settled, default=None), unsettled
+    slowest = max(results[k][2] if results[k][1] is None else results[k][1] for k in timed)
+    return wrong, slowest, unsettled

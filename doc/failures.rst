@@ -32,3 +32,38 @@ Charge injection of the first sampling gate
 -------------------------------------------
 
 With a 30/0.5 LVT PMOS in the sampling gate, sw_hold at tt gave injection of -0.28, -0.13, +0.14 and +1.24 LSB at levels 0, 3, 4 and 7. The PMOS channel charge dominates near VDD, so level 7 alone would have moved by more than one code. The PMOS was cut to 16/0.6 (table above), which gives -0.29, -0.16, -0.01 and +0.67 LSB.
+
+TOP_P fixed capacitance at ff_hot
+---------------------------------
+
+With single-finger sampling devices the fixed part of TOP_P measured 1.34 u at ff_hot (top_cap), over the 1.3 u design limit, because the MIM unit is smallest at that corner while the junctions of the switch are not. Both sampling devices now have two fingers with the shared drain on TOP_P, which halves that junction and gives 0.95 to 1.23 u over the three corners.
+
+Comparator latch PMOS mismatch
+------------------------------
+
+With latch PMOS devices of 1/0.3 um the latch's own mismatch added about 3.1 mV at the input (30 fixed-seed samples of a SPICE prototype), because the preamplifier gain is low by the time the latch tips. At 2/0.5 um it adds about 1.2 mV. A weaker latch of 1/1 um took 14 to 21 ns to resolve 1 mV at ss_cold and made wrong decisions at 0.9 to 1.59 V of common mode, and 2.8/0.7 um took 10.6 to 11.7 ns. We kept 2/0.5 um, which resolves 1 mV in 6.5 ns at ss_cold.
+
+Comparator offset
+-----------------
+
+The offset sigma at mid-supply (cmp_offset, 30 samples at tt) was 3.7 mV with a 4/1 um main pair and the 1/0.3 um latch (prototype), and 3.20 mV with the same pair and the 2/0.5 um latch. A 4/1.5 um main pair, with the LVT sub pair cut to 5/1 um to keep each input under 22 fF in reset, gives 2.74 mV against the 3 mV design target.
+
+Comparator current
+------------------
+
+A larger latch (PMOS 4/0.5, inputs 3/0.5 um) drew 452 fC a decision, 7.2 uA at 2 MS/s, and a weaker main tail (0.5/1 um) drew 448 fC through crowbar current in the latch. The chosen sizes draw 334 fC a decision at tt (5.3 uA with CMP toggling on every decision).
+
+Set-reset latch loading the comparator
+--------------------------------------
+
+Without input buffers the NOR latch's held state loaded OUTP and OUTN unequally, which moved the trip point by up to 0.4 mV at ss_cold and spread it by 0.7 mV over common mode. A pair of inverters on each input removed this.
+
+Glitches on the DAC controls of the synthesized logic
+-----------------------------------------------------
+
+With a 4-bit Gray-coded frame counter and decoded windows, the kit-gate netlist put runt pulses of 0.55 V on P_DN[4] and 0.18 V on N_DN[4] at edges that were not that bit's decision edge. The Gray code is free of function hazards, but the multi-level mapping of Yosys and ABC is not, and two internal nets switched in opposite directions. A 6-bit Johnson counter makes each window one two-input gate of flop outputs and each control one gate of at most three flop outputs. After the change no output moved by more than 45 mV away from its own edges (tt, ss_cold and ff_hot). The bit b0 now passes from CMP to DATA[0] at c0, which keeps the count at 24 flip-flops. This relies on the set-reset latch holding CMP from the falling edge of c11 to c0.
+
+Unused buffers in the logic netlist
+-----------------------------------
+
+Yosys ``insbuf`` without a selection put five buffers on counter wires whose outputs went nowhere. It is now limited to output ports.

@@ -32,9 +32,9 @@ xdrvn NDN[7] NDN[6] NDN[5] NDN[4] NDN[3] NDN[2] NDN[1] NDN[0]
 
 * trims
 * Each top plate must carry 256 units. The N side's fixed part (tie, comparator input in
-* reset, routing, trim) is set to one unit, 39.8 fF. Without a trim it measures 0.89 u at tt
-* (top_cap), so the trim is the 5.5 fF MIM below. The P side's fixed part measures 1.13 u
-* beside its 128, close enough that it takes no trim.
+* reset, routing, trim) is set to one unit, 39.8 fF. Without a trim it measures 0.91 u at tt
+* (top_cap), so the trim is the 5.5 fF MIM below. The P side's fixed part measures 0.95 to
+* 1.23 u beside its 128 over the corners, so it takes no trim.
 xtrimn TOPN VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
 
 * top-plate routing to the comparator, estimate

@@ -75,10 +75,16 @@ def test_trip_point_known(trip):
     assert found == pytest.approx(trip, abs=0.05e-3)
 
 
+def test_trip_point_inverted():
+    inverted = [(vdiff, not high) for vdiff, high in bisect(1.23e-3)]
+    assert cmpmeasure.trip_point(inverted, 0.1e-3) == pytest.approx(1.23e-3, abs=0.05e-3)
+
+
 @pytest.mark.parametrize("decisions", [
     [(-1e-3, False), (1e-3, False)],
     [(-1e-3, True), (1e-3, True)],
     [(-1e-3, False), (0.0, True), (0.05e-3, False), (1e-3, True)],
+    [(-1e-3, True), (0.0, False), (0.05e-3, True), (1e-3, False)],
     [(-1e-3, False), (1e-3, True)],
     [],
 ])
@@ -126,8 +132,9 @@ def test_decisions_from_file():
 def test_decisions_wrong_way():
     data = read_wrdata(case("cmp_sequence.txt"), ["v(clk)", "v(q)"])
     results = cmpmeasure.decisions(data["time"], data["v(clk)"], data["v(q)"], VDD, [False, True])
-    assert results[0] == (True, None)
-    assert results[1] == (False, None)
+    assert results[0][:2] == (True, None)
+    assert results[1][:2] == (False, None)
+    assert results[0][2] == pytest.approx(9e-9, abs=1e-12)
 
 
 @pytest.mark.parametrize("name", ["cmp_sequence_garbled.txt", "cmp_sequence_missing.txt"])
@@ -176,7 +183,8 @@ def test_sequence_figures_counts_wrong_and_late():
         time, clk, q, VDD, [2e-3, -2e-3, 1e-3, -1e-3], 2e-3, 1e-3)
     assert wrong == 1
     assert late == [2]
-    assert slowest == pytest.approx(0.0)
+    # the unsettled pulse counts with its whole width
+    assert slowest == pytest.approx(20.8e-9, abs=2e-12)
 
 
 @pytest.mark.parametrize("damage", ["short", "nan", "backwards", "pulses"])

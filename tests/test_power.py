@@ -53,6 +53,20 @@ def record(frames=5, i_vdd=25e-6, i_vref=10e-6, dips=((1200, 1.75), (1900, 1.77)
     }
 
 
+# edge instants
+
+def test_crossings_rising_and_falling():
+    time = np.arange(0, 101) * NS
+    signal = pwl(time, [(0, 0), (10, 0), (12, 1.8), (50, 1.8), (51, 0), (1e6, 0)])
+    assert power.crossings(time, signal, 0.9, rising=True) == pytest.approx([11 * NS])
+    assert power.crossings(time, signal, 0.9, rising=False) == pytest.approx([50.5 * NS])
+
+
+def test_crossings_need_equal_lengths():
+    with pytest.raises(ValueError):
+        power.crossings(np.arange(5.0), np.arange(4.0), 0.5)
+
+
 # currents over whole frames
 
 def test_currents_over_frames_after_the_first():
