@@ -6,7 +6,8 @@ from pathlib import Path
 def run_times(spec_folder):
     """(seconds, bench, run) for every run folder: first to last file written."""
     times = []
-    for log in sorted(spec_folder.rglob("run.log")):
+    logs = sorted(set(spec_folder.rglob("run.log")) | set(spec_folder.rglob("command.log")))
+    for log in logs:
         folder = log.parent
         stamps = [path.lstat().st_mtime for path in folder.iterdir() if not path.is_symlink() and path.is_file()]
         bench = folder.relative_to(spec_folder).parts[0]

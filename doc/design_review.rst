@@ -55,10 +55,10 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - 9
      - The P gate's NMOS and a PMOS-only tie inject in the same direction at level 0, adding 0.22 to 0.45 LSB.
      - moderate
-     - The small standard tie injects little. The sampling PMOS was cut from 30/0.5 to 16/0.6 um, which leaves -0.28 to +0.67 LSB over levels 0 to 7 at tt, over the 0.1 LSB design limit.
+     - The small standard tie injects little. The sampling PMOS was cut from 30/0.5 to 16/0.6 um, which leaves -0.26 to +0.67 LSB over levels 0, 3, 4 and 7 at tt, over the 0.1 LSB design limit.
      - sw_hold@tt at levels 0, 3, 4 and 7 (row sampling_injection, open).
    * - 10
      - With a 20 ns time constant, 125 ns of tracking leaves 0.44 LSB after a full-scale step.
      - moderate
      - SAMPLE rises at the falling edge of c11, giving 146 ns. Levels are converted in the order 0, 7, 1, 6, 2, 5, 3, 4 so that each step is large.
-     - adc_levels@ss_cold.
+     - adc_levels@ss_cold. Levels 4 and 5 read one code low there because tracking near 1 V is slow (doc/failures.rst). The row of 2 LSB is met at 1.16 LSB.

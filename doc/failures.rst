@@ -67,3 +67,8 @@ Unused buffers in the logic netlist
 -----------------------------------
 
 Yosys ``insbuf`` without a selection put five buffers on counter wires whose outputs went nowhere. It is now limited to output ports.
+
+Slow tracking near 1 V at ss_cold
+---------------------------------
+
+In adc_levels at ss_cold (CI sign-off run) levels 4 and 5 read codes 144 and 179, one code low, for an error of 1.05 and 1.16 LSB against the 2 LSB row. At the sampling instant TOP_P was still 0.76 LSB below VIN at level 4 (0.92 V) and 0.37 LSB below at level 5 (1.14 V), against at most 0.03 LSB at tt. Near 1 V at ss_cold the LVT NMOS is cut off by body effect and the 16/0.6 PMOS has little overdrive, so the switch is at its worst (3.0 kOhm). The row is met, so the switch was left as it is. A wider PMOS would speed the tracking but adds leakage and injection at level 7 (above).

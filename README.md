@@ -33,7 +33,35 @@ After EN rises the logic leaves reset two clock edges later and starts a frame. 
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (xschem leaf cells and kit standard cells as transistors, no layout extracted), simulated in ngspice by `signoff run signoff/trova.toml` at each corner the row names. The logic runs in Icarus through d_cosim in adc_levels and as kit gates (Yosys netlist) in adc_power and adc_powerdown. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C).
+
+| Figure | Limit | Result | Bench, corner |
+|---|---|---|---|
+| Eight levels, worst error, typical | at most 1 LSB | 0.73 LSB | adc_levels, tt |
+| Eight levels, worst error, every corner | at most 2 LSB | 0.73 / 1.16 / 0.84 LSB | adc_levels, tt / ss_cold / ff_hot |
+| Supply current at 2 MS/s (VDD 16.2 uA, VREF 20.5 uA) | at most 60 uA | 36.7 uA | adc_power, tt |
+| Power-down current, CLK running | at most 2 uA | 0.49 uA | adc_powerdown, ff_hot |
+| First conversion after EN rises (levels 0 and 7) | at most 2 LSB | 1.62 LSB | adc_powerdown, ff_hot |
+| Comparator wrong decisions at +-2 mV, 0.03 V to VDD - 0.03 V | 0 | 0 at every corner | cmp_cm, all |
+| Comparator trip-point spread over common mode, nominal matching | at most 3 mV | 0 mV (within the 0.1 mV search step) | cmp_cm, tt |
+| Comparator offset sigma at VDD/2, 30 fixed-seed samples | at most 4 mV | 2.74 mV | cmp_offset, tt |
+| Comparator decision time for 1 mV (design limit) | at most 10 ns | 3.7 to 6.5 ns | cmp_cm, all |
+| Fixed part of TOP_N / TOP_P in units (design limit) | 0.7 to 1.3 u | 0.95 to 1.18 / 0.95 to 1.23 u | top_cap, all |
+| Flip-flops of the logic (design limit) | at most 24 | 24 | adc_power, tt |
+| Drop of the logic supply VSW (design limit) | at most 30 mV | 20.1 mV | adc_power, ss_cold |
+| Hold droop of the top plates, levels 0, 3, 4 and 7 (design limit) | at most 0.1 LSB | 0.41 LSB, unmet | sw_hold, ff_hot at 1.62 V |
+| Charge injection of the sampling switches (design limit) | at most 0.1 LSB | 0.67 LSB, unmet | sw_hold, tt |
+
+The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF) were as follows.
+
+| Level k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| VIN / LSB | 5.12 | 40.23 | 75.34 | 110.45 | 145.55 | 180.66 | 215.77 | 250.88 |
+| code, tt | 4 | 39 | 75 | 110 | 145 | 180 | 216 | 251 |
+| code, ss_cold | 5 | 40 | 75 | 110 | 144 | 179 | 215 | 250 |
+| code, ff_hot | 5 | 39 | 74 | 110 | 145 | 181 | 216 | 251 |
+
+The sampling switch sets most of the remaining error. Its PMOS injects charge that grows with the input (-0.26 LSB at level 0 to +0.67 LSB at level 7 at tt), which is why the outer levels read one code out at tt. At ss_cold the switch tracks slowly near 1 V, where both of its devices are weak, so levels 4 and 5 read one code low. Two design limits of the switch are not met and are listed in `signoff/pending`, together with the parts not built yet: the behavioural model, the logic testbench and reset test, the OpenROAD flow, the drawn comparator and the four planted faults. `doc/failures.rst` records the attempts, and `doc/design_review.rst` maps each review finding to the run that covers it.
 
 ## Source
 
