@@ -2,6 +2,7 @@ TROVA power-down current and first conversion after enable, logic as kit gates
 .include $ROOT/spice/trova_core.spice
 .include $ROOT/spice/trova_aon.spice
 .include $ROOT/build/logic/trova_sar.spice
+.include $ROOT/benches/output_loads.sp
 
 .param tclk=41.6667n
 * CLK crosses mid-supply rising at 10.25 ns + k tclk
@@ -44,24 +45,7 @@ xsar lclk lrst_n lcmp lsample lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
 + ldata7 ldata6 ldata5 ldata4 ldata3 ldata2 ldata1 ldata0 ldone vsw 0 trova_sar
 
 * output loads
-xload7 data7 0 0 vdd vdd out7 sky130_fd_sc_hd__inv_1
-xload6 data6 0 0 vdd vdd out6 sky130_fd_sc_hd__inv_1
-xload5 data5 0 0 vdd vdd out5 sky130_fd_sc_hd__inv_1
-xload4 data4 0 0 vdd vdd out4 sky130_fd_sc_hd__inv_1
-xload3 data3 0 0 vdd vdd out3 sky130_fd_sc_hd__inv_1
-xload2 data2 0 0 vdd vdd out2 sky130_fd_sc_hd__inv_1
-xload1 data1 0 0 vdd vdd out1 sky130_fd_sc_hd__inv_1
-xload0 data0 0 0 vdd vdd out0 sky130_fd_sc_hd__inv_1
-xloaddone done 0 0 vdd vdd outdone sky130_fd_sc_hd__inv_1
-cload7 data7 0 10f
-cload6 data6 0 10f
-cload5 data5 0 10f
-cload4 data4 0 10f
-cload3 data3 0 10f
-cload2 data2 0 10f
-cload1 data1 0 10f
-cload0 data0 0 10f
-cloaddone done 0 10f
+xloads data7 data6 data5 data4 data3 data2 data1 data0 done vdd 0 output_loads
 
 .control
 save i(vivdd) i(vivref) v(en) v(clk) v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
