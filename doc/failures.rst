@@ -72,3 +72,13 @@ Slow tracking near 1 V at ss_cold
 ---------------------------------
 
 In adc_levels at ss_cold (CI sign-off run) levels 4 and 5 read codes 144 and 179, one code low, for an error of 1.05 and 1.16 LSB against the 2 LSB row. At the sampling instant TOP_P was still 0.76 LSB below VIN at level 4 (0.92 V) and 0.37 LSB below at level 5 (1.14 V), against at most 0.03 LSB at tt. Near 1 V at ss_cold the LVT NMOS is cut off by body effect and the 16/0.6 PMOS has little overdrive, so the switch is at its worst (3.0 kOhm). The row is met, so the switch was left as it is. A wider PMOS would speed the tracking but adds leakage and injection at level 7 (above).
+
+Logic supply droop behind the header
+------------------------------------
+
+With the first header (HVT PMOS, W = 20 um) and 16 decap_12 cells, VSW fell 43 mV below VDD at ss_cold on a bench of trova_aon with the kit-gate logic, and 60 mV at tt in the whole converter. The drop comes at the logic's falling clock edges, where 13 flip-flops switch, and about half of it was the header's resistance and half the decap charge. Widths of 40 and 60 um with 16 and 32 decaps were run. W = 60 um with 32 decap_12 (1.65 pF) gives 20.1 mV at ss_cold and 23.9 mV at tt in adc_power, at a cost of about 20 nA of power-down leakage at ff_hot.
+
+Time step of the current benches
+--------------------------------
+
+With a largest time step of 0.5 ns, adc_power read the average current 6 % high against a 0.02 ns reference. At 0.1 ns it is within 0.5 %, so the converter benches keep 0.1 ns.
