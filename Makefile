@@ -7,14 +7,14 @@ export PDK
 PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := trova_tgate trova_tie trova_cdac trova_dacdrv trova_comparator trova_srlatch
+CELLS := trova_tgate trova_tie trova_cdac trova_cdacp trova_dacdrv trova_comparator trova_srlatch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 # xschem needs a private home with a .xschem folder, or some runs exit with no netlist
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists logic levels test clean
-all: netlists logic
+.PHONY: all netlists logic levels levels_gates test clean
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -26,10 +26,16 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 include logic/logic.mk
+include sweeps/sweeps.mk
+include layout/layout.mk
 
 # main job: the eight levels at the typical corner
 levels: all
 	signoff sim signoff/trova.toml adc_levels --corner tt
+
+# the eight levels with the logic as kit gates at ff_hot, beside adc_levels' Icarus logic
+levels_gates: all
+	signoff sim signoff/trova.toml adc_levels_gates --corner ff_hot --out build/levels_gates
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -36,10 +36,10 @@ rin vinsrc vin 1k
 
 * converter
 xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
-+ vsw lclk lrst_n lcmp lsample lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
++ vsw lclk lrst_n lcmp lsample ltie lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
 + lndn7 lndn6 lndn5 lndn4 lndn3 lndn2 lndn1 lndn0
 + ldata7 ldata6 ldata5 ldata4 ldata3 ldata2 ldata1 ldata0 ldone trova_core
-xsar lclk lrst_n lcmp lsample lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
+xsar lclk lrst_n lcmp lsample ltie lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
 + lndn7 lndn6 lndn5 lndn4 lndn3 lndn2 lndn1 lndn0
 + ldata7 ldata6 ldata5 ldata4 ldata3 ldata2 ldata1 ldata0 ldone vsw 0 trova_sar_cosim
 

@@ -6,7 +6,8 @@ TROVA sampling switches, injection and hold droop
 .param frac=0.02
 .param pd6=0 pd5=0 pd4=0 pd3=0 pd2=0 pd1=0 pd0=0
 .param nd6=0 nd5=0 nd4=0 nd3=0 nd2=0 nd1=0 nd0=0
-.param tsample=146n tswitch={146n + 20.8n}
+* tie opens at c3 rising, the gate and the N array's first step at c3 falling, the rest at c4 falling
+.param ttie=146n tsample={146n + 20.8n} tswitch={146n + 20.8n + 41.7n}
 
 vsupply supply 0 {vdd}
 rvdd supply vdd 10
@@ -20,8 +21,9 @@ rclk clksrc clk 50
 ven en 0 {vdd}
 
 * logic-side controls through kit buffers on the switched supply
+vtie tiesrc 0 pwl(0 {vdd} {ttie} {vdd} {ttie + 0.2n} 0)
 vsample samplesrc 0 pwl(0 {vdd} {tsample} {vdd} {tsample + 0.2n} 0)
-vn7 n7src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {vdd})
+vn7 n7src 0 pwl(0 0 {tsample} 0 {tsample + 0.2n} {vdd})
 vp6 p6src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {pd6*vdd})
 vp5 p5src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {pd5*vdd})
 vp4 p4src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {pd4*vdd})
@@ -36,6 +38,7 @@ vn3 n3src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {nd3*vdd})
 vn2 n2src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {nd2*vdd})
 vn1 n1src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {nd1*vdd})
 vn0 n0src 0 pwl(0 0 {tswitch} 0 {tswitch + 0.2n} {nd0*vdd})
+xbtie tiesrc 0 0 vsw vsw ltie sky130_fd_sc_hd__buf_2
 xbsample samplesrc 0 0 vsw vsw lsample sky130_fd_sc_hd__buf_2
 xbn7 n7src 0 0 vsw vsw lndn7 sky130_fd_sc_hd__buf_2
 xbp6 p6src 0 0 vsw vsw lpdn6 sky130_fd_sc_hd__buf_2
@@ -56,7 +59,7 @@ xlcmpclk 0 0 vsw vsw vhi_lcmpclk lcmpclk sky130_fd_sc_hd__conb_1
 
 * converter core, comparator held in reset; DATA and DONE stay clamped low
 xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
-+ vsw lclk lrst_n lcmp lsample lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
++ vsw lclk lrst_n lcmp lsample ltie lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
 + lndn7 lndn6 lndn5 lndn4 lndn3 lndn2 lndn1 lndn0
 + 0 0 0 0 0 0 0 0 0 trova_core
 
@@ -136,12 +139,12 @@ foreach level 0 3 4 7
   end
   reset
   tran 0.1n 520n
-  meas tran vp_before find v(xcore.topp) at=145n
+  meas tran vp_before find v(xcore.topp) at=165.8n
   meas tran vn_before find v(xcore.topn) at=145n
-  meas tran vp_held find v(xcore.topp) at=161n
+  meas tran vp_held find v(xcore.topp) at=181.8n
   meas tran vn_held find v(xcore.topn) at=161n
   let vdiff = v(xcore.topp) - v(xcore.topn)
-  meas tran vd_start find vdiff at=196n
+  meas tran vd_start find vdiff at=238n
   meas tran vd_end find vdiff at=496n
   meas tran vref_mean avg v(vdd) from=100n to=140n
   let lsb = vref_mean/256

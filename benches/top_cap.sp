@@ -2,7 +2,7 @@ TROVA top-plate fixed capacitance in units
 .include $ROOT/spice/trova_core.spice
 .include $ROOT/spice/trova_aon.spice
 
-.param tsample=146n tn={146n + 20.8n} tp={250n}
+.param ttie=146n tsample={146n + 20.8n} tn={146n + 20.8n} tp={250n}
 
 vsupply supply 0 {vdd}
 rvdd supply vdd 10
@@ -16,9 +16,11 @@ rclk clksrc clk 50
 ven en 0 {vdd}
 
 * logic-side controls through kit buffers on the switched supply
+vtie tiesrc 0 pwl(0 {vdd} {ttie} {vdd} {ttie + 0.2n} 0)
 vsample samplesrc 0 pwl(0 {vdd} {tsample} {vdd} {tsample + 0.2n} 0)
 vn7 n7src 0 pwl(0 0 {tn} 0 {tn + 0.2n} {vdd})
 vp6 p6src 0 pwl(0 0 {tp} 0 {tp + 0.2n} {vdd})
+xbtie tiesrc 0 0 vsw vsw ltie sky130_fd_sc_hd__buf_2
 xbsample samplesrc 0 0 vsw vsw lsample sky130_fd_sc_hd__buf_2
 xbn7 n7src 0 0 vsw vsw lndn7 sky130_fd_sc_hd__buf_2
 xbp6 p6src 0 0 vsw vsw lpdn6 sky130_fd_sc_hd__buf_2
@@ -39,7 +41,7 @@ xlcmpclk 0 0 vsw vsw vhi_lcmpclk lcmpclk sky130_fd_sc_hd__conb_1
 
 * converter core, comparator held in reset; DATA and DONE stay clamped low
 xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
-+ vsw lclk lrst_n lcmp lsample lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
++ vsw lclk lrst_n lcmp lsample ltie lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
 + lndn7 lndn6 lndn5 lndn4 lndn3 lndn2 lndn1 lndn0
 + 0 0 0 0 0 0 0 0 0 trova_core
 

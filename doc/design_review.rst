@@ -15,7 +15,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - 1
      - TOP_N tied to VREF by a copy of the LVT sampling gate leaks about 0.1 to 1 uA at ff_hot over the 333 ns conversion, so level 0 reads code 0 to 3 instead of 5. The P switch has the same hazard at level 7.
      - serious
-     - TOP_N is tied by a standard-threshold PMOS of L = 0.3 um alone (trova_tie). The P switch is sized against droop at level 7. Its droop there is 0.41 LSB at ff_hot, over the 0.1 LSB design limit, after three sizes (doc/failures.rst).
+     - TOP_N is tied by a standard-threshold PMOS of L = 0.3 um alone (trova_tie). The P gate's PMOS, now 32/0.6 um for tracking (finding 16), leaks 0.70 LSB at level 7 at ff_hot and 1.62 V, over the 0.1 LSB design limit, after four sizes (doc/failures.rst).
      - sw_hold@ff_hot at 1.62 V and 1.98 V, levels 0, 3, 4 and 7 (row hold_droop, open). adc_levels@ff_hot.
    * - 2
      - With DATA loaded at every c0, the first DONE after EN rises carries the cleared register, 128 LSB off at mid-scale.
@@ -50,15 +50,75 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - 8
      - At a 25 fF unit the N side's fixed capacitance exceeds one unit, so its trim goes negative.
      - moderate
-     - The P side's parasitics are absorbed by its never-switched 128-unit capacitor. The N side's fixed part is set to one unit (39.8 fF) by a trim MIM.
+     - The P side's parasitics are absorbed by its never-switched capacitor, now 123 units (finding 17). The N side's fixed part needs no trim with the comparator as drawn.
      - top_cap at every corner (rows top_plate_n and top_plate_p). adc_levels at levels 0 and 7.
    * - 9
      - The P gate's NMOS and a PMOS-only tie inject in the same direction at level 0, adding 0.22 to 0.45 LSB.
      - moderate
-     - The small standard tie injects little. The sampling PMOS was cut from 30/0.5 to 16/0.6 um, which leaves -0.26 to +0.67 LSB over levels 0, 3, 4 and 7 at tt, over the 0.1 LSB design limit.
+     - The small standard tie injects little, and an NMOS dummy takes back the NMOS channel charge. The PMOS, sized for tracking, leaves up to 1.70 LSB at level 7 at tt, over the 0.1 LSB design limit, which the P array takes up in the conversion (finding 17).
      - sw_hold@tt at levels 0, 3, 4 and 7 (row sampling_injection, open).
    * - 10
      - With a 20 ns time constant, 125 ns of tracking leaves 0.44 LSB after a full-scale step.
      - moderate
-     - SAMPLE rises at the falling edge of c11, giving 146 ns. Levels are converted in the order 0, 7, 1, 6, 2, 5, 3, 4 so that each step is large.
-     - adc_levels@ss_cold. Levels 4 and 5 read one code low there because tracking near 1 V is slow (doc/failures.rst). The row of 2 LSB is met at 1.16 LSB.
+     - SAMPLE rises at the falling edge of c11 and, since finding 16, falls at the falling edge of c3, giving 167 ns. Levels are converted in the order 0, 7, 1, 6, 2, 5, 3, 4 so that each step is large.
+     - adc_levels@ss_cold and tracking at every corner (row tracking).
+
+Second round
+------------
+
+A second review read the landed first cut and the plan for the work after it, and a held-out run of the whole converter checked the first cut with inputs that the project's benches do not use. Findings 11 to 15 come from the review and 16 to 19 from the held-out run and the reading of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A fault reruns its row at every corner of that row, so faults on the comparator's window or the model's agreement would cost three runs of a long bench and push CI past 30 minutes.
+     - serious
+     - Each fault is aimed at the shortest row that catches it. The comparator's straight-wiring fault fails a project row on ``cmp_cm.wrong`` at tt alone (comparator_window_typical), and the layout fault fails LVS.
+     - The faults check of ``signoff/trova_comparator.toml``. The CI log prints every bench's longest run and the total time.
+   * - 12
+     - Once the comparator is drawn, a fault patched into its schematic alone either breaks the extraction's match or leaves the simulated circuit unchanged.
+     - serious
+     - The straight-wiring fault patches the schematic and the layout script alike, and its build remakes both.
+     - ``tests/faults/comparator_straight.patch``, caught by comparator_window_typical in ``signoff/trova_comparator.toml``.
+   * - 13
+     - Each mismatch run is one sample and benches share no results, so no bench run can print the offset spread over samples.
+     - serious
+     - The six-common-mode sweep over 30 fixed-seed samples is part of ``make mismatch``, which keeps the 30 tables under build/ and records the spread in doc/crossings.rst.
+     - ``make mismatch`` and doc/crossings.rst.
+   * - 14
+     - Tracking measured at the VIN pin reads the lag low, since the pin sees only the gate's share of it (0.7 at ss_cold).
+     - serious
+     - Row tracking measures TOP_P against the open-circuit source voltage ahead of the 1 kOhm.
+     - tracking at every corner (row tracking).
+   * - 15
+     - With SAMPLE moved to c3 falling, a tie that opens on SAMPLE would still conduct while the N array takes its first step, and VREF would refill part of it.
+     - serious
+     - The logic has a TIE output that falls at c3 rising, half a cycle ahead of SAMPLE and the N array's first step. The core gives the tie its own inverter.
+     - tests/test_logic.py (test_tie_opens_half_a_cycle_before_sample, and the testbench's tie and timing checks). adc_levels at every corner.
+   * - 16
+     - After a step down from near full scale, or after an input 50 mV above VREF, a code-centre input near mid-scale read two codes high at ss_cold. The gate and the 1 kOhm source gave a 35 ns time constant against a 146 ns window.
+     - serious
+     - Tracking runs to c3 falling (167 ns). The gate is LVT NMOS 60/0.15 with a 45 um NMOS dummy and LVT PMOS 32/0.6. A wider gate injects more, which the P array takes up (finding 17). The tracking error after a step from either rail is 0.155 LSB at ss_cold.
+     - tracking at every corner (row tracking, 0.25 LSB). adc_levels at every corner. doc/failures.rst records each attempt.
+   * - 17
+     - A code-centre input near the top of the range read one code high at tt, from the injection of the sampling PMOS, which grows with the input.
+     - serious
+     - The P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take up the injection. A PMOS dummy was tried and dropped, because its channel bends the transfer curve. Rows sampling_injection and top_plate_p stay open with their figures.
+     - adc_levels at every corner. sw_hold at tt (row sampling_injection, open) and top_cap at every corner (row top_plate_p, open).
+   * - 18
+     - At ff_hot the first conversion after EN (adc_powerdown, kit-gate logic) read level 7 as 252 while adc_levels (Icarus logic) read 251.
+     - moderate
+     - Not a fault of either view. In the first cut, level 7's b2 decision at ff_hot came within 0.14 LSB of its threshold, and the first frame after EN drifted by 0.04 LSB a cycle against a steady frame (source not traced), enough to flip it. The kit-gate and Icarus logic gave the same residues to 0.01 LSB in the eight-level sequence. With the gate and trim of finding 17, b2 is 0.26 LSB from its threshold and every view reads 252 (doc/failures.rst).
+     - ``make levels_gates`` (the eight levels with kit-gate logic at ff_hot) beside adc_levels@ff_hot, recorded in doc/failures.rst. adc_powerdown@ff_hot (row first_conversion).
+   * - 19
+     - The first cut did not say why it has no stability or start-up row, nor that the comparator's trip-point rows read 0 mV on the schematic only by symmetry.
+     - minor
+     - The README says that TROVA has no feedback amplifier and no self-biased block, and that the comparator's trip-point and spread rows are judged on the extracted netlist.
+     - README. cmp_cm on the extracted comparator at every corner.

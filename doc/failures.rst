@@ -11,7 +11,7 @@ A transmission gate of standard NMOS and PMOS devices had an on-resistance of 20
 Leakage of the LVT sampling PMOS at ff_hot
 ------------------------------------------
 
-At level 7 the held TOP_P falls by about VREF/2 during the conversion while VIN stays at 0.98 VREF, so the off LVT PMOS sees about 40 mV of source-gate voltage below threshold and up to 1 V across it. At ff_hot this leakage pushes TOP_P up during the conversion. The design limit is 0.1 LSB of droop (row hold_droop). Three sizes were run (sw_hold at ff_hot, 1.62 V and 1.98 V, and at tt for injection, with a 20 fF capacitor standing in for each comparator input):
+At level 7 the held TOP_P falls by about VREF/2 during the conversion while VIN stays at 0.98 VREF, so the off LVT PMOS sees about 40 mV of source-gate voltage below threshold and up to 1 V across it. At ff_hot this leakage pushes TOP_P up during the conversion. The design limit is 0.1 LSB of droop (row hold_droop). Four sizes were run (sw_hold at ff_hot, 1.62 V and 1.98 V, and at tt for injection; the first three with a 20 fF capacitor standing in for each comparator input, the fourth with the extracted comparator and the frame of the design, where the gate opens at c3 falling):
 
 ========================  ===========================  ====================  ===============================
 PMOS W/L (um)             droop at level 7, ff_hot     injection, level 7    worst Ron at ss_cold
@@ -19,9 +19,10 @@ PMOS W/L (um)             droop at level 7, ff_hot     injection, level 7    wor
 30 / 0.5                  1.63 LSB (1.62 V)            1.24 LSB (tt)         1.5 kOhm
 16 / 0.6                  0.41 LSB (1.62 V)            0.67 LSB (tt)         3.0 kOhm
 20 / 0.8                  0.15 LSB (1.98 V)            1.25 LSB (tt, 1.98 V) not run
+32 / 0.6                  0.70 LSB (1.62 V)            1.70 LSB (tt)         tracking 0.155 LSB (1 kOhm)
 ========================  ===========================  ====================  ===============================
 
-Leakage falls with length, but injection grows with gate area and the on-resistance with L/W, so no plain gate meets both design limits. We chose 16/0.6, which gives the smallest sum of droop and injection at level 7. The droop and injection rows stay open in signoff/pending with these figures. A dummy switch or a bootstrapped gate would fix both, but the sampling switch is kept plain.
+Leakage falls with length, but injection grows with gate area and the on-resistance with L/W, so no plain gate meets both design limits. We first chose 16/0.6, which gives the smallest sum of droop and injection at level 7. It tracks too slowly (next entries), so the design now has 32/0.6 with an NMOS dummy, and the droop and injection rows stay open in signoff/pending with its figures (the fourth row, run with the gate of the design, 60/0.15 NMOS and 45 um NMOS dummy). A bootstrapped gate would fix both, but the sampling switch is kept plain.
 
 Standard PMOS tie with minimum length
 -------------------------------------
@@ -71,12 +72,65 @@ Yosys ``insbuf`` without a selection put five buffers on counter wires whose out
 Slow tracking near 1 V at ss_cold
 ---------------------------------
 
-In adc_levels at ss_cold (CI sign-off run) levels 4 and 5 read codes 144 and 179, one code low, for an error of 1.05 and 1.16 LSB against the 2 LSB row. At the sampling instant TOP_P was still 0.76 LSB below VIN at level 4 (0.92 V) and 0.37 LSB below at level 5 (1.14 V), against at most 0.03 LSB at tt. Near 1 V at ss_cold the LVT NMOS is cut off by body effect and the 16/0.6 PMOS has little overdrive, so the switch is at its worst (3.0 kOhm). The row is met, so the switch was left as it is. A wider PMOS would speed the tracking but adds leakage and injection at level 7 (above).
+The first sampling gate (LVT NMOS 10/0.15 um, LVT PMOS 16/0.6 um) left TOP_P 2.85 LSB short of the source after a step from VDD to 0.55 VDD at ss_cold with the 1 kOhm source (tracking bench, 146 ns window), against the 0.25 LSB design limit of row tracking. In adc_levels at ss_cold levels 4 and 5 read one code low. Near 1 V at ss_cold the NMOS is cut off by body effect and the PMOS has little overdrive, so the gate is at its worst there. The tracking window, the gate and the P array were changed together. Every figure below is from the schematic, tracking at ss_cold unless noted, with the comparator as extracted from its layout from the fourth row on.
+
+=====================================================  ==============  ================================================
+Change                                                 tracking        other effect
+=====================================================  ==============  ================================================
+first gate, SAMPLE falling at c3 rising (146 ns)       2.85 LSB
+first gate, SAMPLE falling at c3 falling (167 ns)      1.88 LSB        the tie gets its own control, opening at c3 rising
+NMOS 40/0.15 with a 30 um dummy, PMOS 24/0.6           0.355 LSB       injection at level 7, tt: 1.23 LSB
+NMOS 60/0.15 with a 45 um dummy, PMOS 24/0.6           0.296 LSB       0.19 LSB with an 800 Ohm source
+the same with a 12/0.6 PMOS dummy                      0.301 LSB       see the PMOS dummy entry below
+NMOS 60/0.15 with a 45 um dummy, PMOS 32/0.6           0.155 LSB       level 7 at ff_hot reads 253 with the P array at
+                                                                       125 u, 252 with it at 123 u (adc_levels)
+=====================================================  ==============  ================================================
+
+The last row is the design. Its P array's never-switched capacitor is 123 units, which takes up the PMOS injection near the top of the range (next entries), and adc_levels then reads 0.62, 1.05 and 1.62 LSB at tt, ss_cold and ff_hot.
+
+Tracking bench started from a floating top plate
+------------------------------------------------
+
+The first version of the tracking bench settled TOP_P on the start rail for 20 ns only, while the logic's reset still held SAMPLE low for the first 15 ns, so TOP_P began its step from its floating operating point (0.15 V instead of 0 V and 0.69 V instead of VDD at ss_cold). It read the lag low. The bench now settles for 150 ns, and no figure of the earlier version is kept here.
+
+PMOS dummy on TOP_P
+-------------------
+
+A PMOS dummy clocked in antiphase cancels most of the PMOS channel charge, but in hold its channel comes and goes as TOP_P passes about 0.8 V, where the threshold of a device with its body at VDD sits, and that voltage moves with the corner. The fixed part of TOP_P (top_cap, a 64-unit step from VDD/2) then spread with the corner: 4.95 to 10.72 u with a 36/0.7 dummy beside a 40/0.7 PMOS and a 53 um NMOS dummy, and -0.87 to +1.31 u with a 12/0.6 dummy beside a 24/0.6 PMOS and 30 um NMOS dummy (the first beside the full 128-unit capacitor, the second with it cut to 125 u). With the larger dummy the injection at levels 0, 3, 4 and 7 at tt came within 0.10 LSB (sw_hold, SAMPLE falling at c3 rising), but a charge-conservation model of the conversion with the gate's measured C(V) gave up to 0.9 LSB of bend in the transfer curve. The NMOS dummy is kept, since its channel is steady from 0 to about 1 V, and the PMOS has no dummy.
+
+Injection taken up by the P array
+---------------------------------
+
+Without a PMOS dummy the sampling gate injects charge that grows with the input, up to 1.70 LSB at level 7 at tt and 2.45 LSB at ff_hot (sw_hold, PMOS 32/0.6). Near the top of the range, where the injection is large, the conversion takes the largest P-side steps, so a P array short of 256 units offsets it. With the never-switched capacitor at 123 units the P side carries 253.8 to 254.8 u (with the comparator as drawn), and the eight levels read within 1.62 LSB at every corner. Row top_plate_p (0.7 to 1.3 u, read by top_cap as the P side's capacitance less 255 units) stays open. Its four records, over ss_cold, tt and ff_hot:
+
+=========================================================  =====================
+P array and gate                                           top_cap, top_plate_p
+=========================================================  =====================
+128 u, PMOS 40/0.7 with a 36/0.7 dummy                     4.95 to 10.72 u
+125 u, PMOS 24/0.6 with a 12/0.6 dummy                     -0.87 to 1.31 u
+125 u, PMOS 24/0.6, no PMOS dummy                          -0.09 to 0.73 u
+123 u, PMOS 32/0.6, no PMOS dummy (the design)             -1.24 to -0.21 u
+=========================================================  ===================== The trim cannot follow the injection's spread over the corners, which is why level 7 reads 252 (1.62 LSB) at ff_hot.
+
+First conversion at ff_hot
+--------------------------
+
+In the first cut, adc_powerdown (kit-gate logic) read level 7 as 252 in the first conversion after EN at ff_hot, while adc_levels (Icarus logic) read 251. Both views were run at ff_hot with the same level and TOP_P, TOP_N, SAMPLE, CMPCLK and the DAC controls saved, and TOP_P - TOP_N was read just before each comparator clock:
+
+===================================  =======  ======  ======  ======  ======  ======  ======  ======
+frame (first cut, ff_hot, level 7)   b7       b6      b5      b4      b3      b2      b1      b0
+===================================  =======  ======  ======  ======  ======  ======  ======  ======
+first after EN, kit gates (LSB)      +123.73  +59.78  +27.85  +11.92  +3.98   +0.03   -1.92   -0.88
+eight-level sequence, Icarus         +123.74  +59.77  +27.81  +11.84  +3.85   -0.14   +1.86   +0.86
+eight-level sequence, kit gates      +123.74  +59.77  +27.81  +11.84  +3.85   -0.14   +1.86   +0.86
+===================================  =======  ======  ======  ======  ======  ======  ======  ======
+
+The two logic views give the same residues, so the logic was not the cause. The first frame after EN drifts by about 0.04 LSB a cycle against a steady frame (its source was not traced further), and level 7's b2 decision lay within 0.14 LSB of its threshold, so the drift flipped b2 and the code moved from 251 to 252. The design's gate and P array trim put b2 0.26 LSB from its threshold (+0.26 LSB in adc_levels at ff_hot), and the first conversion and the eight-level sequence now both read 252. `make levels_gates` runs the eight levels with the kit-gate logic at ff_hot; its codes are in the README beside those of adc_levels.
 
 Logic supply droop behind the header
 ------------------------------------
 
-With the first header (HVT PMOS, W = 20 um) and 16 decap_12 cells, VSW fell 43 mV below VDD at ss_cold on a bench of trova_aon with the kit-gate logic, and 60 mV at tt in the whole converter. The drop comes at the logic's falling clock edges, where 13 flip-flops switch, and about half of it was the header's resistance and half the decap charge. Widths of 40 and 60 um with 16 and 32 decaps were run. W = 60 um with 32 decap_12 (1.65 pF) gives 20.1 mV at ss_cold and 23.9 mV at tt in adc_power, at a cost of about 20 nA of power-down leakage at ff_hot.
+With the first header (HVT PMOS, W = 20 um) and 16 decap_12 cells, VSW fell 43 mV below VDD at ss_cold on a bench of trova_aon with the kit-gate logic, and 60 mV at tt in the whole converter. The drop comes at the logic's falling clock edges, where 13 flip-flops switch, and about half of it was the header's resistance and half the decap charge. Widths of 40 and 60 um with 16 and 32 decaps were run. W = 60 um with 32 decap_12 (1.65 pF) gives 20.1 mV at ss_cold and 23.9 mV at tt in adc_power, at a cost of about 20 nA of power-down leakage at ff_hot. The ss_cold corner was taken to be the worst, but the crossing runs (vsw_droop, kit-gate logic, two frames) gave 52.1 mV at ff_hot with 1.98 V, where the logic's edges are sharpest. At ff_hot: W = 120 um with 32 decaps gave 31.8 mV, 60 um with 64 decaps 30.7 mV, 120 um with 64 decaps 27.3 mV, 160 um with 96 decaps 20.1 mV and 200 um with 64 decaps 12.6 mV. The header is now 200 um with 64 decap_12 (3.3 pF), and row header_droop is held at ff_hot as well as ss_cold.
 
 Time step of the current benches
 --------------------------------

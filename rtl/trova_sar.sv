@@ -3,7 +3,8 @@
 
 // We run one 12-cycle conversion frame after another: four cycles of tracking,
 // then eight decisions read from the comparator at the falling edges of c4 to
-// c11. The frame counter is a six-bit Johnson counter, so one flop changes per
+// c11. TOP_N is let go at the rising edge of c3 and TOP_P at its falling edge,
+// where the N array takes its first step. The frame counter is a six-bit Johnson counter, so one flop changes per
 // edge and every DAC control is a single gate of at most three flop outputs,
 // which keeps the analog controls free of decode glitches. The finished code is
 // moved into DATA at c0 through a clock gate.
@@ -12,6 +13,7 @@ module trova_sar (
   input  logic       rst_n,
   input  logic       cmp,
   output logic       sample,
+  output logic       tie,
   output logic       cmp_clk,
   output logic [6:0] p_dn,
   output logic [7:0] n_dn,
@@ -67,7 +69,7 @@ module trova_sar (
     if (!rst_n)              valid <= 1'b0;
     else if (position == 11) valid <= 1'b1;
 
-  // Rising-edge state: end of tracking (c3) and DONE (c0)
+  // Rising-edge state: end of the tie (c3) and DONE (c0)
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       held <= 1'b0;
@@ -89,7 +91,8 @@ module trova_sar (
   assign decided[1] = count[5] && !count[4];
 
   // Analog controls
-  assign sample  = rst_n && !converting && !held;
+  assign sample  = rst_n && !converting;
+  assign tie     = rst_n && !converting && !held;
   assign cmp_clk = clk && converting;
 
   // The decision edge of bit i changes both decided[i] and bits[i]. Where

@@ -5,14 +5,15 @@
 // follow the port order of the trova_sar_cosim subcircuit.
 module trova_sar_cosim (
   input  logic [2:0]  inputs,
-  output logic [25:0] outputs
+  output logic [26:0] outputs
 );
 
   trova_sar sar (
     .clk     (inputs[2]),
     .rst_n   (inputs[1]),
     .cmp     (inputs[0]),
-    .sample  (outputs[25]),
+    .sample  (outputs[26]),
+    .tie     (outputs[25]),
     .cmp_clk (outputs[24]),
     .p_dn    (outputs[23:17]),
     .n_dn    (outputs[16:9]),

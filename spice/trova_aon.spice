@@ -1,8 +1,8 @@
 * TROVA always-on cells: logic supply switch, clock gate, reset synchroniser and output clamps
 
-.subckt trova_aon CLK EN VDD VSW VSS LCLK LRST_N LSAMPLE LCMPCLK LPDN[6] LPDN[5] LPDN[4] LPDN[3]
+.subckt trova_aon CLK EN VDD VSW VSS LCLK LRST_N LSAMPLE LTIE LCMPCLK LPDN[6] LPDN[5] LPDN[4] LPDN[3]
 + LPDN[2] LPDN[1] LPDN[0] LNDN[7] LNDN[6] LNDN[5] LNDN[4] LNDN[3] LNDN[2] LNDN[1] LNDN[0] LDATA[7]
-+ LDATA[6] LDATA[5] LDATA[4] LDATA[3] LDATA[2] LDATA[1] LDATA[0] LDONE SAMPLE CMPCLK PDN[6] PDN[5]
++ LDATA[6] LDATA[5] LDATA[4] LDATA[3] LDATA[2] LDATA[1] LDATA[0] LDONE SAMPLE TIE CMPCLK PDN[6] PDN[5]
 + PDN[4] PDN[3] PDN[2] PDN[1] PDN[0] NDN[7] NDN[6] NDN[5] NDN[4] NDN[3] NDN[2] NDN[1] NDN[0] DATA[7]
 + DATA[6] DATA[5] DATA[4] DATA[3] DATA[2] DATA[1] DATA[0] DONE
 
@@ -10,16 +10,15 @@
 Xenb EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 
 * logic supply header
-* HVT for leakage: about 20 nA with the logic at ff_hot in power-down. W=60 in 12 fingers
-* with the decaps below holds VSW within about 20 mV of VDD at the logic's falling clock
-* edges at ss_cold, where W=20 let it drop 43 mV.
-XMH VSW ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=60 nf=12
+* HVT for leakage in power-down. The logic's falling clock edges pull VSW down hardest
+* at ff_hot, where W=60 with 32 decaps let it drop 52 mV; W=200 with 64 holds it to 13 mV.
+XMH VSW ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=200 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * VSW decoupling
-* 32 decap_12 of 52 fF each (1.65 pF) carry the first nanosecond of every clock edge
+* 64 decap_12 of 52 fF each (3.3 pF) carry the first nanosecond of every clock edge
 Xdecap0 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap1 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap2 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
@@ -52,6 +51,38 @@ Xdecap28 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap29 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap30 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 Xdecap31 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap32 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap33 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap34 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap35 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap36 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap37 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap38 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap39 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap40 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap41 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap42 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap43 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap44 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap45 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap46 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap47 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap48 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap49 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap50 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap51 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap52 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap53 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap54 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap55 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap56 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap57 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap58 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap59 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap60 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap61 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap62 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
+Xdecap63 VSS VSS VSW VSW sky130_fd_sc_hd__decap_12
 
 * logic clock, low while EN is low
 * CLK on A, the upper device of the NAND stack, so a running clock moves no internal node
@@ -69,6 +100,7 @@ Xsync2 LCLK SYNC EN VSS VSS VDD VDD LRST_N sky130_fd_sc_hd__dfrtp_1
 * (and2_2 as buf_2, and2_1 for buf_1). CMPCLK keeps the and2_0 that the comparator
 * benches use, and DATA and DONE only see an output load.
 Xsample LSAMPLE LRST_N VSS VSS VDD VDD SAMPLE sky130_fd_sc_hd__and2_2
+Xtie LTIE LRST_N VSS VSS VDD VDD TIE sky130_fd_sc_hd__and2_1
 Xcmpclk LCMPCLK LRST_N VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__and2_0
 Xpdn6 LPDN[6] LRST_N VSS VSS VDD VDD PDN[6] sky130_fd_sc_hd__and2_1
 Xpdn5 LPDN[5] LRST_N VSS VSS VDD VDD PDN[5] sky130_fd_sc_hd__and2_1

@@ -1,6 +1,6 @@
 * trova_sar in Icarus through d_cosim, with kit buffers on its outputs
 
-.subckt trova_sar_cosim CLK RST_N CMP SAMPLE CMP_CLK
+.subckt trova_sar_cosim CLK RST_N CMP SAMPLE TIE CMP_CLK
 + P_DN[6] P_DN[5] P_DN[4] P_DN[3] P_DN[2] P_DN[1] P_DN[0]
 + N_DN[7] N_DN[6] N_DN[5] N_DN[4] N_DN[3] N_DN[2] N_DN[1] N_DN[0]
 + DATA[7] DATA[6] DATA[5] DATA[4] DATA[3] DATA[2] DATA[1] DATA[0] DONE VSW VSS
@@ -24,21 +24,22 @@ acmp [CMP] [dcmp] sar_cmp_in
 * The delays here are kept to tens of ps so that the kit buffers below set the
 * edges and the timing is close to that of the gate netlist.
 asar [dclk drst_n dcmp]
-+ [dsample dcmp_clk dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ [dsample dtie dcmp_clk dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 ddone] sar_logic
 .model sar_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/trova_sar_cosim.vvp"]
 + delay=20p)
 
 * outputs
-aout [dsample dcmp_clk dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
+aout [dsample dtie dcmp_clk dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 ddone]
-+ [asample acmp_clk ap6 ap5 ap4 ap3 ap2 ap1 ap0 an7 an6 an5 an4 an3 an2 an1 an0
++ [asample atie acmp_clk ap6 ap5 ap4 ap3 ap2 ap1 ap0 an7 an6 an5 an4 an3 an2 an1 an0
 + ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 adone] sar_out
 .model sar_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
 + t_rise=50p t_fall=50p)
 
 * output buffers on the logic supply
 xbsample asample VSS VSS VSW VSW SAMPLE sky130_fd_sc_hd__buf_2
+xbtie atie VSS VSS VSW VSW TIE sky130_fd_sc_hd__buf_2
 xbcmpclk acmp_clk VSS VSS VSW VSW CMP_CLK sky130_fd_sc_hd__buf_2
 xbp6 ap6 VSS VSS VSW VSW P_DN[6] sky130_fd_sc_hd__buf_2
 xbp5 ap5 VSS VSS VSW VSW P_DN[5] sky130_fd_sc_hd__buf_2

@@ -11,7 +11,7 @@ DESIGN = ROOT / "rtl" / "trova_sar.sv"
 BENCH = ROOT / "tests" / "cases" / "tb_trova_sar.sv"
 
 PERIOD_NS = 1000.0 / 24.0
-KINDS = ("unknown", "reset", "sample", "cmp_clk", "dac", "done", "data", "timing")
+KINDS = ("unknown", "reset", "sample", "tie", "cmp_clk", "dac", "done", "data", "timing")
 # release index -> codes reported after it, in order
 EXPECTED_CODES = {1: [0, 1, 127, 128, 254, 255, 77], 2: [33, 222], 3: [99], 4: [150]}
 ABORTED_CODES = (200, 180)
@@ -154,11 +154,16 @@ def test_eight_cmp_clk_pulses_each_frame(result):
     assert set(result["pulses"]) == {8}
 
 
-def test_sample_high_from_c11_falling_to_c3_rising(result):
+def test_sample_high_from_c11_falling_to_c3_falling(result):
     # Seven after the first release and two after the second. The others end in reset.
     assert len(result["sample_ns"]) == 9
     for high in result["sample_ns"]:
-        assert high == pytest.approx(3.5 * PERIOD_NS, abs=0.01)
+        assert high == pytest.approx(4 * PERIOD_NS, abs=0.01)
+
+
+def test_tie_opens_half_a_cycle_before_sample(result):
+    count, failures = result["checks"]["tie"]
+    assert count > 200 and failures == 0
 
 
 def test_dac_controls_follow_the_bits(result):

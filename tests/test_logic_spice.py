@@ -19,7 +19,7 @@ KIT = CASES / "logic_kit_cells.spice"
 BUILT = ROOT / "build" / "logic" / "trova_sar.spice"
 COSIM = ROOT / "spice" / "trova_sar_cosim.spice"
 
-SAR_PORTS = (["CLK", "RST_N", "CMP", "SAMPLE", "CMP_CLK"]
+SAR_PORTS = (["CLK", "RST_N", "CMP", "SAMPLE", "TIE", "CMP_CLK"]
              + [f"P_DN[{i}]" for i in range(6, -1, -1)]
              + [f"N_DN[{i}]" for i in range(7, -1, -1)]
              + [f"DATA[{i}]" for i in range(7, -1, -1)]

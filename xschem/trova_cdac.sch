@@ -6,7 +6,7 @@ S {}
 E {}
 T {Binary MIM array, one unit = cap_mim_m3_1 4.3 x 4.3 um (39.8 fF at nominal cap)} 0 -260 0 0 0.4 0.4 {}
 T {Units are repeated instances, so each keeps its own mismatch draw} 0 -230 0 0 0.3 0.3 {}
-T {The unit is set by the N side's fixed part (tie, comparator input in reset, routing), which top_cap measures at 0.91 u untrimmed at tt. A 5.5 fF trim in trova_core makes it one unit} 0 -205 0 0 0.3 0.3 {}
+T {The unit is set by the N side's fixed part (tie, comparator input in reset, routing), which top_cap measures at 0.89 to 1.17 u over the corners with the comparator as drawn} 0 -205 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C7[127:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l70 lab=TOP}
 C {lab_pin.sym} 0 30 0 0 {name=l71 lab=B[7]}

@@ -135,26 +135,6 @@ C {lab_pin.sym} 2020 130 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 2020 100 0 0 {name=l84 lab=VSS}
 T {Latch inputs, 1 um2 each, for 0.7 mV of input-referred offset} 2100 90 0 0 0.25 0.25 {}
 
-T {Routing, estimates} -20 320 0 0 0.3 0.3 {}
-C {capa.sym} 0 400 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 0 370 0 0 {name=l85 lab=P1}
-C {lab_pin.sym} 0 430 0 0 {name=l86 lab=VSS}
-C {capa.sym} 200 400 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 200 370 0 0 {name=l87 lab=Q1}
-C {lab_pin.sym} 200 430 0 0 {name=l88 lab=VSS}
-C {capa.sym} 400 400 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 400 370 0 0 {name=l89 lab=P2}
-C {lab_pin.sym} 400 430 0 0 {name=l90 lab=VSS}
-C {capa.sym} 600 400 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 600 370 0 0 {name=l91 lab=Q2}
-C {lab_pin.sym} 600 430 0 0 {name=l92 lab=VSS}
-C {capa.sym} 800 400 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 800 370 0 0 {name=l93 lab=OUTP}
-C {lab_pin.sym} 800 430 0 0 {name=l94 lab=VSS}
-C {capa.sym} 1000 400 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 1000 370 0 0 {name=l95 lab=OUTN}
-C {lab_pin.sym} 1000 430 0 0 {name=l96 lab=VSS}
-
 C {ipin.sym} -1200 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1200 -260 0 0 {name=p2 lab=INN}
 C {ipin.sym} -1200 -220 0 0 {name=p3 lab=CLK}

@@ -16,6 +16,7 @@ module tb_trova_sar;
   logic       rst_n;
   logic       cmp = 1'b0;
   logic       sample;
+  logic       tie;
   logic       cmp_clk;
   logic [6:0] p_dn;
   logic [7:0] n_dn;
@@ -99,8 +100,8 @@ module tb_trova_sar;
   always @(posedge cmp_clk) if (running) pulses++;
 
   // Expected outputs in each half cycle
-  typedef enum int {UNKNOWN, RESET, SAMPLE, CMP_CLK, DAC, DONE, DATA, TIMING, KINDS} kind_t;
-  string names [KINDS] = '{"unknown", "reset", "sample", "cmp_clk", "dac", "done", "data", "timing"};
+  typedef enum int {UNKNOWN, RESET, SAMPLE, TIE, CMP_CLK, DAC, DONE, DATA, TIMING, KINDS} kind_t;
+  string names [KINDS] = '{"unknown", "reset", "sample", "tie", "cmp_clk", "dac", "done", "data", "timing"};
   int checks [KINDS];
   int failures [KINDS];
 
@@ -122,18 +123,19 @@ module tb_trova_sar;
   task automatic check_outputs(input logic high);
     logic [6:0] want_p;
     logic [7:0] want_n;
-    logic want_sample, want_cmp_clk, want_done;
+    logic want_sample, want_tie, want_cmp_clk, want_done;
     int k = cycle;
 
     // XOR reduction rather than $isunknown, which misreads some port nets in Icarus
-    judge(UNKNOWN, (^{sample, cmp_clk, p_dn, n_dn, data, done}) !== 1'bx);
+    judge(UNKNOWN, (^{sample, tie, cmp_clk, p_dn, n_dn, data, done}) !== 1'bx);
 
     if (!rst_n) begin
-      judge(RESET, {sample, cmp_clk, p_dn, n_dn, data, done} === '0);
+      judge(RESET, {sample, tie, cmp_clk, p_dn, n_dn, data, done} === '0);
       return;
     end
 
-    want_sample = k <= 2 || (k == 11 && !high);
+    want_sample = k <= 2 || (k == 3 && high) || (k == 11 && !high);
+    want_tie = k <= 2 || (k == 11 && !high);
     want_cmp_clk = k >= 4 && high;
     want_n = '0;
     want_p = '0;
@@ -146,6 +148,7 @@ module tb_trova_sar;
     want_done = k == 0 && expect_valid && edges >= 12;
 
     judge(SAMPLE, sample === want_sample);
+    judge(TIE, tie === want_tie);
     judge(CMP_CLK, cmp_clk === want_cmp_clk);
     judge(DAC, p_dn === want_p && n_dn === want_n);
     judge(DONE, done === want_done);
@@ -161,13 +164,14 @@ module tb_trova_sar;
   endfunction
 
   always @(sample) if (running) begin
-    judge(TIMING, at_edge(sample ? 1'b0 : 1'b1));
+    judge(TIMING, at_edge(1'b0));
     if (sample) sample_rise = $realtime == reset_time ? -1.0 : $realtime;
     else if (sample_rise >= 0.0) begin
       $display("sample high %0.3f ns", $realtime - sample_rise);
       sample_rise = -1.0;
     end
   end
+  always @(tie) if (running) judge(TIMING, at_edge(tie ? 1'b0 : 1'b1));
   always @(cmp_clk) if (running) judge(TIMING, at_edge(cmp_clk));
   always @(p_dn or n_dn) if (running) judge(TIMING, at_edge(1'b0));
   always @(data or done) if (running) judge(TIMING, at_edge(1'b1));

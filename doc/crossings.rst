@@ -1,0 +1,744 @@
+Crossings and mismatch
+======================
+
+The sign-off corners pair slow transistors with the low supply, the cold end and high passives (ss_cold), and fast transistors with the high supply, the hot end and low passives (ff_hot). The specification's ranges allow other pairings, and some of them are harder on one block than either sign-off corner. We run each block's shortest bench once at these crossings, outside CI, and record every result here, failures too. The same page records two mismatch runs at the typical corner that are too long for CI: the eight levels of the whole converter, and the comparator's trip point against common mode.
+
+Both configurations (``sweeps/crossings.toml`` and ``sweeps/mismatch.toml``) take their cells and views from ``signoff/trova.toml``: xschem leaf cells and kit standard cells as transistors with estimated wire loads, except the comparator, which is simulated from its extracted layout. Every figure is simulated in ngspice through ``signoff sim`` and names its view. The tables are written by ``sweeps/record.py`` from the runs in ``build/crossings`` and ``build/mismatch``, so they show the last ``make crossings`` and ``make mismatch``.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Why it is run
+   * - ss_cold
+     - ss
+     - 1.62
+     - -20
+     - high
+     - slow and cold, for the blocks whose sign-off rows sit at another corner
+   * - ff_hot_1v62
+     - ff
+     - 1.62
+     - 110
+     - low
+     - fast and hot with the low supply, where the off sampling switches leak with the least gate drive
+   * - ff_hot_rc_high
+     - ff
+     - 1.98
+     - 110
+     - high
+     - fast transistors against slow passives
+   * - ss_cold_rc_low
+     - ss
+     - 1.62
+     - -20
+     - low
+     - slow transistors against fast passives
+   * - sf, fs
+     - sf, fs
+     - 1.8
+     - 27
+     - typical
+     - NMOS and PMOS skewed, which moves the common mode where the comparator's NMOS main pair hands over to its PMOS sub pair
+
+The blocks and their benches are listed below. The first four crossings are run on every block, and sf and fs on the comparator and the whole converter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - What it shows
+   * - sampling gate and tie
+     - sw_hold, tracking
+     - droop of the held top plates and charge injection at levels 0, 3, 4 and 7, and the tracking lag after a step from either rail
+   * - arrays
+     - top_cap
+     - fixed capacitance of each top plate in unit capacitors
+   * - comparator and latch
+     - cmp_cm
+     - wrong decisions at +-2 mV about the trip point and the decision time for 1 mV, from 0.03 V to VDD - 0.03 V, with the trip points recorded
+   * - header and logic
+     - vsw_droop
+     - worst drop of the switched logic supply over two frames, with the logic as kit gates
+   * - whole converter
+     - adc_levels
+     - worst error of the eight levels, logic through d_cosim
+
+The configuration is ``sweeps/crossings.toml``. It does not include the locked limits file, because that would bring the sign-off corners and every row of the converter with it. Its rows copy the limits of ``signoff/trova.toml`` and the specification's limits for the figures that these benches print. A row that sign-off holds at one corner because its figure is worst there (hold droop at ff_hot, header droop at ss_cold) is judged at every crossing. A row stated at the typical corner only (injection, offset shift and the nominal trip points) is a stretch row, so its figure is recorded at the crossings but judged nowhere.
+
+vsw_droop is the header's shortest bench. It is the supply-current bench (adc_power) cut to the two frames that follow the first sampling instant, and it measures only the drop of VSW below VDD.
+
+Results
+~~~~~~~
+
+Each row is one figure at one crossing. The run column gives the command that repeats it.
+
+.. begin crossings
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 20 20 17 22
+
+   * - Block
+     - Bench
+     - Crossing
+     - Figure (limit)
+     - Result
+     - Run (view)
+   * - sampling gate and tie
+     - sw_hold
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - hold_droop (at most 0.1 LSB)
+     - 0.003657 LSB, met
+     - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - sampling_injection (at most 0.1 LSB)
+     - 1.094 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - hold_droop (at most 0.1 LSB)
+     - 0.6958 LSB, missed
+     - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - sampling_injection (at most 0.1 LSB)
+     - 2.259 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - hold_droop (at most 0.1 LSB)
+     - 0.3943 LSB, missed
+     - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - sampling_injection (at most 0.1 LSB)
+     - 1.822 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - hold_droop (at most 0.1 LSB)
+     - 0.0001661 LSB, met
+     - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - sampling_injection (at most 0.1 LSB)
+     - 1.52 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - tracking
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - tracking (at most 0.25 LSB)
+     - 0.155 LSB, met
+     - ``signoff sim sweeps/crossings.toml tracking --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - tracking
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - tracking (at most 0.25 LSB)
+     - 0.0009478 LSB, met
+     - ``signoff sim sweeps/crossings.toml tracking --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - tracking
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - tracking (at most 0.25 LSB)
+     - 0.01021 LSB, met
+     - ``signoff sim sweeps/crossings.toml tracking --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - tracking
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - tracking (at most 0.25 LSB)
+     - 0.01881 LSB, met
+     - ``signoff sim sweeps/crossings.toml tracking --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - arrays
+     - top_cap
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - top_plate_n (at least 0.7, at most 1.3 u)
+     - 0.8909 u, met
+     - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - arrays
+     - top_cap
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - top_plate_p (at least 0.7, at most 1.3 u)
+     - -1.239 u, missed
+     - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - arrays
+     - top_cap
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - top_plate_n (at least 0.7, at most 1.3 u)
+     - 1.189 u, met
+     - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - arrays
+     - top_cap
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - top_plate_p (at least 0.7, at most 1.3 u)
+     - -0.1591 u, missed
+     - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - arrays
+     - top_cap
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - top_plate_n (at least 0.7, at most 1.3 u)
+     - 0.8639 u, met
+     - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - arrays
+     - top_cap
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - top_plate_p (at least 0.7, at most 1.3 u)
+     - -1.481 u, missed
+     - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - arrays
+     - top_cap
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - top_plate_n (at least 0.7, at most 1.3 u)
+     - 1.216 u, met
+     - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - arrays
+     - top_cap
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - top_plate_p (at least 0.7, at most 1.3 u)
+     - 0.1296 u, missed
+     - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - comparator_window (at most 0 decisions)
+     - 0 decisions, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - comparator_decision_time (at most 10 ns)
+     - 8.778 ns, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - comparator_offset_shift (at most 3 mV)
+     - 0.3 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - comparator_trip_0p39 (at least -1, at most 1 mV)
+     - 0 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - comparator_trip_0p52 (at least -1, at most 1 mV)
+     - 0 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - comparator_trip_15mv (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - comparator_trip_20mv (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - comparator_window (at most 0 decisions)
+     - 0 decisions, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - comparator_decision_time (at most 10 ns)
+     - 6.992 ns, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - comparator_offset_shift (at most 3 mV)
+     - 0.3 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - comparator_trip_0p39 (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - comparator_trip_0p52 (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - comparator_trip_15mv (at least -1, at most 1 mV)
+     - -0.5 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - comparator_trip_20mv (at least -1, at most 1 mV)
+     - -0.5 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - comparator_window (at most 0 decisions)
+     - 0 decisions, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - comparator_decision_time (at most 10 ns)
+     - 4.362 ns, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - comparator_offset_shift (at most 3 mV)
+     - 0.3 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - comparator_trip_0p39 (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - comparator_trip_0p52 (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - comparator_trip_15mv (at least -1, at most 1 mV)
+     - -0.3 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - comparator_trip_20mv (at least -1, at most 1 mV)
+     - -0.3 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - comparator_window (at most 0 decisions)
+     - 0 decisions, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - comparator_decision_time (at most 10 ns)
+     - 8.778 ns, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - comparator_offset_shift (at most 3 mV)
+     - 0.3 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - comparator_trip_0p39 (at least -1, at most 1 mV)
+     - 0 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - comparator_trip_0p52 (at least -1, at most 1 mV)
+     - 0 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - comparator_trip_15mv (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - comparator_trip_20mv (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - comparator_window (at most 0 decisions)
+     - 0 decisions, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - comparator_decision_time (at most 10 ns)
+     - 4.943 ns, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - comparator_offset_shift (at most 3 mV)
+     - 0.3 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - comparator_trip_0p39 (at least -1, at most 1 mV)
+     - 0 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - comparator_trip_0p52 (at least -1, at most 1 mV)
+     - 0 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - comparator_trip_15mv (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - comparator_trip_20mv (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - comparator_window (at most 0 decisions)
+     - 0 decisions, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - comparator_decision_time (at most 10 ns)
+     - 6.085 ns, met
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - comparator_offset_shift (at most 3 mV)
+     - 0.5 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - comparator_trip_0p39 (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - comparator_trip_0p52 (at least -1, at most 1 mV)
+     - -0.1 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - comparator_trip_15mv (at least -1, at most 1 mV)
+     - -0.5 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - comparator and latch
+     - cmp_cm
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - comparator_trip_20mv (at least -1, at most 1 mV)
+     - -0.5 mV, met (stretch)
+     - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - header and logic
+     - vsw_droop
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - header_droop (at most 30 mV)
+     - 7.53 mV, met
+     - ``signoff sim sweeps/crossings.toml vsw_droop --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - header and logic
+     - vsw_droop
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - header_droop (at most 30 mV)
+     - 9.07 mV, met
+     - ``signoff sim sweeps/crossings.toml vsw_droop --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - header and logic
+     - vsw_droop
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - header_droop (at most 30 mV)
+     - 12.62 mV, met
+     - ``signoff sim sweeps/crossings.toml vsw_droop --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - header and logic
+     - vsw_droop
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - header_droop (at most 30 mV)
+     - 7.529 mV, met
+     - ``signoff sim sweeps/crossings.toml vsw_droop --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - levels_corners (at most 2 LSB)
+     - 0.38 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - levels_corners (at most 2 LSB)
+     - 1.62 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - levels_corners (at most 2 LSB)
+     - 0.729 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - levels_corners (at most 2 LSB)
+     - 0.62 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - levels_corners (at most 2 LSB)
+     - 0.62 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - levels_corners (at most 2 LSB)
+     - 0.729 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels --corner fs`` (extracted trova_comparator, schematic elsewhere)
+
+.. end crossings
+
+.. begin crossings summary
+
+Of 38 judged figures at the crossings, 32 met their limits, 6 missed them and 0 gave no value. Of 34 figures recorded against a limit stated at the typical corner (stretch rows), 4 lay outside it and 0 gave no value.
+
+Missed at the crossings:
+
+- hold_droop at ff_hot_1v62: 0.6958 LSB (at most 0.1 LSB)
+- hold_droop at ff_hot_rc_high: 0.3943 LSB (at most 0.1 LSB)
+- top_plate_p at ss_cold: -1.239 u (at least 0.7, at most 1.3 u)
+- top_plate_p at ff_hot_1v62: -0.1591 u (at least 0.7, at most 1.3 u)
+- top_plate_p at ff_hot_rc_high: -1.481 u (at least 0.7, at most 1.3 u)
+- top_plate_p at ss_cold_rc_low: 0.1296 u (at least 0.7, at most 1.3 u)
+
+.. end crossings summary
+
+The codes of the eight levels at each crossing of adc_levels were as follows (VIN = (0.02 + 0.96 k/7) VREF).
+
+.. begin crossings codes
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level k
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - VIN / LSB
+     - 5.12
+     - 40.23
+     - 75.34
+     - 110.45
+     - 145.55
+     - 180.66
+     - 215.77
+     - 250.88
+   * - ss_cold
+     - 5
+     - 40
+     - 75
+     - 110
+     - 145
+     - 180
+     - 215
+     - 250
+   * - ff_hot_1v62
+     - 6
+     - 40
+     - 75
+     - 110
+     - 145
+     - 181
+     - 216
+     - 252
+   * - ff_hot_rc_high
+     - 5
+     - 40
+     - 75
+     - 110
+     - 145
+     - 180
+     - 216
+     - 251
+   * - ss_cold_rc_low
+     - 4
+     - 40
+     - 75
+     - 110
+     - 145
+     - 180
+     - 215
+     - 251
+   * - sf
+     - 5
+     - 40
+     - 75
+     - 110
+     - 145
+     - 180
+     - 215
+     - 251
+   * - fs
+     - 5
+     - 40
+     - 75
+     - 110
+     - 145
+     - 180
+     - 216
+     - 251
+
+.. end crossings codes
+
+The crossings found one block that needed mending. The logic supply's droop was held at ss_cold only, where the header is weakest, but vsw_droop gave 52.1 mV at ff_hot (1.98 V, 110 C), where the logic's edges are sharpest, against the 30 mV design limit. The header was widened from 60 to 200 um and the decoupling doubled to 64 decap_12 (doc/failures.rst), and row header_droop of ``signoff/trova.toml`` now holds at ff_hot as well as ss_cold. The other misses above are on rows that stay open in ``signoff/pending``: the hold droop of the sampling PMOS, and the P side's capacitance, which is short of 256 units on purpose to take up the gate's injection.
+
+Mismatch of the whole converter
+-------------------------------
+
+adc_levels runs at tt with ten mismatch samples (seeds 1 to 10, device mismatch only, no process variation). The row ``levels_mismatch`` in ``sweeps/mismatch.toml`` is a stretch row against the typical row's 1 LSB, so it records the yield and gates nothing. The error of a level is the distance of its input from the centre of its code, and the spread is the largest minus the smallest code over the samples.
+
+.. begin levels mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level k
+     - VIN / LSB
+     - Codes
+     - Worst error (LSB)
+     - Spread of codes (LSB)
+     - Sigma of error (LSB)
+   * - 0
+     - 5.12
+     - 2 to 10
+     - 5.38
+     - 8
+     - 2.32
+   * - 1
+     - 40.23
+     - 38 to 43
+     - 3.27
+     - 5
+     - 1.55
+   * - 2
+     - 75.34
+     - 73 to 78
+     - 3.16
+     - 5
+     - 1.42
+   * - 3
+     - 110.45
+     - 108 to 112
+     - 2.05
+     - 4
+     - 1.08
+   * - 4
+     - 145.55
+     - 144 to 147
+     - 1.95
+     - 3
+     - 1.06
+   * - 5
+     - 180.66
+     - 179 to 182
+     - 1.84
+     - 3
+     - 0.94
+   * - 6
+     - 215.77
+     - 215 to 216
+     - 0.73
+     - 1
+     - 0.52
+   * - 7
+     - 250.88
+     - 250 to 251
+     - 0.62
+     - 1
+     - 0.32
+
+Run: ``signoff sim sweeps/mismatch.toml adc_levels --corner tt`` (10 fixed-seed samples), extracted trova_comparator, schematic elsewhere. 1 of 10 samples kept every level within 1 LSB, and the worst level of the worst sample was 5.38 LSB off.
+
+.. end levels mismatch
+
+The error grows toward the bottom of the range. Level 0 takes its last decisions at about 20 mV of common mode, where the comparator's offset under mismatch has a sigma of about 13 mV, or 2 LSB (next section), against 3.2 mV at mid-supply. The top levels decide near mid-supply and stay within one code. The specification's rows hold at nominal matching, so this is a record of yield, and it is the offset that the behavioural model has to carry.
+
+Comparator offset against common mode
+-------------------------------------
+
+The bench ``cmp_trip_cm`` (``sweeps/cmp_trip_cm.py``) uses the comparator testbench of cmp_cm, with the same sources, loads and bisection to 0.1 mV, and finds the trip point of one mismatch sample at six common modes: 0.03, 0.2 and 0.45 V, VDD/2, VDD - 0.4 V and VDD - 0.03 V. It runs at tt with 30 samples (seeds 1 to 30). The spread of a sample is its largest minus its smallest trip point over the six common modes. The specification limits that spread to 3 mV at nominal matching only, so under mismatch the stretch row ``comparator_trip_spread_mismatch`` records it against the same 3 mV and gates nothing.
+
+The table of each sample (common mode in volts against trip point in millivolts) is kept in ``build/mismatch/comparator_trips/sample_NN.txt`` for the model.
+
+.. begin trip mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode (V)
+     - Mean trip point (mV)
+     - Sigma of trip point (mV)
+   * - 0.03
+     - -3.86
+     - 13.24
+   * - 0.20
+     - -1.20
+     - 7.09
+   * - 0.45
+     - -0.23
+     - 5.71
+   * - 0.90
+     - -0.02
+     - 3.21
+   * - 1.40
+     - +0.56
+     - 7.79
+   * - 1.77
+     - +0.97
+     - 11.01
+
+Run: ``signoff sim sweeps/mismatch.toml cmp_trip_cm --corner tt`` (30 fixed-seed samples), extracted trova_comparator, schematic elsewhere. The worst spread over common mode was 38.90 mV (sample 8). The spread averaged 16.65 mV with a sigma of 7.67 mV.
+
+.. end trip mismatch
+
+Running the sweeps
+------------------
+
+``make crossings`` runs every bench at each of its crossings, three runs at a time, and then rewrites the tables above. ``CROSSING_BENCHES="sw_hold adc_levels"`` limits it to some benches, and the tables then take the other benches from their last runs. Each run is in ``build/crossings/BENCH/CROSSING`` with its log beside it. A missed limit is recorded and does not stop the target, but a run that gives no value makes it fail. With three runs at a time the whole target takes about 25 minutes, most of it in the six adc_levels runs.
+
+``make mismatch`` runs both mismatch benches with three samples at a time and rewrites the two mismatch sections. It fails if any sample gave no value. ``MISMATCH_BENCHES=adc_levels`` reruns one of the two, and the other section is then rewritten from its last run. The ten adc_levels samples take about 15 minutes and the 30 comparator samples about 3 minutes.

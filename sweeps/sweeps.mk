@@ -1,0 +1,26 @@
+# sweeps outside CI: each block at the crossings, and mismatch at tt
+
+SWEEP_JOBS ?= 3
+CROSSING_BENCHES ?=
+MISMATCH_BENCHES ?= cmp_trip_cm adc_levels
+
+.PHONY: crossings mismatch
+
+# A run whose row is missed exits non-zero too, so exit codes are only logged.
+# record.py then fails the target for any figure that no run gave.
+crossings: all layout
+	@mkdir -p build/crossings
+	$(PYTHON) sweeps/record.py pairs sweeps/crossings.toml $(CROSSING_BENCHES) > build/crossings/pairs.txt
+	xargs -P $(SWEEP_JOBS) -L 1 sh -c 'signoff sim sweeps/crossings.toml "$$0" --corner "$$1" -j 1 \
+	  --out "build/crossings/$$0/$$1" > "build/crossings/$$0.$$1.log" 2>&1; \
+	  echo "$$0 at $$1: exit status $$?"' < build/crossings/pairs.txt
+	$(PYTHON) sweeps/record.py crossings sweeps/crossings.toml build/crossings doc/crossings.rst
+
+mismatch: all layout
+	@mkdir -p build/mismatch
+	for bench in $(MISMATCH_BENCHES); do \
+	  signoff sim sweeps/mismatch.toml $$bench --corner tt -j $(SWEEP_JOBS) \
+	    --out build/mismatch/$$bench > build/mismatch/$$bench.log 2>&1; \
+	  echo "$$bench: exit status $$?"; \
+	done
+	$(PYTHON) sweeps/record.py mismatch sweeps/mismatch.toml build/mismatch doc/crossings.rst

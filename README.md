@@ -9,11 +9,11 @@ TROVA is an 8-bit, 2 MS/s single-ended SAR ADC hard macro for SKY130 (sky130A). 
                                  |             INN ------^        ^ CMPCLK                              |
    VREF --[trova_tie]--TOP_N--+  |              |                 |                                     v
                               |  |              |        +----------------+     +-------------------------+
-                  [trova_cdac N] [trova_cdac P] |        | trova_aon      |<--->| trova_sar (SystemVerilog)|
+                 [trova_cdac N] [trova_cdacp P] |        | trova_aon      |<--->| trova_sar (SystemVerilog)|
                               |  |              |        | header, clamps,|     | on the switched supply  |
               [trova_dacdrv N] [trova_dacdrv P] <--------| reset sync,    |     +-------------------------+
                               ^  ^   (from VREF)         | clock gate     |<-- CLK, EN
-                           NDN    PDN, SAMPLE            +----------------+--> DATA[7:0], DONE
+                      NDN, TIE    PDN, SAMPLE            +----------------+--> DATA[7:0], DONE
 ```
 
 ## Ports
@@ -29,56 +29,86 @@ TROVA is an 8-bit, 2 MS/s single-ended SAR ADC hard macro for SKY130 (sky130A). 
 | DATA[7:0] | output | code of the last completed conversion, straight binary; low in power-down |
 | DONE | output | high for one cycle when DATA takes a new code, and never for a conversion cut short by EN |
 
-After EN rises the logic leaves reset two clock edges later and starts a frame. Its first DONE carries the code of that first frame. Tracking lasts 146 ns (c11 falling edge to c3 rising edge), and the eight decisions take one cycle each from c4 to c11.
+After EN rises the logic leaves reset two clock edges later and starts a frame. Its first DONE carries the code of that first frame. TOP_P tracks VIN for 167 ns, from the falling edge of c11 to the falling edge of c3, where the N array takes its first step. TOP_N is let go half a cycle earlier, at the rising edge of c3, so that VREF does not refill that step. The first frame after EN tracks for 146 ns, since it starts at a rising edge. The eight decisions take one cycle each from c4 to c11.
+
+The source driving VIN may have up to 1 kOhm. The sampling gate is a plain transmission gate of LVT devices (NMOS 60/0.15 um with a 45 um NMOS dummy, PMOS 32/0.6 um), sized so that TOP_P settles within 0.25 LSB of the source after a step from either rail at every corner.
+
+TROVA has no feedback amplifier and no self-biased block. The comparator is dynamic, the reference is the supply and no bias current is drawn, so no stability or start-up row applies.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells and kit standard cells as transistors, no layout extracted), simulated in ngspice by `signoff run signoff/trova.toml` at each corner the row names. The logic runs in Icarus through d_cosim in adc_levels and as kit gates (Yosys netlist) in adc_power and adc_powerdown. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C).
+The figures below are from `signoff run signoff/trova.toml` at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels, and as kit gates (Yosys netlist) in adc_power, adc_powerdown and adc_levels_gates.
 
-| Figure | Limit | Result | Bench, corner |
-|---|---|---|---|
-| Eight levels, worst error, typical | at most 1 LSB | 0.73 LSB | adc_levels, tt |
-| Eight levels, worst error, every corner | at most 2 LSB | 0.73 / 1.16 / 0.84 LSB | adc_levels, tt / ss_cold / ff_hot |
-| Supply current at 2 MS/s (VDD 16.2 uA, VREF 20.5 uA) | at most 60 uA | 36.7 uA | adc_power, tt |
-| Power-down current, CLK running | at most 2 uA | 0.49 uA | adc_powerdown, ff_hot |
-| First conversion after EN rises (levels 0 and 7) | at most 2 LSB | 1.62 LSB | adc_powerdown, ff_hot |
-| Comparator wrong decisions at +-2 mV, 0.03 V to VDD - 0.03 V | 0 | 0 at every corner | cmp_cm, all |
-| Comparator trip-point spread over common mode, nominal matching | at most 3 mV | 0 mV (within the 0.1 mV search step) | cmp_cm, tt |
-| Comparator offset sigma at VDD/2, 30 fixed-seed samples | at most 4 mV | 2.74 mV | cmp_offset, tt |
-| Comparator decision time for 1 mV (design limit) | at most 10 ns | 3.7 to 6.5 ns | cmp_cm, all |
-| Fixed part of TOP_N / TOP_P in units (design limit) | 0.7 to 1.3 u | 0.95 to 1.18 / 0.95 to 1.23 u | top_cap, all |
-| Flip-flops of the logic (design limit) | at most 24 | 24 | adc_power, tt |
-| Drop of the logic supply VSW (design limit) | at most 30 mV | 20.1 mV | adc_power, ss_cold |
-| Hold droop of the top plates, levels 0, 3, 4 and 7 (design limit) | at most 0.1 LSB | 0.41 LSB, unmet | sw_hold, ff_hot at 1.62 V |
-| Charge injection of the sampling switches (design limit) | at most 0.1 LSB | 0.67 LSB, unmet | sw_hold, tt |
+| Figure | Limit | Result | View | Bench, corner |
+|---|---|---|---|---|
+| Eight levels, worst error, typical | at most 1 LSB | 0.73 LSB | schematic, extracted comparator | adc_levels, tt |
+| Eight levels, worst error, every corner | at most 2 LSB | 0.73 / 0.38 / 1.62 LSB | schematic, extracted comparator | adc_levels, tt / ss_cold / ff_hot |
+| Supply current at 2 MS/s (VDD 18.5 uA, VREF 20.6 uA) | at most 60 uA | 39.1 uA | schematic, extracted comparator | adc_power, tt |
+| Power-down current, CLK running | at most 2 uA | 0.43 uA | schematic, extracted comparator | adc_powerdown, ff_hot |
+| First conversion after EN rises (levels 0 and 7) | at most 2 LSB | 1.62 LSB | schematic, extracted comparator | adc_powerdown, ff_hot |
+| Comparator wrong decisions at +-2 mV, 0.03 V to VDD - 0.03 V | 0 | 0 at every corner | extracted | cmp_cm, all; also `signoff/trova_comparator.toml` |
+| Comparator trip-point spread over common mode, nominal matching | at most 3 mV | 0.3 mV | extracted | cmp_cm, tt |
+| Comparator offset sigma at VDD/2, 30 fixed-seed samples | at most 4 mV | 3.21 mV | extracted | cmp_offset, tt |
+| Comparator nominal trip point at 15 mV, 20 mV, 0.39 V and 0.52 V (design limit) | within 1 mV | -0.1 to 0 mV | extracted | cmp_cm, tt |
+| Comparator decision time for 1 mV (design limit) | at most 10 ns | 4.4 to 8.8 ns | extracted | cmp_cm, all |
+| Tracking after a step from either rail, 1 kOhm source (design limit) | at most 0.25 LSB | 0.155 LSB | schematic | tracking, all (worst at ss_cold) |
+| Fixed part of TOP_N in units (design limit) | 0.7 to 1.3 u | 0.89 to 1.17 u | schematic, extracted comparator | top_cap, all |
+| Fixed part of TOP_P in units (design limit) | 0.7 to 1.3 u | -1.24 to -0.21 u, unmet on purpose | schematic, extracted comparator | top_cap, all |
+| Flip-flops of the logic (design limit) | at most 24 | 24 | netlist | adc_power, tt |
+| Drop of the logic supply VSW (design limit) | at most 30 mV | 7.5 / 12.5 mV | schematic | adc_power, ss_cold / ff_hot |
+| Hold droop of the top plates, levels 0, 3, 4 and 7 (design limit) | at most 0.1 LSB | 0.70 LSB, unmet | schematic, extracted comparator | sw_hold, ff_hot at 1.62 V |
+| Charge injection of the sampling switches (design limit) | at most 0.1 LSB | 1.71 LSB, unmet | schematic, extracted comparator | sw_hold, tt |
+
+The comparator's trip-point rows and its spread over common mode read 0 mV on the schematic, where the two halves are identical, and mean something only on the extracted netlist, which is what they are judged on. The drawn comparator measures 17.2 x 19.9 um (342 um2), and `signoff run signoff/trova_comparator.toml` judges it alone: DRC, LVS against the schematic, and the window row at all three corners on its extracted netlist, with two planted layout faults.
 
 The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF) were as follows.
 
 | Level k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | VIN / LSB | 5.12 | 40.23 | 75.34 | 110.45 | 145.55 | 180.66 | 215.77 | 250.88 |
-| code, tt | 4 | 39 | 75 | 110 | 145 | 180 | 216 | 251 |
-| code, ss_cold | 5 | 40 | 75 | 110 | 144 | 179 | 215 | 250 |
-| code, ff_hot | 5 | 39 | 74 | 110 | 145 | 181 | 216 | 251 |
+| code, tt | 5 | 40 | 75 | 110 | 145 | 180 | 216 | 251 |
+| code, ss_cold | 5 | 40 | 75 | 110 | 145 | 180 | 215 | 250 |
+| code, ff_hot | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
+| code, ff_hot, kit-gate logic (`make levels_gates`) | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
 
-The sampling switch sets most of the remaining error. Its PMOS injects charge that grows with the input (-0.26 LSB at level 0 to +0.67 LSB at level 7 at tt), which is why the outer levels read one code out at tt. At ss_cold the switch tracks slowly near 1 V, where both of its devices are weak, so levels 4 and 5 read one code low. Two design limits of the switch are not met and are listed in `signoff/pending`, together with the parts not built yet: the behavioural model, the logic testbench and reset test, the OpenROAD flow, the drawn comparator and the four planted faults. `doc/failures.rst` records the attempts, and `doc/design_review.rst` maps each review finding to the run that covers it.
+The sampling gate sets most of the remaining error. Its PMOS is wide enough to track near 1 V at ss_cold, where neither device has much overdrive, so its channel charge near VDD is large (1.71 LSB at level 7 at tt). A PMOS dummy would cancel it, but its own channel appears and vanishes as TOP_P passes about 0.8 V, which bends the transfer curve. Instead the P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take the injection up. This leaves TOP_P short of 256 units on purpose, and it cannot follow the injection's spread over the corners, which is why level 7 reads 252 at ff_hot. The PMOS also leaks with VIN near VDD at ff_hot. Three design limits (hold droop, injection and the TOP_P capacitance) are not met and are listed in `signoff/pending` with their attempts in `doc/failures.rst`, together with the parts not built yet: the behavioural model, the logic testbench and reset test, the OpenROAD flow and two planted faults that need them. `doc/design_review.rst` maps each review finding to the run that covers it, and `doc/crossings.rst` records the crossing corners and the mismatch runs. Under mismatch (10 fixed-seed samples at tt) only 1 of 10 samples keeps every level within 1 LSB, and level 0 reads 2 to 10 against 5, because the comparator's offset near ground has a sigma of about 13 mV. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate.
+
+## Testbenches
+
+| Bench | Purpose | View | Corners | Time (longest corner) |
+|---|---|---|---|---|
+| adc_levels | eight levels, 0 to 7, in an order with large steps; logic in Icarus | schematic, extracted comparator | all | 5.3 min |
+| adc_levels_gates | the same with the logic as kit gates (`make levels_gates`, not in CI) | schematic, extracted comparator | ff_hot | about 9 min |
+| adc_power | average VDD and VREF current over whole frames, logic as kit gates; VSW droop | schematic, extracted comparator | tt, ss_cold, ff_hot | 8.5 min |
+| adc_powerdown | power-down current with CLK running, and the first code after EN rises | schematic, extracted comparator | ff_hot | 10.3 min |
+| cmp_cm | comparator and latch: trip point from 15 mV to VDD - 0.03 V, decisions at +-2 and +-1 mV | extracted | all | 4.9 min |
+| cmp_offset | comparator trip point at VDD/2, 30 fixed-seed mismatch samples | extracted | tt | 0.1 min a sample |
+| sw_hold | injection and droop of the top plates at levels 0, 3, 4 and 7 | schematic, extracted comparator | tt, ff_hot at 1.62 and 1.98 V | 2.1 min |
+| top_cap | fixed capacitance of TOP_N and TOP_P in units | schematic, extracted comparator | all | 0.4 min |
+| tracking | TOP_P against the open-circuit source after steps from either rail to 35 to 80 % of VDD | schematic, extracted comparator | all | 2.6 min |
+| vsw_droop | logic supply droop over two frames (`make crossings` only) | schematic, extracted comparator | crossings | about 3 min |
+| cmp_trip_cm | comparator trip point at six common modes, 30 samples (`make mismatch` only) | extracted | tt | about 3 min |
+
+Times are from one run of `signoff run signoff/trova.toml` on 8 cores with other work beside it. The tests of the logic and of every measurement script run with `make test`.
 
 ## Source
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: trova_tgate, trova_tie, trova_cdac, trova_dacdrv (with its generator), trova_comparator, trova_srlatch |
+| xschem/ | leaf cells: trova_tgate, trova_tie, trova_cdac, trova_cdacp (the P array), trova_dacdrv (with its generator), trova_comparator, trova_srlatch |
 | spice/ | trova_core (hand-written, joins the leaves), trova_aon (always-on kit cells and header), trova_sar_cosim (the logic through d_cosim) |
 | rtl/ | trova_sar control logic and its d_cosim wrapper |
 | logic/ | synthesis to sky130_fd_sc_hd and the generator of the logic's SPICE netlist |
 | benches/ | ngspice testbenches and their Python measurement scripts |
-| signoff/ | sign-off configuration, the copy of the specification's limits, and the list of open items |
-| tests/ | pytest tests of the logic and of every measurement script |
-| doc/ | design review and the log of design failures |
+| layout/ | the comparator's Magic Tcl layout script (`make layout`) and its make fragment; `make layout_png` renders doc/trova_comparator.png |
+| signoff/ | sign-off configurations of the converter and of the drawn comparator, the copies of the specification's limits, and the list of open items |
+| sweeps/ | crossing corners and mismatch runs outside CI (`make crossings`, `make mismatch`) and the script that records them in doc/crossings.rst |
+| tests/ | pytest tests of the logic and of every measurement script; planted faults under tests/faults/ |
+| doc/ | design review, the log of design failures, the crossing and mismatch record, and the comparator's layout picture |
 
 ## Getting started
 
-TROVA needs the tools of the `chip` machine on its PATH (xschem, ngspice 45 with the d_cosim Icarus runner, Icarus Verilog, Yosys, Python 3 with numpy), the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+TROVA needs the tools of the `chip` machine on its PATH (xschem, Magic, ngspice 45 with the d_cosim Icarus runner, Icarus Verilog, Yosys, Python 3 with numpy, and KLayout's Python module for the layout picture), the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The eight input levels at the typical corner, printing the code and error of each:
 
@@ -88,4 +118,11 @@ The tests of the logic and of the measurement scripts:
 
     python3 -m pip install pytest matplotlib && make test
 
-CI (`.ci/run`) builds everything from source, runs the tests, then runs `signoff run signoff/trova.toml` whole at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and prints the open items.
+Other targets, none of them part of CI:
+
+    make levels_gates   # the eight levels with the logic as kit gates, at ff_hot
+    make crossings      # each block's shortest bench at the crossing corners, into doc/crossings.rst
+    make mismatch       # the converter (10 samples) and the comparator's trip against common mode (30)
+    make layout_png     # the picture of the comparator layout
+
+CI (`.ci/run`) builds everything from source (cell netlists, logic and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and on `signoff/trova_comparator.toml`, prints the open items and the longest bench, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.

@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fixed capacitance of TOP_N | at least 0.7, at most 1.3 | 1.2249 | u | slow | 1.2249 | 1.2249 | met on the schematic |
+| Fixed capacitance of TOP_P | at least 0.7, at most 1.3 | 1.2969 | u | slow | 1.2969 | 1.2969 | met on the schematic |
