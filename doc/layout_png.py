@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 # Drawing layers worth seeing at this scale: wells, diffusion, poly, li and metals
-LAYERS = ["64/20", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20"]
+LAYERS = ["64/20", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20"]
 
 
 def render(gds, png, width=900):

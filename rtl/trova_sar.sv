@@ -4,10 +4,11 @@
 // We run one 12-cycle conversion frame after another: four cycles of tracking,
 // then eight decisions read from the comparator at the falling edges of c4 to
 // c11. TOP_N is let go at the rising edge of c3 and TOP_P at its falling edge,
-// where the N array takes its first step. The frame counter is a six-bit Johnson counter, so one flop changes per
-// edge and every DAC control is a single gate of at most three flop outputs,
-// which keeps the analog controls free of decode glitches. The finished code is
-// moved into DATA at c0 through a clock gate.
+// where the N array takes its first step. The frame counter is a six-bit
+// Johnson counter, so one flop changes per edge and every DAC control is a
+// single gate of at most three flop outputs, which keeps the analog controls
+// free of decode glitches. The finished code is moved into DATA at c0 through a
+// clock gate.
 module trova_sar (
   input  logic       clk,
   input  logic       rst_n,

@@ -24,7 +24,7 @@ xtieb TIE VSS VSS VDD VDD TIEB sky130_fd_sc_hd__inv_1
 xtie VREF TOPN TIEB VDD trova_tie
 
 * arrays and drivers
-* The P array's 128-unit capacitor never switches, so its driver input is tied low.
+* The P array's largest capacitor never switches, so its driver input is tied low.
 xcdacp TOPP BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 VSS trova_cdacp
 xdrvp VSS PDN[6] PDN[5] PDN[4] PDN[3] PDN[2] PDN[1] PDN[0]
 + BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 VREF VSS trova_dacdrv
