@@ -29,7 +29,7 @@ TROVA is an 8-bit, 2 MS/s single-ended SAR ADC hard macro for SKY130 (sky130A). 
 | DATA[7:0] | output | code of the last completed conversion, straight binary; low in power-down |
 | DONE | output | high for one cycle when DATA takes a new code, and never for a conversion cut short by EN |
 
-After EN rises the logic leaves reset two clock edges later and starts a frame. Its first DONE carries the code of that first frame. TOP_P tracks VIN for 167 ns, from the falling edge of c11 to the falling edge of c3, where the N array takes its first step. TOP_N is let go half a cycle earlier, at the rising edge of c3, so that VREF does not refill that step. The first frame after EN tracks for 146 ns, since it starts at a rising edge. The eight decisions take one cycle each from c4 to c11.
+After EN rises the logic leaves reset two clock edges later and starts a frame. Its first DONE carries the code of that first frame. TOP_P tracks VIN for 167 ns, from the falling edge of c11 to the falling edge of c3, where the N array takes its first step. TOP_N is let go half a cycle earlier, at the rising edge of c3, so that VREF does not refill that step. The first frame after EN tracks for about 145 ns (3.5 cycles), since it starts at a rising edge. The eight decisions take one cycle each from c4 to c11.
 
 The source driving VIN may have up to 1 kOhm. The sampling gate is a plain transmission gate of LVT devices (NMOS 60/0.15 um with a 45 um NMOS dummy, PMOS 32/0.6 um), sized so that TOP_P settles within 0.25 LSB of the source after a step from either rail at every corner.
 
@@ -78,7 +78,7 @@ The sampling gate sets most of the remaining error. Its PMOS is wide enough to t
 | Bench | Purpose | View | Corners | Time (longest corner) |
 |---|---|---|---|---|
 | adc_levels | eight levels, 0 to 7, in an order with large steps; logic in Icarus | schematic, extracted comparator | all | 5.3 min |
-| adc_levels_gates | the same with the logic as kit gates (`make levels_gates`, not in CI) | schematic, extracted comparator | ff_hot | about 9 min |
+| adc_levels_gates | the same with the logic as kit gates (`make levels_gates`, not in CI) | schematic, extracted comparator | ff_hot | about 12 min |
 | adc_power | average VDD and VREF current over whole frames, logic as kit gates; VSW droop | schematic, extracted comparator | tt, ss_cold, ff_hot | 8.5 min |
 | adc_powerdown | power-down current with CLK running, and the first code after EN rises | schematic, extracted comparator | ff_hot | 10.3 min |
 | cmp_cm | comparator and latch: trip point from 15 mV to VDD - 0.03 V, decisions at +-2 and +-1 mV | extracted | all | 4.9 min |
