@@ -2,7 +2,7 @@ TROVA top-plate fixed capacitance in units
 .include $ROOT/spice/trova_core.spice
 .include $ROOT/spice/trova_aon.spice
 
-.param ttie=146n tsample={146n + 20.8n} tn={146n + 20.8n} tp={250n}
+.param ttie=146n tsample={146n + 20.8n} tp={250n}
 
 vsupply supply 0 {vdd}
 rvdd supply vdd 10
@@ -18,7 +18,7 @@ ven en 0 {vdd}
 * logic-side controls through kit buffers on the switched supply
 vtie tiesrc 0 pwl(0 {vdd} {ttie} {vdd} {ttie + 0.2n} 0)
 vsample samplesrc 0 pwl(0 {vdd} {tsample} {vdd} {tsample + 0.2n} 0)
-vn7 n7src 0 pwl(0 0 {tn} 0 {tn + 0.2n} {vdd})
+vn7 n7src 0 pwl(0 0 {tsample} 0 {tsample + 0.2n} {vdd})
 vp6 p6src 0 pwl(0 0 {tp} 0 {tp + 0.2n} {vdd})
 xbtie tiesrc 0 0 vsw vsw ltie sky130_fd_sc_hd__buf_2
 xbsample samplesrc 0 0 vsw vsw lsample sky130_fd_sc_hd__buf_2

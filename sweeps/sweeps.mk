@@ -8,7 +8,7 @@ MISMATCH_BENCHES ?= cmp_trip_cm adc_levels
 
 # A run whose row is missed exits non-zero too, so exit codes are only logged.
 # record.py then fails the target for any figure that no run gave.
-crossings: all layout
+crossings: all
 	@mkdir -p build/crossings
 	$(PYTHON) sweeps/record.py pairs sweeps/crossings.toml $(CROSSING_BENCHES) > build/crossings/pairs.txt
 	xargs -P $(SWEEP_JOBS) -L 1 sh -c 'signoff sim sweeps/crossings.toml "$$0" --corner "$$1" -j 1 \
@@ -16,7 +16,7 @@ crossings: all layout
 	  echo "$$0 at $$1: exit status $$?"' < build/crossings/pairs.txt
 	$(PYTHON) sweeps/record.py crossings sweeps/crossings.toml build/crossings doc/crossings.rst
 
-mismatch: all layout
+mismatch: all
 	@mkdir -p build/mismatch
 	for bench in $(MISMATCH_BENCHES); do \
 	  signoff sim sweeps/mismatch.toml $$bench --corner tt -j $(SWEEP_JOBS) \
