@@ -136,3 +136,18 @@ Time step of the current benches
 --------------------------------
 
 With a largest time step of 0.5 ns, adc_power read the average current 6 % high against a 0.02 ns reference. At 0.1 ns it is within 0.5 %, so the converter benches keep 0.1 ns.
+
+Model with fixed plate capacitance and a transient leakage rate
+---------------------------------------------------------------
+
+The first cut of the behavioural model took each top plate's fixed part from top_cap (one step at mid-supply) and a leakage rate from a transient of the held plate with the pin at the held level and the code's bottom plates switched. On the eight levels it agreed with the transistors at tt, but was one code off at ss_cold (levels 4 and 7) and at ff_hot (levels 6 and 7). Reading TOP_P - TOP_N at each comparator clock in both showed two causes. TOP_P's capacitance is not constant: at tt it falls from 255.0 u at 0 V to 254.0 u at mid-supply and 253.0 u at VDD (AC at the held plate), so near the top of the range the first P step is about 0.3 LSB larger than a mid-supply figure gives. And in the converter the pin moves to the next level while the plate is held, so at ff_hot the gate's leakage follows the next input, up to 0.76 uA with the pin near VDD and the plate near VSS. The transient's rate also read about 3 mV/us at ss_cold, where leakage at -20 C is far smaller, so it held some slow settling as well. The model now keeps each plate's charge, solves its voltage from a capacitance table against voltage (AC, 19 points), and adds the DC leakage of the off gate against pin and plate voltage and of the tie against plate voltage. On the same runs it then agreed at tt and ss_cold and was one code off at ff_hot, at level 0, whose b1 decision lies 0.1 LSB from its threshold there. The plates still differ by 0.1 to 0.2 LSB during the conversion at ff_hot, which we put down to the comparator's kickback on the floating plates; the model leaves it out.
+
+Model testbench reading its first input twice
+---------------------------------------------
+
+The model's testbench counted SAMPLE going from x to 0 at time zero as a sampling instant, so the first conversion took the second input and the codes came out one level late. RST_N also started at 0 without an edge, so the counter stayed x until the first clock edge and CMPCLK made one spurious decision. RST_N now starts from x, so the asynchronous reset acts at time zero, and only a SAMPLE falling edge with RST_N high counts.
+
+Nested DC sweep under HSPICE compatibility
+------------------------------------------
+
+The model bench's leakage table was first a nested DC sweep of the plate and the pin on a 25 mV grid (5,300 points). Under the kit's start-up setting (ngbehavior=hsa) this took 4 minutes against 25 s without it. The bench now runs one sweep of the plate for each of 21 pin voltages, closer together near the rails, which takes about 70 s.

@@ -1,10 +1,10 @@
-# sweeps outside CI: each block at the crossings, and mismatch at tt
+# sweeps outside CI: each block at the crossings, mismatch at tt, and the model's linearity
 
 SWEEP_JOBS ?= 3
 CROSSING_BENCHES ?=
 MISMATCH_BENCHES ?= cmp_trip_cm adc_levels
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch linearity
 
 # A run whose row is missed exits non-zero too, so exit codes are only logged.
 # record.py then fails the target for any figure that no run gave.
@@ -24,3 +24,11 @@ mismatch: all
 	  echo "$$bench: exit status $$?"; \
 	done
 	$(PYTHON) sweeps/record.py mismatch sweeps/mismatch.toml build/mismatch doc/crossings.rst
+
+# the model bench at each corner, then the model's ramp, sine and the mismatch trip tables
+linearity: all
+	@mkdir -p build/linearity
+	printf '%s\n' tt ss_cold ff_hot | xargs -P 3 -I{} sh -c 'signoff sim signoff/trova.toml model \
+	  --corner {} -j 1 --out build/linearity/{} > build/linearity/{}.log 2>&1; \
+	  echo "model at {}: exit status $$?"'
+	$(PYTHON) sweeps/linearity.py build/linearity build/mismatch/comparator_trips doc/linearity.rst

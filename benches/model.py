@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at this corner, the eight levels on transistors, then the model in Icarus."""
+
+import concurrent.futures
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cmp_cm  # noqa: E402
+import cmp_noise  # noqa: E402
+import cmpmeasure  # noqa: E402
+import levels  # noqa: E402
+import modelmeasure  # noqa: E402
+from adcmeasure import codes_at_done, read_wrdata  # noqa: E402
+
+ROOT = Path.cwd()
+NOISE_COMMON_MODES = (0.015, 0.03, 0.2, 0.39, 0.6, 0.9)
+SINE_CYCLES = 1949
+SINE_COUNT = 4096
+NOISE_SEED = 7
+
+# sampling run: the tie opens at c3 rising, the gate and the N array's first
+# step at c3 falling; the plates are read 15 ns after each is let go
+T_START = 10e-9
+T_TRACK = 166.7e-9
+T_TIE = T_START + T_TRACK - 20.8e-9
+T_SAMPLE = T_START + T_TRACK
+T_HELD = 15e-9
+
+# capacitance of the held plates at 19 voltages, and their leakage on a 25 mV
+# grid of plate voltage, at pin voltages that close in on the rails where the
+# gate's leakage changes fastest
+GRID_STEP = 0.025
+CAP_POINTS = 19
+PIN_STEPS = 16
+PIN_EDGES = (0.025, 0.05)
+
+
+def pin_voltages(vdd):
+    pins = {round(vdd * k / PIN_STEPS, 6) for k in range(PIN_STEPS + 1)}
+    pins.update(PIN_EDGES)
+    pins.update(round(vdd - edge, 6) for edge in PIN_EDGES)
+    return sorted(pins)
+
+
+def expand(deck, cosim):
+    """A signoff deck with its $ROOT includes written out and the logic image linked."""
+    lines = []
+    for line in (ROOT / deck).read_text().splitlines()[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            text = (ROOT / words[1][len("$ROOT/"):]).read_text()
+            lines.append(text.replace("$ROOT/build/logic/trova_sar_cosim.vvp", cosim))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
+def sampling_deck(header, netlist, vdd, level, previous):
+    """TOP_P tracks from the previous level and is let go; TOP_N is let go from VREF."""
+    frac = modelmeasure.level_vin(level, vdd) / vdd
+    start = modelmeasure.level_vin(previous, vdd)
+    return f"""* TROVA model bench, sampling gate at level {level}
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/trova_core.spice
+.include {ROOT}/spice/trova_aon.spice
+
+vsupply supply 0 {vdd}
+rvdd supply vdd 10
+rvref supply vref 10
+vin vinsrc 0 {frac * vdd:.6g}
+rin vinsrc vin 1k
+
+* two clock edges release the logic reset, then CLK rests low
+vclk clksrc 0 pwl(0 0 1n 0 1.2n {vdd} 2n {vdd} 2.2n 0 3n 0 3.2n {vdd} 4n {vdd} 4.2n 0)
+rclk clksrc clk 50
+ven en 0 {vdd}
+
+* logic-side controls through kit buffers on the switched supply
+vtie tiesrc 0 pwl(0 {vdd} {T_TIE:.6g} {vdd} {T_TIE + 0.2e-9:.6g} 0)
+vsample samplesrc 0 pwl(0 0 {T_START:.6g} 0 {T_START + 0.2e-9:.6g} {vdd} {T_SAMPLE:.6g} {vdd} {T_SAMPLE + 0.2e-9:.6g} 0)
+vn7 n7src 0 pwl(0 0 {T_SAMPLE:.6g} 0 {T_SAMPLE + 0.2e-9:.6g} {vdd})
+xbtie tiesrc 0 0 vsw vsw ltie sky130_fd_sc_hd__buf_2
+xbsample samplesrc 0 0 vsw vsw lsample sky130_fd_sc_hd__buf_2
+xbn7 n7src 0 0 vsw vsw lndn7 sky130_fd_sc_hd__buf_2
+
+* converter core, comparator held in reset, TOP_P left at the previous level
+xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
++ vsw lclk lrst_n lcmp lsample ltie 0 0 0 0 0 0 0 0
++ lndn7 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 trova_core
+.ic v(xcore.topp)={start:.6g}
+
+.control
+save v(xcore.topp) v(xcore.topn) v(vref)
+tran 0.1n {T_SAMPLE + T_HELD + 1e-9:.6g}
+meas tran vref_tie find v(vref) at={T_TIE - 2e-9:.6g}
+meas tran vp_held find v(xcore.topp) at={T_SAMPLE + T_HELD:.6g}
+meas tran vn_held find v(xcore.topn) at={T_TIE + T_HELD:.6g}
+let err_p = vp_held - {frac * vdd:.6g}
+let err_n = vn_held - vref_tie
+echo "vin_level{level} = {frac * vdd:.6g}"
+echo "err_p_level{level} = $&err_p"
+echo "err_n_level{level} = $&err_n"
+.endc
+.end
+"""
+
+
+def unit_capacitor(netlist):
+    """The first capacitor of trova_cdac in the cell netlist, as an instance line for the unit."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "trova_cdac"]:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and len(words) > 3 and "cap_mim" in words[3]:
+            return "xunit unit 0 " + " ".join(words[3:])
+    raise RuntimeError(f"no MIM capacitor of trova_cdac in {netlist}")
+
+
+def plates_deck(header, netlist, vdd):
+    """Capacitance of each held plate against voltage, then the leakage into it.
+
+    The gate's leakage is a set of single sweeps, one for each pin voltage,
+    because a nested sweep under the kit's HSPICE compatibility takes minutes.
+
+    EN low holds the core as it is between the sampling instants: gate and
+    tie off, comparator in reset, every bottom plate on VREF. Each plate is
+    driven through its own source, which reads the plate's charge (AC) and the
+    current leaking into it (DC).
+    """
+    top = GRID_STEP * math.ceil(vdd / GRID_STEP - 1e-9)
+    lines = []
+    for side, source in (("p", "vtopp"), ("n", "vtopn")):
+        other = "vtopn" if source == "vtopp" else "vtopp"
+        lines += [f"alter {source} acmag = 1", f"alter {other} acmag = 0", "let k = 0",
+                  f"while k le {CAP_POINTS - 1}", f"  let v = {vdd}*k/{CAP_POINTS - 1}",
+                  f"  alter {source} dc = $&v"]
+        if side == "p":
+            lines.append("  alter vin dc = $&v")
+        lines += ["  ac lin 1 1meg 1meg", f"  let c = -imag(i({source}))/(2*pi*1meg)",
+                  f'  echo "capacitance {side} $&v $&c"', "  let k = k + 1", "end"]
+    lines += ["ac lin 1 1meg 1meg", "let c = -imag(i(vunit))/(2*pi*1meg)", 'echo "capacitance unit 0 $&c"',
+              f"alter vtopn dc = {vdd / 2}"]
+    for index, pin in enumerate(pin_voltages(vdd)):
+        lines += [f"alter vin dc = {pin}", f"dc vtopp 0 {top:.6g} {GRID_STEP}", f"wrdata leak_gate_{index:02d}.txt i(vtopp)"]
+    lines += [f"dc vtopn 0 {top:.6g} {GRID_STEP}", "wrdata leak_tie.txt i(vtopn)"]
+    control = "\n".join(lines)
+    return f"""* TROVA model bench, held plates
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/trova_core.spice
+.include {ROOT}/spice/trova_aon.spice
+
+vvdd vdd 0 {vdd}
+vvref vref 0 {vdd}
+vin vin 0 0
+ven en 0 0
+vclk clk 0 0
+xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
++ vsw lclk lrst_n lcmp 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 trova_core
+vtopp xcore.topp 0 0 ac 1
+vtopn xcore.topn 0 {vdd} ac 0
+{unit_capacitor(netlist)}
+vunit unit 0 0 ac 1
+
+.control
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
+def trip_deck(header, netlist, vdd, commons):
+    """The comparator's trip point at each common mode, by cmp_cm's search."""
+    control = ["", ".control", "set wr_vecnames", "set wr_singlescale", "save v(clk) v(q)",
+               f"let center = {cmp_cm.RESOLUTION / 2}"] + cmp_cm.SEARCH_VECTORS
+    for common in commons:
+        control.append(cmp_cm.search_block(common, vdd))
+    control += [".endc", ".end", ""]
+    return cmp_cm.circuit(header, netlist, vdd) + "\n".join(control)
+
+
+def levels_deck(header, netlist):
+    text = expand("benches/adc_levels.sp", "./cosim.vvp")
+    return f"* TROVA model bench, eight levels on transistors\n.include {header}\n.include {netlist}\n" + text
+
+
+def run_icarus(directory, name, inputs, vref, parameters):
+    """Codes of the model on the given inputs, one conversion each."""
+    folder = Path(directory)
+    image = folder / "tb_trova_model.vvp"
+    if not image.exists():
+        sources = [ROOT / "rtl/trova_sar.sv", ROOT / "model/trova_analog.sv", ROOT / "model/tb_trova_model.sv"]
+        build = subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(image)] + [str(s) for s in sources],
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if build.returncode != 0:
+            raise RuntimeError(f"iverilog failed: {build.stdout.strip()}")
+    (folder / f"{name}_inputs.txt").write_text("".join(f"{value:.9g}\n" for value in inputs))
+    codes = folder / f"{name}_codes.txt"
+    result = subprocess.run(["vvp", "-n", str(image), f"+vref={vref:.9g}", f"+inputs={name}_inputs.txt",
+                             f"+codes={codes.name}", f"+trova_analog={parameters}"],
+                            cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0 or "$finish called" not in result.stdout:
+        raise RuntimeError(f"the model run {name} failed: {result.stdout.strip()[-400:]}")
+    return modelmeasure.read_codes(codes, len(inputs))
+
+
+def main():
+    header, netlist, directory, vdd = cmp_cm.environment()
+    started = time.monotonic()
+    os.chdir(directory)
+    cosim = Path(directory) / "cosim.vvp"
+    if cosim.is_symlink() or cosim.exists():
+        cosim.unlink()
+    cosim.symlink_to(ROOT / "build/logic/trova_sar_cosim.vvp")
+
+    # block runs and the eight levels side by side, one ngspice thread each
+    commons = modelmeasure.trip_common_modes(vdd)
+    order = modelmeasure.LEVEL_ORDER
+    previous = {level: order[max(index - 1, 0)] for index, level in enumerate(order)}
+    jobs = {"levels": levels_deck(header, netlist),
+            "trips": trip_deck(header, netlist, vdd, commons),
+            "plates": plates_deck(header, netlist, vdd)}
+    for level in range(8):
+        jobs[f"sampling_{level}"] = sampling_deck(header, netlist, vdd, level, previous[level])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {name: pool.submit(cmp_cm.run_ngspice, directory, name, text) for name, text in jobs.items()}
+        noise = {common: cmp_noise.noise_sigma(header, netlist, directory, vdd, common)["sigma_v"]
+                 for common in NOISE_COMMON_MODES}
+        outputs = {name: future.result() for name, future in futures.items()}
+
+    # comparator trip point against common mode, and its noise
+    searches = cmpmeasure.parse_search(outputs["trips"], vdd)
+    trips = {}
+    for common in commons:
+        if round(common, 6) not in searches:
+            raise RuntimeError(f"no trip search at {common} V")
+        trips[common] = cmpmeasure.trip_point(searches[round(common, 6)], cmp_cm.RESOLUTION)
+        print(f"trip at {common:.3f} V: {trips[common] * 1e3:+.2f} mV", file=sys.stderr)
+    print(f"noise estimate: {cmp_noise.METHOD}", file=sys.stderr)
+    for common in NOISE_COMMON_MODES:
+        print(f"noise at {common:.3f} V: {noise[common] * 1e6:.0f} uV rms", file=sys.stderr)
+
+    # sampling gate, and the held plates' capacitance and leakage
+    sampling = modelmeasure.parse_sampling(sum((outputs[f"sampling_{level}"] for level in range(8)), []))
+    capacitance = modelmeasure.parse_capacitance(outputs["plates"], CAP_POINTS)
+    unit = capacitance["unit"][0][1]
+    points = round(math.ceil(vdd / GRID_STEP - 1e-9)) + 1
+    leak_gate = [(pin, modelmeasure.read_sweep(Path(directory) / f"leak_gate_{index:02d}.txt", "i(vtopp)",
+                                                GRID_STEP, points)[0])
+                 for index, pin in enumerate(pin_voltages(vdd))]
+    leak_tie = modelmeasure.read_sweep(Path(directory) / "leak_tie.txt", "i(vtopn)", GRID_STEP, points)[0]
+    middle = CAP_POINTS // 2
+    print(f"unit {unit * 1e15:.2f} fF; fixed parts at VDD/2: "
+          f"P {capacitance['p'][middle][1] / unit - 255:+.2f} u, N {capacitance['n'][middle][1] / unit - 255:+.2f} u",
+          file=sys.stderr)
+    parameters = Path(directory) / "trova_analog.txt"
+    parameters.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak_gate, leak_tie,
+                                                      sampling, trips, noise, NOISE_SEED))
+    quiet = Path(directory) / "trova_analog_quiet.txt"
+    quiet.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak_gate, leak_tie,
+                                                 sampling, trips, {}, NOISE_SEED))
+
+    # the eight levels on transistors
+    table = read_wrdata(Path(directory) / "levels.txt", ["v(done)"] + levels.BITS)
+    conversions = codes_at_done(table["time"], table["v(done)"], [table[name] for name in levels.BITS], vdd / 2)
+    spice = {level: code for level, (code, _) in levels.evaluate(conversions, vdd).items()}
+
+    # the model on the same inputs, without noise as ngspice's transient has none; then a sine
+    inputs = [modelmeasure.level_vin(level, vdd) for level in order]
+    model = dict(zip(order, run_icarus(directory, "levels_model", inputs, vdd, quiet)))
+    for level in range(8):
+        print(f"level {level}: model {model[level]}, transistors {spice[level]}", file=sys.stderr)
+    print(f"code_diff_lsb = {modelmeasure.code_difference(model, spice)}")
+    sine = modelmeasure.sine_inputs(vdd, SINE_COUNT, SINE_CYCLES)
+    codes = run_icarus(directory, "sine_model", sine, vdd, parameters)
+    print(f"sndr_db = {modelmeasure.sndr_db(codes, SINE_CYCLES):.2f}")
+    print(f"model bench time: {(time.monotonic() - started) / 60:.1f} min", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,248 @@
+// Real-number model of the TROVA analog core
+`timescale 1ns / 1ps
+
+// We keep the charge of each top plate from the instant it is let go: the sampling
+// gate leaves VIN on TOP_P with its own error, the tie leaves VREF on TOP_N, and
+// after that only the bottom plates and the leakage of the off switches move
+// charge. At each CMPCLK rising edge the plate voltages are solved from their
+// charge with the plates' capacitance against voltage, and the comparator
+// decides on their difference less its trip point at the common mode of the
+// moment, plus Gaussian noise. Every block figure comes from a parameter file
+// that the model bench writes from its own runs at one corner
+// (+trova_analog=FILE). Without one the blocks are ideal. The noise is an
+// estimate: ngspice has no periodic noise analysis, so its sigma comes from
+// .noise of the comparator frozen where its latch lets go.
+module trova_analog (
+  input  real        vin,
+  input  real        vref,
+  input  logic       sample,
+  input  logic       tie,
+  input  logic       cmp_clk,
+  input  logic [6:0] p_dn,
+  input  logic [7:0] n_dn,
+  output logic       cmp
+);
+
+  // Unit counts as drawn: P_DN[i] and N_DN[i] switch 2^i units, and the P
+  // array's 123-unit capacitor never switches
+  localparam int P_FIXED_UNITS = 123;
+  localparam int P_UNITS = P_FIXED_UNITS + 127;
+  localparam int N_UNITS = 255;
+
+  // Comparator regeneration and the latch, CMPCLK rising to CMP
+  localparam real DECIDE_NS = 5.0;
+
+  // Tables against voltage, or against the input's voltage
+  localparam int ROWS = 128;
+  localparam int CAP_P = 0;
+  localparam int CAP_N = 1;
+  localparam int LEAK_N = 2;
+  localparam int SAMPLING_ERROR = 3;
+  localparam int TIE_ERROR = 4;
+  localparam int TRIP = 5;
+  localparam int NOISE = 6;
+  localparam int CURVES = 7;
+  localparam int GRID = 128;
+
+  // Block figures, ideal until a parameter file is read: 256 units on each
+  // plate, no leakage, no sampling error, no trip point and no noise
+  real unit_f = 1.0;
+  int  seed = 1;
+  int  rows [CURVES] = '{0, 0, 0, 0, 0, 0, 0};
+  real xs [CURVES][ROWS];
+  real ys [CURVES][ROWS];
+  real charge [2][ROWS];
+  int  leak_points = 0;
+  real leak_step = 1.0;
+  int  leak_pins = 0;
+  real leak_pin [GRID];
+  real leak_p [GRID][GRID];
+  bit  trace = 1'b0;
+
+  real     v_sampled;
+  real     v_p;
+  real     v_n;
+  real     q_p;
+  real     q_n;
+  realtime t_p;
+  realtime t_n;
+  real     v_cm;
+  real     v_trip;
+  real     v_noise;
+
+  // Piecewise-linear interpolation in one table, flat beyond its ends
+  function automatic real interpolate(input int curve, input real x);
+    int last;
+    last = rows[curve] - 1;
+    if (last < 0) return 0.0;
+    if (x <= xs[curve][0]) return ys[curve][0];
+    for (int i = 1; i <= last; i++)
+      if (x <= xs[curve][i])
+        return ys[curve][i - 1] + (ys[curve][i] - ys[curve][i - 1]) * (x - xs[curve][i - 1])
+               / (xs[curve][i] - xs[curve][i - 1]);
+    return ys[curve][last];
+  endfunction
+
+  // Capacitance of a top plate with every bottom plate on VREF, C(V)
+  function automatic real capacitance(input int side, input real v);
+    if (rows[side] == 0) return 256.0 * unit_f;
+    return interpolate(side, v);
+  endfunction
+
+  // Charge of a top plate against VSS, Q(V) = integral of C(v) dv from 0 V
+  function automatic real plate_charge(input int side, input real v);
+    int   last;
+    real  below, slope, width;
+    last = rows[side] - 1;
+    if (last < 0) return 256.0 * unit_f * v;
+    if (v <= xs[side][0]) return charge[side][0] + ys[side][0] * (v - xs[side][0]);
+    for (int i = 1; i <= last; i++)
+      if (v <= xs[side][i]) begin
+        slope = (ys[side][i] - ys[side][i - 1]) / (xs[side][i] - xs[side][i - 1]);
+        width = v - xs[side][i - 1];
+        return charge[side][i - 1] + ys[side][i - 1] * width + slope * width * width / 2.0;
+      end
+    return charge[side][last] + ys[side][last] * (v - xs[side][last]);
+  endfunction
+
+  // Plate voltage from its charge, Q(V) = q by Newton's method
+  function automatic real plate_voltage(input int side, input real q, input real guess);
+    real v, step;
+    v = guess;
+    for (int i = 0; i < 12; i++) begin
+      step = (plate_charge(side, v) - q) / capacitance(side, v);
+      v = v - step;
+    end
+    if (step > 1.0e-9 || step < -1.0e-9) $fatal(1, "trova_analog: no plate voltage for charge %g", q);
+    return v;
+  endfunction
+
+  // Leakage into TOP_P through the off gate, bilinear in V_IN (a table of
+  // rising pin voltages) and V_P (a grid of leak_step)
+  function automatic real gate_leakage(input real pin, input real plate);
+    real x, y, fx, fy;
+    int  i, j;
+    if (leak_pins < 2 || leak_points < 2) return 0.0;
+    i = 0;
+    while (i < leak_pins - 2 && pin > leak_pin[i + 1]) i++;
+    fx = (pin - leak_pin[i]) / (leak_pin[i + 1] - leak_pin[i]);
+    fx = fx < 0.0 ? 0.0 : (fx > 1.0 ? 1.0 : fx);
+    y = plate / leak_step;
+    y = y < 0.0 ? 0.0 : (y > leak_points - 1.001 ? leak_points - 1.001 : y);
+    j = int'($floor(y));
+    fy = y - j;
+    return (1.0 - fx) * ((1.0 - fy) * leak_p[i][j] + fy * leak_p[i][j + 1])
+           + fx * ((1.0 - fy) * leak_p[i + 1][j] + fy * leak_p[i + 1][j + 1]);
+  endfunction
+
+  task automatic add_row(input int curve, input real x, input real y);
+    if (rows[curve] >= ROWS) $fatal(1, "trova_analog: more than %0d rows in table %0d", ROWS, curve);
+    if (rows[curve] > 0 && x <= xs[curve][rows[curve] - 1])
+      $fatal(1, "trova_analog: table %0d is not in rising order at %g", curve, x);
+    xs[curve][rows[curve]] = x;
+    ys[curve][rows[curve]] = y;
+    rows[curve]++;
+  endtask
+
+  // Parameter file: one keyword a line, then its numbers
+  task automatic load(input string path);
+    int file;
+    int count;
+    int expected;
+    int i, j;
+    logic [8*16-1:0] key;
+    real a, b, c;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "trova_analog: cannot open %s", path);
+    while ($fscanf(file, "%s", key) == 1) begin
+      case (key)
+        "unit":      begin expected = 1; count = $fscanf(file, "%f", unit_f); end
+        "seed":      begin expected = 1; count = $fscanf(file, "%d", seed); end
+        "leak_grid": begin
+          expected = 2;
+          count = $fscanf(file, "%d %f", leak_points, leak_step);
+          if (leak_points > GRID || leak_points < 2) $fatal(1, "trova_analog: leakage grid of %0d points", leak_points);
+        end
+        "leak_p": begin
+          expected = 3;
+          count = $fscanf(file, "%f %d %f", a, j, b);
+          if (leak_pins == 0 || a != leak_pin[leak_pins - 1]) begin
+            if (leak_pins > 0 && a < leak_pin[leak_pins - 1])
+              $fatal(1, "trova_analog: leakage pin voltage %g is not in rising order", a);
+            if (leak_pins >= GRID) $fatal(1, "trova_analog: more than %0d leakage pin voltages", GRID);
+            leak_pin[leak_pins] = a;
+            leak_pins++;
+          end
+          if (j < 0 || j >= leak_points) $fatal(1, "trova_analog: leakage point %0d is off the grid", j);
+          leak_p[leak_pins - 1][j] = b;
+        end
+        "cap_p":    begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(CAP_P, a, b); end
+        "cap_n":    begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(CAP_N, a, b); end
+        "leak_n":   begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(LEAK_N, a, b); end
+        "trip":     begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(TRIP, a, b); end
+        "noise":    begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(NOISE, a, b); end
+        "sampling": begin
+          expected = 3;
+          count = $fscanf(file, "%f %f %f", a, b, c);
+          add_row(SAMPLING_ERROR, a, b);
+          add_row(TIE_ERROR, a, c);
+        end
+        default: $fatal(1, "trova_analog: unknown keyword %0s in %s", key, path);
+      endcase
+      if (count != expected) $fatal(1, "trova_analog: bad numbers after %0s in %s", key, path);
+    end
+    $fclose(file);
+  endtask
+
+  initial begin
+    string path;
+    if ($value$plusargs("trova_analog=%s", path)) load(path);
+    trace = $test$plusargs("trova_analog_trace");
+    for (int side = CAP_P; side <= CAP_N; side++) begin
+      charge[side][0] = ys[side][0] * xs[side][0];
+      for (int i = 1; i < rows[side]; i++)
+        charge[side][i] = charge[side][i - 1] + (ys[side][i] + ys[side][i - 1]) / 2.0 * (xs[side][i] - xs[side][i - 1]);
+    end
+    cmp = 1'b0;
+  end
+
+  // Sampling: each plate keeps its charge from the instant it is let go, with
+  // every bottom plate on VREF
+  always @(negedge sample) begin
+    v_sampled = vin + interpolate(SAMPLING_ERROR, vin);                       // V_P = V_IN + e(V_IN)
+    v_p = v_sampled;
+    q_p = plate_charge(CAP_P, v_p) - P_UNITS * unit_f * vref;                 // q_P = Q_P(V_P) - C_array V_REF
+    t_p = $realtime;
+  end
+
+  always @(negedge tie) begin
+    v_n = vref + interpolate(TIE_ERROR, vin);                                 // V_N = V_REF + e_tie(V_IN)
+    q_n = plate_charge(CAP_N, v_n) - N_UNITS * unit_f * vref;
+    t_n = $realtime;
+  end
+
+  // Decision on the plates as the bottom plates stand. A bottom plate pulled to
+  // VSS leaves its capacitor's charge against VREF, so that
+  // Q(V) = q + V_REF (C_array - sum of the pulled C_i) (monotonic switching)
+  always @(posedge cmp_clk) begin
+    real held_p, held_n;
+    q_p = q_p + gate_leakage(vin, v_p) * ($realtime - t_p) * 1.0e-9;         // dq_P/dt = I_gate(V_IN, V_P)
+    q_n = q_n + interpolate(LEAK_N, v_n) * ($realtime - t_n) * 1.0e-9;        // dq_N/dt = I_tie(V_N)
+    t_p = $realtime;
+    t_n = $realtime;
+    held_p = P_UNITS;
+    for (int i = 0; i < 7; i++) if (p_dn[i]) held_p -= 2 ** i;
+    held_n = N_UNITS;
+    for (int i = 0; i < 8; i++) if (n_dn[i]) held_n -= 2 ** i;
+    v_p = plate_voltage(CAP_P, q_p + held_p * unit_f * vref, v_p);
+    v_n = plate_voltage(CAP_N, q_n + held_n * unit_f * vref, v_n);
+    v_cm = (v_p + v_n) / 2.0;                                                 // V_cm = (V_P + V_N)/2
+    v_trip = interpolate(TRIP, v_cm);
+    v_noise = interpolate(NOISE, v_cm) * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    cmp <= #(DECIDE_NS) v_p - v_n - v_trip + v_noise > 0.0;                   // CMP = sign(V_P - V_N - V_trip(V_cm) + n)
+    if (trace)
+      $display("trova_analog %0.3f ns: V_P %0.6f V_N %0.6f trip %0.6f noise %0.6f",
+               $realtime, v_p, v_n, v_trip, v_noise);
+  end
+
+endmodule

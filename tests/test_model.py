@@ -1,0 +1,121 @@
+# The real-number model around trova_sar in Icarus, on parameter files with known answers
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import modelmeasure  # noqa: E402
+
+SOURCES = [ROOT / "rtl/trova_sar.sv", ROOT / "model/trova_analog.sv", ROOT / "model/tb_trova_model.sv"]
+VREF = 1.8
+LSB = VREF / 256
+UNIT = 40e-15
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not installed")
+    path = tmp_path_factory.mktemp("model") / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(path)] + [str(s) for s in SOURCES],
+                   check=True)
+    return path
+
+
+def convert(image, folder, inputs, parameters=None):
+    (folder / "inputs.txt").write_text("".join(f"{value:.9g}\n" for value in inputs))
+    arguments = ["vvp", "-n", str(image), f"+vref={VREF}", "+inputs=inputs.txt", "+codes=codes.txt"]
+    if parameters is not None:
+        (folder / "parameters.txt").write_text(parameters)
+        arguments.append("+trova_analog=parameters.txt")
+    result = subprocess.run(arguments, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or "$finish called" not in result.stdout:
+        raise RuntimeError(result.stdout)
+    return modelmeasure.read_codes(folder / "codes.txt", len(inputs))
+
+
+def flat(p_units=256.0, n_units=256.0, trip=0.0, extra=""):
+    """Constant plate capacitance in units, one trip point, no leakage."""
+    lines = [f"unit {UNIT}"]
+    for side, units in (("p", p_units), ("n", n_units)):
+        lines += [f"cap_{side} 0 {units * UNIT}", f"cap_{side} {VREF} {units * UNIT}"]
+    lines += [f"trip 0 {trip}", f"trip {VREF} {trip}"]
+    return "\n".join(lines) + "\n" + extra
+
+
+INPUTS = [(code + 0.3) * LSB for code in (0, 1, 5, 77, 127, 128, 200, 254, 255)]
+
+
+def test_ideal_model_is_an_ideal_quantiser(image, tmp_path):
+    codes = convert(image, tmp_path, INPUTS)
+    assert codes == [0, 1, 5, 77, 127, 128, 200, 254, 255]
+
+
+def test_flat_tables_of_256_units_change_nothing(image, tmp_path):
+    assert convert(image, tmp_path, INPUTS, flat()) == [0, 1, 5, 77, 127, 128, 200, 254, 255]
+
+
+def test_trip_point_shifts_every_code_by_its_size(image, tmp_path):
+    # a trip of +1 LSB asks for 1 LSB more on TOP_P, so every code drops by one
+    assert convert(image, tmp_path, INPUTS[1:-1], flat(trip=LSB)) == [0, 4, 76, 126, 127, 199, 253]
+    assert convert(image, tmp_path, INPUTS[1:-2], flat(trip=-LSB)) == [2, 6, 78, 128, 129, 201]
+
+
+def test_a_larger_p_plate_takes_smaller_steps(image, tmp_path):
+    # 2 units more on TOP_P make its steps 0.8 % smaller, and about 115 units of
+    # P steps come to 230 LSB, so the code reads about 0.9 LSB high
+    high = (230 + 0.5) * LSB
+    assert convert(image, tmp_path, [high], flat(p_units=258.0)) == [231]
+    assert convert(image, tmp_path, [high], flat(p_units=254.0)) == [229]
+
+
+def test_sampling_error_moves_the_held_input(image, tmp_path):
+    rows = f"sampling 0 {2 * LSB} 0\nsampling {VREF} {2 * LSB} 0\n"
+    assert convert(image, tmp_path, [(100 + 0.5) * LSB], flat(extra=rows)) == [102]
+    rows = f"sampling 0 0 {2 * LSB}\nsampling {VREF} 0 {2 * LSB}\n"
+    assert convert(image, tmp_path, [(100 + 0.5) * LSB], flat(extra=rows)) == [98]
+
+
+def test_leakage_into_top_p_raises_the_late_bits(image, tmp_path):
+    # 100 nA into 10.24 pF for about 300 ns is close to 3 mV, or 0.4 LSB
+    grid = "leak_grid 2 1.8\n" + "".join(f"leak_p {pin} {j} 1e-07\n" for pin in (0, 1.8) for j in range(2))
+    low = (100 + 0.75) * LSB
+    assert convert(image, tmp_path, [low], flat(extra=grid)) == [101]
+    grid = grid.replace("1e-07", "-1e-07")
+    assert convert(image, tmp_path, [(100 + 0.25) * LSB], flat(extra=grid)) == [99]
+
+
+def test_noise_is_drawn_from_its_seed(image, tmp_path):
+    noisy = flat(extra=f"noise 0 {LSB}\nnoise {VREF} {LSB}\nseed 3\n")
+    inputs = [(128 + 0.5) * LSB] * 40
+    first = convert(image, tmp_path, inputs, noisy)
+    again = convert(image, tmp_path, inputs, noisy)
+    assert first == again
+    assert len(set(first)) > 1
+    assert 127 <= sum(first) / len(first) <= 130
+
+
+@pytest.mark.parametrize("text, message", [
+    ("unit 4e-14\nbogus 1\n", "unknown keyword"),
+    ("trip 0.5 0\ntrip 0.4 0\n", "not in rising order"),
+    ("cap_p 0\n", "bad numbers"),
+    ("leak_grid 2 1.8\nleak_p 0 2 1e-9\n", "off the grid"),
+    ("leak_grid 2 1.8\nleak_p 0.9 0 1e-9\nleak_p 0.5 0 1e-9\n", "not in rising order"),
+])
+def test_a_garbled_parameter_file_stops_the_model(image, tmp_path, text, message):
+    with pytest.raises(RuntimeError, match=message):
+        convert(image, tmp_path, [0.5], text)
+
+
+def test_a_missing_parameter_file_stops_the_model(image, tmp_path):
+    (tmp_path / "inputs.txt").write_text("0.5\n")
+    result = subprocess.run(["vvp", "-n", str(image), f"+vref={VREF}", "+inputs=inputs.txt", "+codes=codes.txt",
+                             "+trova_analog=none.txt"], cwd=tmp_path, stdout=subprocess.PIPE, text=True)
+    assert result.returncode != 0
+    assert "cannot open none.txt" in result.stdout

@@ -1,0 +1,181 @@
+# Figures of the model bench
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import modelmeasure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_ideal_decisions_end_half_an_lsb_from_level_3():
+    # level 3 sits at 110.45 LSB: the last decision sees -0.55 LSB
+    vdd = 1.8
+    steps = modelmeasure.decisions(modelmeasure.level_vin(3, vdd), vdd)
+    assert len(steps) == 8
+    assert steps[-1][1] / (vdd / 256) == pytest.approx(-0.55, abs=0.01)
+    # the first decision's common mode is (VIN + VREF/2)/2
+    assert steps[0][0] == pytest.approx((modelmeasure.level_vin(3, vdd) + vdd * (1 - 128 / 256)) / 2)
+
+
+def test_trip_common_modes_cover_the_span_and_the_last_decisions():
+    points = modelmeasure.trip_common_modes(1.8)
+    assert points[0] == 0.015 and points[-1] == pytest.approx(1.77)
+    assert points == sorted(points)
+    # level 3's and level 4's last decisions, near 0.39 and 0.52 V
+    assert any(abs(point - 0.39) < 0.02 for point in points)
+    assert any(abs(point - 0.515) < 0.02 for point in points)
+
+
+def sampling_lines(skip=None):
+    # levels printed in falling input, each value set by its column
+    lines = []
+    for level in range(8):
+        for index, name in enumerate(modelmeasure.SAMPLING_NAMES):
+            if (name, level) != skip:
+                lines.append(f"{name}_level{level} = {0.1 * (7 - level) + index}")
+    return lines
+
+
+def test_parse_sampling_sorts_by_input():
+    rows = modelmeasure.parse_sampling(sampling_lines())
+    assert [row[0] for row in rows] == sorted(row[0] for row in rows)
+    assert rows[0] == pytest.approx((0.0, 1.0, 2.0))
+    assert rows[-1][0] == pytest.approx(0.7)
+
+
+def test_parse_sampling_fails_on_a_missing_value():
+    with pytest.raises(ValueError, match="level 5 lacks err_n"):
+        modelmeasure.parse_sampling(sampling_lines(skip=("err_n", 5)))
+
+
+def test_parse_sampling_fails_on_garbage_and_nan():
+    lines = sampling_lines()
+    with pytest.raises(ValueError, match="not a number"):
+        modelmeasure.parse_sampling([line.replace("err_p_level2 = 1", "err_p_level2 = x1") for line in lines])
+    with pytest.raises(ValueError, match="nan"):
+        modelmeasure.parse_sampling([line if not line.startswith("err_n_level4") else "err_n_level4 = nan"
+                                     for line in lines])
+    with pytest.raises(ValueError, match="twice"):
+        modelmeasure.parse_sampling(lines + ["vin_level0 = 0.5"])
+
+
+def test_parameter_text_keeps_tables_in_rising_order():
+    capacitance = {"p": [(0.0, 1.0e-11), (1.8, 0.99e-11)], "n": [(0.0, 1.01e-11), (1.8, 1.0e-11)]}
+    text = modelmeasure.parameter_text(3.9e-14, capacitance, 0.9, [(0.0, [0.0, -1e-9]), (1.8, [2e-9, 0.0])],
+                                       [1e-12, 3e-12],
+                                       [(0.1, 1e-3, 3e-4)], {0.9: -1e-4, 0.03: 2e-4}, {0.4: 5e-4}, 7)
+    lines = text.splitlines()
+    assert lines[:2] == ["unit 3.9e-14", "seed 7"]
+    assert lines[2:6] == ["cap_p 0 1e-11", "cap_p 1.8 9.9e-12", "cap_n 0 1.01e-11", "cap_n 1.8 1e-11"]
+    assert lines[6] == "leak_grid 2 0.9"
+    # pin voltage first, then plate index
+    assert lines[7:11] == ["leak_p 0 0 0", "leak_p 0 1 -1e-09", "leak_p 1.8 0 2e-09", "leak_p 1.8 1 0"]
+    assert lines[11:13] == ["leak_n 0 1e-12", "leak_n 0.9 3e-12"]
+    assert lines[13] == "sampling 0.1 0.001 0.0003"
+    assert lines[14:16] == ["trip 0.03 0.0002", "trip 0.9 -0.0001"]
+    assert lines[16] == "noise 0.4 0.0005"
+
+
+def capacitance_lines(points=3, skip=None):
+    lines = ["capacitance unit 0 4e-14"]
+    for side, base in (("p", 1.0e-11), ("n", 1.1e-11)):
+        for k in range(points):
+            if (side, k) != skip:
+                lines.append(f"capacitance {side} {0.9 * k} {base - 1e-14 * k}")
+    return lines
+
+
+def test_parse_capacitance_reads_each_side():
+    tables = modelmeasure.parse_capacitance(["noise"] + capacitance_lines(), 3)
+    assert tables["unit"] == [(0.0, 4e-14)]
+    assert tables["p"][2] == (pytest.approx(1.8), pytest.approx(0.998e-11))
+    assert tables["n"][0] == (0.0, pytest.approx(1.1e-11))
+
+
+def test_parse_capacitance_fails_on_missing_bad_and_unordered_rows():
+    with pytest.raises(ValueError, match="2 capacitance rows for n, 3 expected"):
+        modelmeasure.parse_capacitance(capacitance_lines(skip=("n", 1)), 3)
+    lines = capacitance_lines()
+    with pytest.raises(ValueError, match="out of range"):
+        modelmeasure.parse_capacitance([line.replace("4e-14", "-4e-14") for line in lines], 3)
+    with pytest.raises(ValueError, match="not numbers"):
+        modelmeasure.parse_capacitance([line.replace("4e-14", "4e-1x") for line in lines], 3)
+    with pytest.raises(ValueError, match="rising"):
+        modelmeasure.parse_capacitance(lines[:1] + lines[2:4] + lines[1:2] + lines[4:], 3)
+
+
+def test_read_sweep_nests_inner_in_outer(tmp_path):
+    path = tmp_path / "leak.txt"
+    path.write_text(" v-sweep i(vtopp)\n 0 1e-9\n 0.5 2e-9\n 0 3e-9\n 0.5 4e-9\n")
+    assert modelmeasure.read_sweep(path, "i(vtopp)", 0.5, 2, 2) == [[1e-9, 2e-9], [3e-9, 4e-9]]
+    with pytest.raises(ValueError, match="4 points, 6 expected"):
+        modelmeasure.read_sweep(path, "i(vtopp)", 0.5, 3, 2)
+    with pytest.raises(ValueError, match="point 1 of block 0"):
+        modelmeasure.read_sweep(path, "i(vtopp)", 0.25, 2, 2)
+    with pytest.raises(ValueError, match="header"):
+        modelmeasure.read_sweep(path, "i(vtopn)", 0.5, 2, 2)
+    path.write_text(" v-sweep i(vtopp)\n 0 1e-9\n 0.5 nan\n")
+    with pytest.raises(ValueError, match="point 1"):
+        modelmeasure.read_sweep(path, "i(vtopp)", 0.5, 2)
+    with pytest.raises(OSError):
+        modelmeasure.read_sweep(tmp_path / "none.txt", "i(vtopp)", 0.5, 2)
+
+
+def test_code_difference_takes_the_worst_either_way():
+    assert modelmeasure.code_difference({0: 5, 7: 250}, {0: 5, 7: 252}) == 2
+    assert modelmeasure.code_difference({0: 7, 7: 250}, {0: 5, 7: 250}) == 2
+    assert modelmeasure.code_difference({0: 5, 7: 251}, {0: 4, 7: 250}) == 1
+    with pytest.raises(ValueError):
+        modelmeasure.code_difference({0: 5}, {0: 5, 7: 250})
+
+
+def test_read_codes(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("5\n250\n40\n")
+    assert modelmeasure.read_codes(path, 3) == [5, 250, 40]
+    with pytest.raises(ValueError, match="3 codes, 4 expected"):
+        modelmeasure.read_codes(path, 4)
+    path.write_text("5\n2x0\n40\n")
+    with pytest.raises(ValueError, match="not a code"):
+        modelmeasure.read_codes(path, 3)
+    path.write_text("5\n256\n40\n")
+    with pytest.raises(ValueError, match="not a code"):
+        modelmeasure.read_codes(path, 3)
+    with pytest.raises(OSError):
+        modelmeasure.read_codes(tmp_path / "none.txt", 3)
+
+
+def test_sndr_of_an_ideal_quantiser_is_near_the_textbook_figure():
+    # 8 bits at -0.5 dBFS: 6.02 N + 1.76 - 0.5 = 49.4 dB
+    vref = 1.8
+    sine = modelmeasure.sine_inputs(vref)
+    codes = np.clip(np.floor(sine / vref * 256), 0, 255)
+    assert modelmeasure.sndr_db(codes, 1949) == pytest.approx(49.4, abs=0.4)
+
+
+def test_sndr_sees_a_missing_bit_and_the_wrong_bin():
+    vref = 1.8
+    sine = modelmeasure.sine_inputs(vref)
+    codes = np.floor(sine / vref * 256)
+    seven_bits = np.floor(codes / 2) * 2
+    assert modelmeasure.sndr_db(seven_bits, 1949) == pytest.approx(43.4, abs=0.6)
+    assert modelmeasure.sndr_db(codes, 1951) < 0
+    with pytest.raises(ValueError):
+        modelmeasure.sndr_db(codes, 3000)
+    with pytest.raises(ValueError):
+        modelmeasure.sndr_db(np.full(4096, 128.0), 1949)
+
+
+def test_sine_inputs_must_be_coherent():
+    sine = modelmeasure.sine_inputs(1.8)
+    assert len(sine) == 4096
+    assert sine.max() - 0.9 == pytest.approx(10 ** (-0.5 / 20) * 0.9, rel=1e-4)
+    with pytest.raises(ValueError, match="not coherent"):
+        modelmeasure.sine_inputs(1.8, cycles=1948)
