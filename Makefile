@@ -13,8 +13,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem needs a private home with a .xschem folder, or some runs exit with no netlist
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists logic levels levels_gates test clean
-all: netlists logic layout
+.PHONY: all netlists logic levels levels_gates datasheet test clean
+all: netlists logic layout flow
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $*.spice $< </dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+include flow/flow.mk
 include logic/logic.mk
 include sweeps/sweeps.mk
 include layout/layout.mk
@@ -36,6 +37,11 @@ levels: all
 # the eight levels with the logic as kit gates at ff_hot, beside adc_levels' Icarus logic
 levels_gates: all
 	signoff sim signoff/trova.toml adc_levels_gates --corner ff_hot --out build/levels_gates
+
+# the datasheet's results table and plots, from the last sign-off run of
+# trova.toml, make linearity and make mismatch
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -122,3 +122,43 @@ A second review read the landed first cut and the plan for the work after it, an
      - minor
      - The README says that TROVA has no feedback amplifier and no self-biased block, and that the comparator's trip-point and spread rows are judged on the extracted netlist.
      - README. cmp_cm on the extracted comparator at every corner.
+
+Model, logic and flow
+---------------------
+
+The third piece of work built the behavioural model, the logic's testbench and reset test, and the logic's flow. Its reading of the model against the transistors, and of the logic in the whole system, gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A model with each plate's fixed capacitance at mid-supply and a leakage rate from a transient at the held level was one code off the transistors at ss_cold and ff_hot. TOP_P's capacitance falls by 2 u from 0 V to VDD at tt, and at ff_hot the gate's leakage follows the next input on the pin, up to 0.76 uA.
+     - serious
+     - The model keeps each plate's charge and solves its voltage from a capacitance table against voltage, with the off gate's DC leakage against pin and plate voltage, all measured by the model bench at its own corner. The plates then agree within 0.2 LSB at each decision. The comparator's kickback on the floating plates is left out of the model (doc/failures.rst).
+     - model at every corner (rows model_agreement, at most 1 LSB, and model_agreement_typical). The planted fault dac_weight (a 56-unit capacitor for 64) fails model_agreement_typical.
+   * - 21
+     - ngspice has no periodic noise analysis. A single .noise of the main preamplifier's output current, with the sub preamplifier's outputs held, gives no gain and so no input-referred figure at low common mode, where the main pair is off and the whole gain comes through the sub pair.
+     - moderate
+     - The noise estimate holds all four preamplifier nodes at the latch's release, takes the current noise of each stage, and weights each by its own window in time (a boxcar of the integration time for the main stage, the sub stage's leaky integrator for the other), referred to the same two-stage gain. It reads 0.3 to 0.5 mV near mid-supply and 1.7 to 4.4 mV at 15 to 30 mV of common mode. The model, its bench and the datasheet call it an estimate.
+     - model at every corner (its log prints the method and the noise at six common modes). tests/test_cmp_noise.py on known spectra. The model's SNDR at each corner (row model_sndr, stretch).
+   * - 22
+     - With RST_N driven from EN through the two-flop synchroniser, RST_N always rises just after a rising edge of CLK, which is c0, so the DONE flop is still in reset at the first c0 and the valid flag cannot be seen to act from the pins.
+     - minor
+     - None needed in the design: the flag only matters if RST_N were released ahead of that edge. The unit test of the logic drives RST_N directly and keeps the cases that need the flag.
+     - tests/test_logic.py (test_first_done_carries_a_completed_conversion and the aborted-frame cases). logic (rows logic_bench and logic_reset), which checks DONE for every frame that EN cuts.
+   * - 23
+     - The stock OpenROAD flow times and repairs one Liberty corner at ideal clocks, so a hold path that is short at the fast corner once the clock tree is built, or a setup path through CMP at the slow corner, can pass the flow and fail in silicon. Its stock clock tree (eleven clkbuf_4, a dummy load and delay buffers) also took the converter's supply current from 41.4 to 45.6 uA at tt and VSW's droop from 13 to 23 mV.
+     - serious
+     - The flow runs with both extremes of the kit's Liberty (ss at 1.60 V and ff at 1.95 V, both at -40 C), a 5% derate, 0.1 ns of setup and hold margin, and repairs timing after the tree with the SDC read again on propagated clocks (flow/post_cts.tcl). The SDC constrains CMP against the comparator strobe and every output against the clamps beside the block. The tree is built of clkbuf_1 and clkbuf_2 with no dummy load, and the ports are left unbuffered.
+     - flow (rows flow_violations, flow_setup_slack and flow_hold_slack, the worst of the two corners). tests/test_flow.py on report cases with the worst at either corner, and on garbled, one-corner and missing reports.
+   * - 24
+     - The supply-current and power-down benches simulated a separate Yosys synthesis of the logic, so the cells that were timed and routed (clock tree, hold buffers, tie, tap and decap cells) and the wiring's load were not what the converter's supply saw.
+     - moderate
+     - The kit-gate netlist is written from the flow's routed netlist (6_final_sim.v), with every cell but the fill on VSW, and each net's load taken from the capacitance that the flow's OpenRCX extracted (6_final.spef).
+     - adc_power at every corner and adc_powerdown at every corner, both on the routed netlist. tests/test_logic_spice.py (the built netlist is the routed one, on the logic supply, with the cosimulation wrapper's ports).

@@ -1,23 +1,19 @@
-# logic: Icarus image for d_cosim, Yosys netlist and its SPICE view
+# logic: Icarus image for d_cosim, and the SPICE view of the routed netlist
 
-LOGIC_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-LOGIC_KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC_KIT := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+LOGIC_KIT_SPICE := $(LOGIC_KIT)/spice/sky130_fd_sc_hd.spice
+LOGIC_BLACKBOX := $(LOGIC_KIT)/verilog/sky130_fd_sc_hd__blackbox.v
+LOGIC_PORTS := clk rst_n cmp sample tie cmp_clk p_dn n_dn data done
 
-# Power-gating, probe and delay cells have pins or uses that a plain block must not pick up
-LOGIC_DONT_USE := $(foreach cell,*lpflow* *probe* *clkdly* *dlygate* *dlymetal* *clkbuf_16 *buf_16,-dont_use $(cell))
+# The kit-gate benches simulate what the flow placed and routed (flow/flow.mk):
+# every cell but the fill, and as each net's load the capacitance that the
+# flow's OpenRCX extracted from the routed layout.
+LOGIC_ROUTED := $(FLOW_RESULTS)/6_final_sim.v
+LOGIC_SPEF := $(FLOW_RESULTS)/6_final.spef
 
-LOGIC_SYNTH := read_liberty -lib $(LOGIC_LIBERTY); \
-  read_verilog -sv rtl/trova_sar.sv; \
+LOGIC_READ := read_verilog -lib $(LOGIC_BLACKBOX); \
+  read_verilog $(LOGIC_ROUTED); \
   hierarchy -check -top trova_sar; \
-  synth -top trova_sar -flatten; \
-  dfflibmap $(LOGIC_DONT_USE) -liberty $(LOGIC_LIBERTY); \
-  abc $(LOGIC_DONT_USE) -liberty $(LOGIC_LIBERTY); \
-  opt_clean -purge; \
-  splitnets -ports; \
-  insbuf -buf sky130_fd_sc_hd__buf_2 A X o:*; \
-  check -assert -noinit; \
-  tee -o build/logic/trova_sar.stat stat -liberty $(LOGIC_LIBERTY); \
-  write_verilog -noattr build/logic/trova_sar.v; \
   write_json build/logic/trova_sar.json
 
 .PHONY: logic
@@ -27,9 +23,10 @@ build/logic/trova_sar_cosim.vvp: rtl/trova_sar_cosim.sv rtl/trova_sar.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s trova_sar_cosim -o $@ $^
 
-build/logic/trova_sar.json: rtl/trova_sar.sv logic/logic.mk
+build/logic/trova_sar.json: $(LOGIC_ROUTED)
 	@mkdir -p build/logic
-	yosys -q -l build/logic/yosys.log -p '$(LOGIC_SYNTH)'
+	yosys -q -l build/logic/yosys.log -p '$(LOGIC_READ)'
 
-build/logic/trova_sar.spice: build/logic/trova_sar.json logic/netlist_spice.py
-	$(PYTHON) logic/netlist_spice.py --kit $(LOGIC_KIT_SPICE) -o $@ $<
+build/logic/trova_sar.spice: build/logic/trova_sar.json $(LOGIC_SPEF) logic/netlist_spice.py
+	$(PYTHON) logic/netlist_spice.py --kit $(LOGIC_KIT_SPICE) --ports '$(LOGIC_PORTS)' \
+	  --spef $(LOGIC_SPEF) -o $@ $<

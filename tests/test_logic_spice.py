@@ -15,6 +15,7 @@ import netlist_spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TINY = CASES / "logic_tiny.json"
+TINY_SPEF = CASES / "logic_tiny.spef"
 KIT = CASES / "logic_kit_cells.spice"
 BUILT = ROOT / "build" / "logic" / "trova_sar.spice"
 COSIM = ROOT / "spice" / "trova_sar_cosim.spice"
@@ -104,6 +105,83 @@ def test_wire_load_grows_with_pins(design, kit):
     assert "tie_hi" not in loads
 
 
+# routed netlists
+def test_spef_capacitance_in_ff_by_plain_name():
+    caps = netlist_spice.read_spef_caps(TINY_SPEF.read_text())
+    assert caps == pytest.approx({"a": 4.2, "rst_n": 1.5, "y[0]": 2.25, "y[1]": 0.8, "state_d": 3.0})
+
+
+def test_spef_in_ff_is_not_scaled():
+    text = TINY_SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert netlist_spice.read_spef_caps(text)["a"] == pytest.approx(0.0042)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("*C_UNIT 1 PF", "*C_UNIT 1 UF"),
+    ("*C_UNIT 1 PF", ""),
+    ("*D_NET *2 0.0015", "*D_NET *2 1.5e-3x"),
+    ("*D_NET *2 0.0015", "*D_NET *2"),
+])
+def test_garbled_spef_is_refused(old, new):
+    with pytest.raises(netlist_spice.NetlistError):
+        netlist_spice.read_spef_caps(TINY_SPEF.read_text().replace(old, new))
+
+
+def test_spef_without_nets_is_refused():
+    text = TINY_SPEF.read_text()
+    with pytest.raises(netlist_spice.NetlistError, match="D_NET"):
+        netlist_spice.read_spef_caps(text[:text.index("*D_NET")])
+
+
+def test_wire_loads_from_spef(design, kit):
+    caps = netlist_spice.read_spef_caps(TINY_SPEF.read_text())
+    text = netlist_spice.build(design, kit, net_caps=caps)
+    loads = {line.split()[1]: line.split()[3] for line in lines_of(text) if line.startswith("Cwire")}
+    assert loads == {"A": "4.2f", "RST_N": "1.5f", "Y[0]": "2.25f", "Y[1]": "0.8f", "state_d": "3f"}
+    assert "* wire loads from the routed layout" in lines_of(text)
+
+
+def test_net_missing_from_spef_is_refused(design, kit):
+    caps = netlist_spice.read_spef_caps(TINY_SPEF.read_text())
+    del caps["state_d"]
+    with pytest.raises(netlist_spice.NetlistError, match="state_d"):
+        netlist_spice.build(design, kit, net_caps=caps)
+
+
+def test_ports_follow_the_order_given(design, kit):
+    text = netlist_spice.build(design, kit, order=["y", "A", "rst_n"])
+    assert subckt_ports(text) == ["Y[1]", "Y[0]", "A", "RST_N", "VSW", "VSS"]
+
+
+@pytest.mark.parametrize("order", [["a", "y"], ["a", "rst_n", "y", "z"]])
+def test_port_order_must_name_every_port(design, kit, order):
+    with pytest.raises(netlist_spice.NetlistError, match="order"):
+        netlist_spice.build(design, kit, order=order)
+
+
+def test_unused_output_gets_its_own_node(design, kit):
+    design["modules"]["sky130_fd_sc_hd__inv_1"]["ports"] = {
+        "A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}}
+    cells = design["modules"]["tiny"]["cells"]
+    cells["$abc$17$auto$2"]["connections"].pop("Y")
+    design["modules"]["tiny"]["ports"]["y"]["bits"] = [4, 7]
+    text = netlist_spice.build(design, kit)
+    assert "X3 Y[0] VSS VSS VSW VSW x3_y_open sky130_fd_sc_hd__inv_1" in instances(text)
+    assert not [line for line in lines_of(text) if line.startswith("Cwire") and "x3_y_open" in line]
+
+    cells["$abc$17$auto$2"]["connections"].pop("A")
+    with pytest.raises(netlist_spice.NetlistError, match="pin A"):
+        netlist_spice.build(design, kit)
+
+
+def test_cell_without_signal_pins_sits_on_the_supply(design, kit):
+    kit = dict(kit, sky130_fd_sc_hd__tapvpwrvgnd_1=["VGND", "VPWR"])
+    design["modules"]["tiny"]["cells"]["TAP_1"] = {
+        "hide_name": 0, "type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "connections": {}}
+    text = netlist_spice.build(design, kit)
+    assert "XTAP_1 VSS VSW sky130_fd_sc_hd__tapvpwrvgnd_1" in instances(text)
+
+
 # broken inputs
 @pytest.mark.parametrize("damage, message", [
     (lambda cells, ports: cells["state"].update(type="sky130_fd_sc_hd__dfxtp_9"), "not a kit cell"),
@@ -140,6 +218,24 @@ def test_command_writes_the_netlist(tmp_path):
     output = tmp_path / "tiny.spice"
     assert netlist_spice.main([str(TINY), "--kit", str(KIT), "-o", str(output)]) == 0
     assert subckt_ports(output.read_text())[:2] == ["A", "RST_N"]
+
+
+def test_command_takes_port_order_and_spef(tmp_path):
+    output = tmp_path / "tiny.spice"
+    assert netlist_spice.main([str(TINY), "--kit", str(KIT), "--ports", "rst_n a y",
+                               "--spef", str(TINY_SPEF), "-o", str(output)]) == 0
+    text = output.read_text()
+    assert subckt_ports(text) == ["RST_N", "A", "Y[1]", "Y[0]", "VSW", "VSS"]
+    assert "Cwire_1 A VSS 4.2f" in lines_of(text)
+
+
+def test_command_fails_on_missing_or_garbled_spef(tmp_path):
+    output = tmp_path / "tiny.spice"
+    garbled = tmp_path / "garbled.spef"
+    garbled.write_text("*SPEF\n*D_NET *1 0.1\n")
+    for spef in (tmp_path / "none.spef", garbled):
+        assert netlist_spice.main([str(TINY), "--kit", str(KIT), "--spef", str(spef), "-o", str(output)]) == 1
+        assert not output.exists()
 
 
 @pytest.mark.parametrize("content", [None, "", "{\"modules\": ", "[1, 2]", "{\"modules\": {}}"])
@@ -201,6 +297,16 @@ def test_built_netlist_is_kit_cells_on_the_logic_supply(built):
         if model in kit:
             assert len(line.split()) == len(kit[model]) + 2, line
     assert not re.search(r"^[VEGFHBRSW]", built, re.MULTILINE)
+
+
+def test_built_netlist_is_the_routed_one(built):
+    assert "* wire loads from the routed layout" in lines_of(built)
+    loads = [line.split() for line in lines_of(built) if line.startswith("Cwire")]
+    assert loads and all(words[2] == "VSS" and float(words[3].rstrip("f")) > 0 for words in loads)
+    # tap cells on the logic supply, fill left out
+    taps = [line.split() for line in instances(built) if line.split()[-1] == "sky130_fd_sc_hd__tapvpwrvgnd_1"]
+    assert taps and all(words[1:3] == ["VSS", "VSW"] for words in taps)
+    assert not [line for line in instances(built) if "__fill_" in line]
 
 
 def test_built_netlist_flip_flop_budget(built):

@@ -37,7 +37,7 @@ TROVA has no feedback amplifier and no self-biased block. The comparator is dyna
 
 ## Results
 
-The figures below are from `signoff run signoff/trova.toml` at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels, and as kit gates (Yosys netlist) in adc_power, adc_powerdown and adc_levels_gates.
+The figures below are from `signoff run signoff/trova.toml` at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels and in the model bench, and as kit gates in adc_power, adc_powerdown and adc_levels_gates, where the netlist is the one that the OpenROAD flow placed and routed, with its decap and tap cells and each net's extracted capacitance. The datasheet (`doc/datasheet.md`) gives every row at each corner in the usual form.
 
 | Figure | Limit | Result | View | Bench, corner |
 |---|---|---|---|---|
@@ -71,7 +71,15 @@ The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF) were as follows.
 | code, ff_hot | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
 | code, ff_hot, kit-gate logic (`make levels_gates`) | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
 
-The sampling gate sets most of the remaining error. Its PMOS is wide enough to track near 1 V at ss_cold, where neither device has much overdrive, so its channel charge near VDD is large (1.71 LSB at level 7 at tt). A PMOS dummy would cancel it, but its own channel appears and vanishes as TOP_P passes about 0.8 V, which bends the transfer curve. Instead the P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take the injection up. This leaves TOP_P short of 256 units on purpose, and it cannot follow the injection's spread over the corners, which is why level 7 reads 252 at ff_hot. The PMOS also leaks with VIN near VDD at ff_hot. Three design limits (hold droop, injection and the TOP_P capacitance) are not met and are listed in `signoff/pending` with their attempts in `doc/failures.rst`, together with the parts not built yet: the behavioural model, the logic testbench and reset test, the OpenROAD flow and two planted faults that need them. `doc/design_review.rst` maps each review finding to the run that covers it, and `doc/crossings.rst` records the crossing corners and the mismatch runs. Under mismatch (10 fixed-seed samples at tt) only 1 of 10 samples keeps every level within 1 LSB, and level 0 reads 2 to 10 against 5, because the comparator's offset near ground has a sigma of about 13 mV. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate.
+The sampling gate sets most of the remaining error. Its PMOS is wide enough to track near 1 V at ss_cold, where neither device has much overdrive, so its channel charge near VDD is large (1.71 LSB at level 7 at tt). A PMOS dummy would cancel it, but its own channel appears and vanishes as TOP_P passes about 0.8 V, which bends the transfer curve. Instead the P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take the injection up. This leaves TOP_P short of 256 units on purpose, and it cannot follow the injection's spread over the corners, which is why level 7 reads 252 at ff_hot. The PMOS also leaks with VIN near VDD at ff_hot. Three design limits (hold droop, injection and the TOP_P capacitance) are not met and are listed in `signoff/pending` with their attempts in `doc/failures.rst`. They are the only open items. `doc/design_review.rst` maps each review finding to the run that covers it, and `doc/crossings.rst` records the crossing corners and the mismatch runs. Under mismatch (10 fixed-seed samples at tt) only 1 of 10 samples keeps every level within 1 LSB, and level 0 reads 2 to 10 against 5, because the comparator's offset near ground has a sigma of about 13 mV. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate.
+
+## Behavioural model, logic and flow
+
+`model/trova_analog.sv` is a real-number model of the analog core with the logic side's ports, and with `rtl/trova_sar.sv` around it converts as the macro does. It keeps each top plate's charge from the instant the plate is let go, solves the plate voltages from their capacitance against voltage, adds the leakage of the off gate and tie, and decides on the plates' difference less the comparator's trip point at the common mode of the moment, plus Gaussian noise. The model bench measures every one of those figures on transistors at its own corner (the comparator's trip points where the eight levels take their decisions and at the span's ends, its noise, the sampling gate's error at the eight levels, and the plates' capacitance and leakage), reruns the eight levels on transistors, and compares the model's codes with them. It also gives the model's SNDR for a 0.95 MHz sine at -0.5 dBFS over 4096 conversions. The comparator's noise is an estimate, since ngspice has no periodic noise analysis: `.noise` of the comparator frozen where its latch lets go, with each preamplifier stage's current noise weighted by its own integration window.
+
+The logic bench runs trova_sar with the model in Icarus and checks every code against an ideal quantiser of the voltage the model held at its sampling instant, for a ramp over every code and 400 random inputs. Beside the codes it checks the order and side of the DAC switching, the frame's timing, and that DONE comes once for each completed frame and never for one that EN cuts. The reset test checks every output bit of trova_sar for x and z at each CLK edge while EN is low and for 40 cycles after it rises, once from power-up and once after EN is dropped inside a frame and raised mid-cycle.
+
+`flow/` runs the kit's stock OpenROAD flow (ORFS, sky130hd) on trova_sar from `make all`, timed at the slow and fast Liberty corners with a 5 % derate, and the flow bench reads its reports. The kit-gate netlist of the converter benches is written from the flow's routed netlist.
 
 ## Testbenches
 
@@ -88,6 +96,9 @@ The sampling gate sets most of the remaining error. Its PMOS is wide enough to t
 | tracking | TOP_P against the open-circuit source after steps from either rail to 35 to 80 % of VDD | schematic, extracted comparator | all | 2.6 min |
 | vsw_droop | logic supply droop over two frames (`make crossings` only) | schematic, extracted comparator | crossings | about 3 min |
 | cmp_trip_cm | comparator trip point at six common modes, 30 samples (`make mismatch` only) | extracted | tt | about 3 min |
+| model | the comparator's trip points and noise, the sampling gate, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 7.1 min |
+| logic | self-checking testbench of trova_sar around the model (ramp, 400 random inputs, four EN cuts), and the reset test | RTL with the ideal model | none (Icarus) | 0.05 min |
+| flow | reports of the OpenROAD flow of trova_sar: routing, antenna and DRC violations, and setup and hold slack at the slow and fast corners | routed layout | none | under 0.1 min (the flow itself runs in `make all`) |
 
 Times are from one run of `signoff run signoff/trova.toml` on 8 cores with other work beside it. The tests of the logic and of every measurement script run with `make test`.
 
@@ -98,17 +109,19 @@ Times are from one run of `signoff run signoff/trova.toml` on 8 cores with other
 | xschem/ | leaf cells: trova_tgate, trova_tie, trova_cdac, trova_cdacp (the P array), trova_dacdrv (with its generator), trova_comparator, trova_srlatch |
 | spice/ | trova_core (hand-written, joins the leaves), trova_aon (always-on kit cells and header), trova_sar_cosim (the logic through d_cosim) |
 | rtl/ | trova_sar control logic and its d_cosim wrapper |
-| logic/ | synthesis to sky130_fd_sc_hd and the generator of the logic's SPICE netlist |
+| model/ | the real-number model of the analog core and the testbench that converts a list of inputs with it |
+| flow/ | the OpenROAD flow's design configuration, constraints and hooks for trova_sar, and its make fragment |
+| logic/ | the generator of the logic's SPICE netlist from the flow's routed netlist and extracted capacitance |
 | benches/ | ngspice testbenches and their Python measurement scripts |
 | layout/ | the comparator's Magic Tcl layout script (`make layout`) and its make fragment; `make layout_png` renders doc/trova_comparator.png |
 | signoff/ | sign-off configurations of the converter and of the drawn comparator, the copies of the specification's limits, and the list of open items |
 | sweeps/ | crossing corners and mismatch runs outside CI (`make crossings`, `make mismatch`) and the script that records them in doc/crossings.rst |
-| tests/ | pytest tests of the logic and of every measurement script; planted faults under tests/faults/ |
-| doc/ | design review, the log of design failures, the crossing and mismatch record, and the comparator's layout picture |
+| tests/ | pytest tests of the logic, the model and every measurement script; the logic testbench and reset test under tests/logic/; planted faults under tests/faults/ |
+| doc/ | the datasheet with its plots and their generator, design review, the log of design failures, the crossing and mismatch record, the model's linearity record, and the comparator's layout picture |
 
 ## Getting started
 
-TROVA needs the tools of the `chip` machine on its PATH (xschem, Magic, ngspice 45 with the d_cosim Icarus runner, Icarus Verilog, Yosys, Python 3 with numpy, and KLayout's Python module for the layout picture), the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+TROVA needs the tools of the `chip` machine on its PATH (xschem, Magic, ngspice 45 with the d_cosim Icarus runner, Icarus Verilog, Yosys, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Python 3 with numpy, and KLayout's Python module for the layout picture), the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The eight input levels at the typical corner, printing the code and error of each:
 
@@ -123,6 +136,8 @@ Other targets, none of them part of CI:
     make levels_gates   # the eight levels with the logic as kit gates, at ff_hot
     make crossings      # each block's shortest bench at the crossing corners, into doc/crossings.rst
     make mismatch       # the converter (10 samples) and the comparator's trip against common mode (30)
+    make linearity      # the model bench at each corner, then the model's DNL, INL and SNDR, into doc/linearity.rst
+    make datasheet      # the datasheet's results table and plots, from the last sign-off run and the two above
     make layout_png     # the picture of the comparator layout
 
-CI (`.ci/run`) builds everything from source (cell netlists, logic and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and on `signoff/trova_comparator.toml`, prints the open items and the longest bench, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.
+CI (`.ci/run`) builds everything from source (cell netlists, the logic through the OpenROAD flow, and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and on `signoff/trova_comparator.toml`, prints the open items and the longest bench, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.

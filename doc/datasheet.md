@@ -1,0 +1,114 @@
+# TROVA: 8-bit, 2 MS/s SAR ADC for SKY130
+
+TROVA is a successive-approximation ADC hard macro for the SKY130 process (sky130A). It converts a ground-referred input anywhere from 0 to VREF in 12 clock cycles of a 24 MHz clock, and VREF is the supply itself, so its codes are ratiometric. The input is sampled on the top plate of a binary MIM array and resolved by monotonic switching against a second array whose top plate starts at VREF. A double-tail comparator with a PMOS sub-preamplifier decides from about 20 mV of common mode up to mid-supply. The control logic is SystemVerilog and runs on a supply that a header switches off in power-down.
+
+- 8 bits, 2 MS/s from a 24 MHz clock, straight binary output with a DONE strobe
+- input 0 to VREF from a source of up to 1 kOhm
+- 39 uA at 2 MS/s and 0.4 uA in power-down (typical and fast-hot corner)
+- no bias current, no reference buffer, no amplifier
+- behavioural model in SystemVerilog with real-number ports, parameterised from the transistors at each corner
+
+![Layout of the comparator](trova_comparator.png)
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V: comparator, latch, always-on cells and, through the header, the logic |
+| VREF | supply | the same supply through its own source impedance: DAC bottom plates and the TOP_N reset |
+| VSS | ground | |
+| VIN | analog input | 0 to VREF |
+| CLK | digital input | conversion clock, 24 MHz; may keep running in power-down |
+| EN | digital input | asynchronous enable; low is power-down and clears the logic |
+| DATA[7:0] | digital output | code of the last completed conversion; low in power-down |
+| DONE | digital output | high for one clock cycle when DATA takes a new code; never for a conversion that EN cut short |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD, VREF (one supply, each through its own impedance) | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -20 | 27 | 110 | C |
+| CLK frequency | | 24 | 24 | MHz |
+| CLK and EN edges (10 to 90 %) | | 0.5 | | ns |
+| VIN | 0 | | VREF | V |
+| Source resistance at VIN | | | 1 | kOhm |
+| Load on each DATA pin and DONE | | | one kit inverter and 10 fF | |
+
+The three corners of the sign-off are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -20 C, high passives) and ff_hot (fast, 1.98 V, 110 C, low passives).
+
+## Electrical characteristics
+
+Each row gives the specification's limit and the result at each corner of the sign-off, and from mismatch where a mismatch run gives one. The view says what was simulated: "schematic" is the xschem leaf cells and kit standard cells as transistors with estimated wire loads, "extracted" is the drawn comparator's layout (Magic, capacitance only), "model" is the behavioural model, and the logic is either RTL in Icarus (through d_cosim) or kit gates from the routed netlist. Rows marked "design limit" are the project's own budget lines.
+
+<!-- begin results: written by doc/datasheet.py -->
+<!-- end results -->
+
+Codes are straight binary: code k covers VIN from k to k + 1 LSB, with 1 LSB = VREF/256, and the error of a level is |VIN/LSB - (code + 0.5)|. The comparator's noise is an estimate: ngspice has no periodic noise analysis, so the model bench takes it from `.noise` of the comparator frozen where its latch lets go, with each preamplifier stage's current noise weighted by its own integration window.
+
+## Conversion timing
+
+A conversion frame is 12 cycles of CLK, numbered c0 to c11 from a rising edge.
+
+```
+cycle    c0  c1  c2  c3  c4  c5  c6  c7  c8  c9  c10 c11 c0
+CLK      --__--__--__--__--__--__--__--__--__--__--__--__--__
+SAMPLE   --------------________________________________------
+TIE      ------------__________________________________------
+CMPCLK   ________________--__--__--__--__--__--__--__--______
+DONE     ----____________________________________________----
+DATA     X===============================================X===
+```
+
+SAMPLE, TIE and CMPCLK are internal. TOP_P tracks VIN from the falling edge of c11 to the falling edge of c3 (167 ns), which is the sampling instant. TOP_N is let go from VREF half a cycle earlier, and the N array takes its first step at the sampling instant. The comparator decides in the first half of c4 to c11 and the logic reads it and switches one bottom plate at each falling edge. DATA takes the code at the next rising edge of c0, and DONE is high for that cycle.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Conversion time | | 12 | | CLK cycles |
+| Sampling rate | | 2 | | MS/s |
+| Tracking time | | 167 | | ns |
+| Tracking time of the first frame after EN rises | | 145 | | ns |
+| Latency, sampling instant to DONE rising | | 8.5 | | CLK cycles |
+| EN rising to the first frame | | 2 | | CLK rising edges |
+
+After EN rises the logic leaves reset at the second rising edge of CLK and starts a frame, and the first DONE carries the code of that frame. When EN falls the logic is cleared at once: DATA and DONE go low, and a frame that EN cuts is never reported.
+
+## Power
+
+The supply current over two frames at tt shows the comparator's evaluation in each decision cycle and the bottom plates' charge drawn from VREF at each step, with the largest step at the sampling instant.
+
+![Supply current](supply_current.png)
+
+## Transfer characteristics
+
+The eight levels on transistors at each corner:
+
+![Code error of the eight levels](levels_error.png)
+
+The model's static linearity and spectrum, from `make linearity` (model, parameterised at each corner by the model bench; see doc/linearity.rst):
+
+![Model DNL and INL](model_linearity.png)
+
+![Model spectrum](model_spectrum.png)
+
+## Comparator
+
+The comparator's trip point against common mode, nominal at each corner from the model bench (extracted comparator) and the 30 mismatch samples at tt from `make mismatch`:
+
+![Comparator trip point](comparator_trip.png)
+
+## Behavioural model
+
+`model/trova_analog.sv` is a real-number model of the analog core with the logic side's ports (vin and vref as `real`, sample, tie, cmp_clk, p_dn[6:0], n_dn[7:0] in, cmp out). Around `rtl/trova_sar.sv` it converts as the macro does. It keeps each top plate's charge from its sampling instant, solves the plate voltages from their capacitance against voltage, adds the off switches' leakage, and decides on the difference less the comparator's trip point at the moment's common mode, plus Gaussian noise. Without a parameter file its blocks are ideal. The model bench (`benches/model.py`) writes a parameter file from transistor runs at one corner, and the model is given it with `+trova_analog=FILE`.
+
+## Limits not met
+
+Three design limits of the project's own budget are not met, and stay open in `signoff/pending` with their attempts in `doc/failures.rst`:
+
+| Design limit | Limit | Best figure | Reason |
+|---|---|---|---|
+| Hold droop of the held top plates | 0.1 LSB | 0.70 LSB at level 7, ff_hot, 1.62 V | the LVT sampling gate, sized to track in 167 ns at ss_cold, leaks at 110 C |
+| Charge injection of the sampling switches | 0.1 LSB | 1.71 LSB at level 7, tt | the gate's PMOS channel charge near VDD, taken up in the conversion by the P array's cut capacitor |
+| Fixed part of TOP_P | 0.7 to 1.3 u | -1.24 to -0.21 u | the P array's never-switched capacitor is cut to 123 units on purpose, to take up that injection |
+
+The specification's own rows are all met at every corner they name.
