@@ -6,13 +6,11 @@ import os
 import numpy as np
 
 
-def read_wrdata(path, names, min_rows=2):
-    """Read an ngspice wrdata file into a dict of arrays keyed by time and names.
+def read_columns(path, min_rows=2):
+    """Read a text table whose first line names its columns.
 
-    The deck must `set wr_vecnames`, so the first line names the columns. We
-    accept both layouts: with `set wr_singlescale` one time column comes first,
-    without it every vector comes after its own copy of the time column. Names
-    are matched without regard to case.
+    Returns the lower-case column names and the rows as an array. Every row
+    must have one finite number per name, and there must be min_rows rows.
     """
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
@@ -20,26 +18,7 @@ def read_wrdata(path, names, min_rows=2):
         lines = [line for line in handle.read().splitlines() if line.strip()]
     if not lines:
         raise ValueError(f"{path}: empty")
-
     header = [word.lower() for word in lines[0].split()]
-    if not header or header[0] != "time":
-        raise ValueError(f"{path}: first line is not a header starting with time "
-                         "(the deck must set wr_vecnames)")
-    paired = len(header) % 2 == 0 and all(word == "time" for word in header[0::2])
-    if paired:
-        columns = {header[i]: i for i in range(1, len(header), 2)}
-    else:
-        if "time" in header[1:]:
-            raise ValueError(f"{path}: header mixes layouts: {lines[0].strip()}")
-        columns = {word: i for i, word in enumerate(header) if i > 0}
-
-    wanted = {}
-    for name in names:
-        key = name.lower()
-        if key not in columns:
-            raise ValueError(f"{path}: no column {name} (columns: {' '.join(header)})")
-        wanted[name] = columns[key]
-
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -54,8 +33,36 @@ def read_wrdata(path, names, min_rows=2):
         rows.append(values)
     if len(rows) < min_rows:
         raise ValueError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+    return header, np.array(rows)
 
-    table = np.array(rows)
+
+def read_wrdata(path, names, min_rows=2):
+    """Read an ngspice wrdata file into a dict of arrays keyed by time and names.
+
+    The deck must `set wr_vecnames`, so the first line names the columns. We
+    accept both layouts: with `set wr_singlescale` one time column comes first,
+    without it every vector comes after its own copy of the time column. Names
+    are matched without regard to case.
+    """
+    header, table = read_columns(path, min_rows)
+    if header[0] != "time":
+        raise ValueError(f"{path}: first line is not a header starting with time "
+                         "(the deck must set wr_vecnames)")
+    paired = len(header) % 2 == 0 and all(word == "time" for word in header[0::2])
+    if paired:
+        columns = {header[i]: i for i in range(1, len(header), 2)}
+    else:
+        if "time" in header[1:]:
+            raise ValueError(f"{path}: header mixes layouts: {' '.join(header)}")
+        columns = {word: i for i, word in enumerate(header) if i > 0}
+
+    wanted = {}
+    for name in names:
+        key = name.lower()
+        if key not in columns:
+            raise ValueError(f"{path}: no column {name} (columns: {' '.join(header)})")
+        wanted[name] = columns[key]
+
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise ValueError(f"{path}: time goes backwards")

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 import cmp_cm
-from adcmeasure import crossings, read_wrdata
+from adcmeasure import crossings, read_columns, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 
@@ -91,30 +91,9 @@ def integration_point(time, clk, p1, q1, p2, q2, vdd):
 
 def read_spectrum(path):
     """Frequencies and output PSD (squared wrdata onoise_spectrum) of one .noise run."""
-    if not os.path.isfile(path):
-        raise ValueError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line for line in handle.read().splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    header = [word.lower() for word in lines[0].split()]
+    header, table = read_columns(path)
     if header != ["frequency", "onoise_spectrum"]:
-        raise ValueError(f"{path}: header is not 'frequency onoise_spectrum': {lines[0].strip()}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != 2:
-            raise ValueError(f"{path}:{number}: {len(words)} fields, expected 2")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not numeric: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: not finite: {line.strip()}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} rows, at least 2 needed")
-    table = np.array(rows)
+        raise ValueError(f"{path}: header is not 'frequency onoise_spectrum': {' '.join(header)}")
     frequency, density = table[:, 0], table[:, 1]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ValueError(f"{path}: frequencies are not positive and increasing")
