@@ -40,7 +40,7 @@ levels_gates: all
 
 # the datasheet's results table and plots, from the last sign-off run of
 # trova.toml, make linearity and make mismatch
-datasheet:
+datasheet: layout
 	$(PYTHON) doc/datasheet.py
 
 test: all

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Datasheet plots and results table from a sign-off run of trova.toml, make linearity and make mismatch."""
+"""Datasheet plots and results table from a sign-off run of trova.toml, make linearity and make mismatch,
+and the picture of the comparator's layout."""
 
 import argparse
 import csv
 import json
+import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -137,6 +140,17 @@ def supply_current(spec, out):
     axes.legend(fontsize=7)
     finish(figure, axes, "schematic, logic as kit gates: adc_power at tt, signoff run of trova.toml",
            out / "supply_current.png")
+
+
+def layout_picture(gds, out):
+    """The comparator's drawn layout, through KLayout's Python module (doc/layout_png.py)."""
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise ValueError("PYTHON_EXE names no Python with the klayout module")
+    if not gds.is_file():
+        raise ValueError(f"no layout at {gds}: run make layout")
+    subprocess.run([python, str(ROOT / "doc/layout_png.py"), str(gds), str(out / "trova_comparator.png")], check=True)
+    print(f"wrote {out / 'trova_comparator.png'}")
 
 
 BEGIN = "<!-- begin results: written by doc/datasheet.py -->"
@@ -290,6 +304,7 @@ def main():
     parser.add_argument("--run-name", default="`signoff run signoff/trova.toml` (CI)")
     parser.add_argument("--linearity", type=Path, default=ROOT / "build/linearity")
     parser.add_argument("--mismatch", type=Path, default=ROOT / "build/mismatch")
+    parser.add_argument("--layout", type=Path, default=ROOT / "build/layout/trova_comparator.gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args()
     trips = args.mismatch / "comparator_trips"
@@ -303,6 +318,7 @@ def main():
     model_linearity(args.linearity, args.out)
     model_spectrum(args.linearity, args.out)
     supply_current(args.signoff, args.out)
+    layout_picture(args.layout, args.out)
     return 0
 
 

@@ -10,6 +10,8 @@ TROVA is a successive-approximation ADC hard macro for the SKY130 process (sky13
 
 ![Layout of the comparator](trova_comparator.png)
 
+The drawn comparator (trova_comparator, without the set-reset latch), 17.2 x 19.9 um (`make layout`, rendered by `doc/datasheet.py`).
+
 ## Pins
 
 | Pin | Type | Description |
@@ -70,6 +72,8 @@ SAMPLE, TIE and CMPCLK are internal. TOP_P tracks VIN from the falling edge of c
 | Tracking time of the first frame after EN rises | | 145 | | ns |
 | Latency, sampling instant to DONE rising | | 8.5 | | CLK cycles |
 | EN rising to the first frame | | 2 | | CLK rising edges |
+
+The rows above are the frame of `rtl/trova_sar.sv`. The logic bench (row logic_bench, RTL in Icarus) checks the tracking windows of the first and later frames, the TIE, CMPCLK, DAC and DATA edges and the N array's first step at the sampling instant in every frame it runs.
 
 After EN rises the logic leaves reset at the second rising edge of CLK and starts a frame, and the first DONE carries the code of that frame. When EN falls the logic is cleared at once: DATA and DONE go low, and a frame that EN cuts is never reported.
 
