@@ -275,9 +275,11 @@ def results_table(configurations, run_values, mismatch, linearity, run_name):
         found = run_values.get(row, {})
         cells = []
         for corner in CORNERS:
-            measured = [value for where, value in found.items() if where == corner or where.startswith(corner + " ")
-                        or where.startswith(corner + ",")]
-            cells.append(" / ".join(number(value) for value in measured) if measured else "")
+            # a row run at more than one condition of a corner ("ff_hot vdd=1.62") names it beside each value
+            measured = [(where[len(corner):].strip(" ,"), value) for where, value in found.items()
+                        if where == corner or where.startswith(corner + " ") or where.startswith(corner + ",")]
+            cells.append(" / ".join(f"{number(value)} ({label})" if label else number(value)
+                                    for label, value in measured))
         if not found:
             cells = ["not measured"] * 3
         typical = cells[0] if cells[0] != "not measured" else ""

@@ -151,3 +151,8 @@ Nested DC sweep under HSPICE compatibility
 ------------------------------------------
 
 The model bench's leakage table was first a nested DC sweep of the plate and the pin on a 25 mV grid (5,300 points). Under the kit's start-up setting (ngbehavior=hsa) this took 4 minutes against 25 s without it. The bench now runs one sweep of the plate for each of 21 pin voltages, closer together near the rails, which takes about 70 s.
+
+Model SNDR at ff_hot below its stretch line
+-------------------------------------------
+
+The model's SNDR (row model_sndr, a stretch line of 46 dB; model bench, model parameterised by the transistor runs of its corner) is 46.97 dB at tt and 48.08 dB at ss_cold but 45.27 dB at ff_hot, in the CI run of commit 4f0f67c and in ``make linearity`` on the same build. At ff_hot the model's end-point INL from a fine ramp bows to +0.82 LSB near mid-range (codes 110 to 130), against +0.40 LSB at tt and +0.35 LSB at ss_cold, and the tt spectrum's largest spur is the second harmonic (aliased to 0.1 MHz), which such a one-sided bow gives. The comparator's noise estimate is also larger at 110 C. The model takes both from the transistor runs of its corner (plate capacitance against voltage, the gate's leakage, the trip table and the noise), and which of them sets the bow, and how the SNDR splits between the bow and the noise, has not been separated by a run. No fix has been tried; the row is a stretch line, which sign-off prints as a note.

@@ -37,25 +37,31 @@ TROVA has no feedback amplifier and no self-biased block. The comparator is dyna
 
 ## Results
 
-The figures below are from `signoff run signoff/trova.toml` at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels and in the model bench, and as kit gates in adc_power, adc_powerdown and adc_levels_gates, where the netlist is the one that the OpenROAD flow placed and routed, with its decap and tap cells and each net's extracted capacitance. The datasheet (`doc/datasheet.md`) gives every row at each corner in the usual form.
+The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/run`, clean clone, 8 cores) of commit 4f0f67c, at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels and in the model bench, and as kit gates in adc_power, adc_powerdown and adc_levels_gates, where the netlist is the one that the OpenROAD flow placed and routed, with its decap and tap cells and each net's extracted capacitance. The datasheet (`doc/datasheet.md`) gives every row at each corner in the usual form.
 
 | Figure | Limit | Result | View | Bench, corner |
 |---|---|---|---|---|
 | Eight levels, worst error, typical | at most 1 LSB | 0.73 LSB | schematic, extracted comparator | adc_levels, tt |
 | Eight levels, worst error, every corner | at most 2 LSB | 0.73 / 0.38 / 1.62 LSB | schematic, extracted comparator | adc_levels, tt / ss_cold / ff_hot |
-| Supply current at 2 MS/s (VDD 18.5 uA, VREF 20.6 uA) | at most 60 uA | 39.1 uA | schematic, extracted comparator | adc_power, tt |
-| Power-down current, CLK running | at most 2 uA | 0.43 uA | schematic, extracted comparator | adc_powerdown, ff_hot |
+| Supply current at 2 MS/s (VDD 20.4 uA, VREF 20.4 uA) | at most 60 uA | 40.8 uA | schematic, extracted comparator | adc_power, tt |
+| Power-down current, CLK running | at most 2 uA | 0.50 uA | schematic, extracted comparator | adc_powerdown, ff_hot |
 | First conversion after EN rises (levels 0 and 7) | at most 2 LSB | 1.62 LSB | schematic, extracted comparator | adc_powerdown, ff_hot |
 | Comparator wrong decisions at +-2 mV, 0.03 V to VDD - 0.03 V | 0 | 0 at every corner | extracted | cmp_cm, all; also `signoff/trova_comparator.toml` |
-| Comparator trip-point spread over common mode, nominal matching | at most 3 mV | 0.3 mV | extracted | cmp_cm, tt |
+| Comparator trip-point spread over common mode, nominal matching | at most 3 mV | 0.4 mV | extracted | cmp_cm, tt |
 | Comparator offset sigma at VDD/2, 30 fixed-seed samples | at most 4 mV | 3.21 mV | extracted | cmp_offset, tt |
-| Comparator nominal trip point at 15 mV, 20 mV, 0.39 V and 0.52 V (design limit) | within 1 mV | -0.1 to 0 mV | extracted | cmp_cm, tt |
-| Comparator decision time for 1 mV (design limit) | at most 10 ns | 4.4 to 8.8 ns | extracted | cmp_cm, all |
+| Comparator nominal trip point at 15 mV, 20 mV, 0.39 V and 0.52 V (design limit) | within 1 mV | -0.5 to -0.1 mV | extracted | cmp_cm, tt |
+| Comparator decision time for 1 mV (design limit) | at most 10 ns | 4.4 to 8.7 ns | extracted | cmp_cm, all |
 | Tracking after a step from either rail, 1 kOhm source (design limit) | at most 0.25 LSB | 0.155 LSB | schematic | tracking, all (worst at ss_cold) |
 | Fixed part of TOP_N in units (design limit) | 0.7 to 1.3 u | 0.89 to 1.17 u | schematic, extracted comparator | top_cap, all |
 | Fixed part of TOP_P in units (design limit) | 0.7 to 1.3 u | -1.24 to -0.21 u, unmet on purpose | schematic, extracted comparator | top_cap, all |
+| Model against transistors, eight levels, largest code difference | at most 1 LSB | 0 / 0 / 1 LSB | model and schematic, extracted comparator | model, tt / ss_cold / ff_hot |
+| Model SNDR, 0.95 MHz sine at -0.5 dBFS, 4096 conversions (stretch) | at least 46 dB | 46.97 / 48.08 / 45.27 dB, missed at ff_hot | model, parameterised by transistor runs | model, tt / ss_cold / ff_hot |
+| Failed checks of the logic testbench | 0 | 0 | RTL with the model | logic (Icarus) |
+| Unknown outputs after reset | 0 | 0 | RTL | logic (Icarus) |
+| Routing, antenna and DRC violations of the logic | 0 | 0 | routed layout | flow (OpenROAD, slow and fast) |
+| Setup / hold slack of the logic, 5 % derate | at least 0 ns | 6.684 / 0.243 ns | routed layout | flow (OpenROAD, worst of slow and fast) |
 | Flip-flops of the logic (design limit) | at most 24 | 24 | netlist | adc_power, tt |
-| Drop of the logic supply VSW (design limit) | at most 30 mV | 7.5 / 12.5 mV | schematic | adc_power, ss_cold / ff_hot |
+| Drop of the logic supply VSW (design limit) | at most 30 mV | 9.3 / 17.1 mV | schematic | adc_power, ss_cold / ff_hot |
 | Hold droop of the top plates, levels 0, 3, 4 and 7 (design limit) | at most 0.1 LSB | 0.70 LSB, unmet | schematic, extracted comparator | sw_hold, ff_hot at 1.62 V |
 | Charge injection of the sampling switches (design limit) | at most 0.1 LSB | 1.71 LSB, unmet | schematic, extracted comparator | sw_hold, tt |
 
@@ -69,7 +75,7 @@ The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF) were as follows.
 | code, tt | 5 | 40 | 75 | 110 | 145 | 180 | 216 | 251 |
 | code, ss_cold | 5 | 40 | 75 | 110 | 145 | 180 | 215 | 250 |
 | code, ff_hot | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
-| code, ff_hot, kit-gate logic (`make levels_gates`) | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
+| code, ff_hot, kit-gate logic from the routed netlist (`make levels_gates` on the build of commit 4f0f67c) | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
 
 The sampling gate sets most of the remaining error. Its PMOS is wide enough to track near 1 V at ss_cold, where neither device has much overdrive, so its channel charge near VDD is large (1.71 LSB at level 7 at tt). A PMOS dummy would cancel it, but its own channel appears and vanishes as TOP_P passes about 0.8 V, which bends the transfer curve. Instead the P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take the injection up. This leaves TOP_P short of 256 units on purpose, and it cannot follow the injection's spread over the corners, which is why level 7 reads 252 at ff_hot. The PMOS also leaks with VIN near VDD at ff_hot. Three design limits (hold droop, injection and the TOP_P capacitance) are not met and are listed in `signoff/pending` with their attempts in `doc/failures.rst`. They are the only open items. `doc/design_review.rst` maps each review finding to the run that covers it, and `doc/crossings.rst` records the crossing corners and the mismatch runs. Under mismatch (10 fixed-seed samples at tt) only 1 of 10 samples keeps every level within 1 LSB, and level 0 reads 2 to 10 against 5, because the comparator's offset near ground has a sigma of about 13 mV. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate.
 
@@ -85,22 +91,22 @@ The logic bench runs trova_sar with the model in Icarus and checks every code ag
 
 | Bench | Purpose | View | Corners | Time (longest corner) |
 |---|---|---|---|---|
-| adc_levels | eight levels, 0 to 7, in an order with large steps; logic in Icarus | schematic, extracted comparator | all | 5.3 min |
-| adc_levels_gates | the same with the logic as kit gates (`make levels_gates`, not in CI) | schematic, extracted comparator | ff_hot | about 12 min |
-| adc_power | average VDD and VREF current over whole frames, logic as kit gates; VSW droop | schematic, extracted comparator | tt, ss_cold, ff_hot | 8.5 min |
-| adc_powerdown | power-down current with CLK running, and the first code after EN rises | schematic, extracted comparator | ff_hot | 10.3 min |
-| cmp_cm | comparator and latch: trip point from 15 mV to VDD - 0.03 V, decisions at +-2 and +-1 mV | extracted | all | 4.9 min |
+| adc_levels | eight levels, 0 to 7, in an order with large steps; logic in Icarus | schematic, extracted comparator | all | 8.6 min |
+| adc_levels_gates | the same with the logic as kit gates from the routed netlist (`make levels_gates`, not in CI) | schematic, extracted comparator | ff_hot | 19.6 min (beside `make linearity`) |
+| adc_power | average VDD and VREF current over whole frames, logic as kit gates; VSW droop | schematic, extracted comparator | tt, ss_cold, ff_hot | 13.7 min |
+| adc_powerdown | power-down current with CLK running, and the first code after EN rises | schematic, extracted comparator | ff_hot | 16.4 min |
+| cmp_cm | comparator and latch: trip point from 15 mV to VDD - 0.03 V, decisions at +-2 and +-1 mV | extracted | all | 6.6 min |
 | cmp_offset | comparator trip point at VDD/2, 30 fixed-seed mismatch samples | extracted | tt | 0.1 min a sample |
-| sw_hold | injection and droop of the top plates at levels 0, 3, 4 and 7 | schematic, extracted comparator | tt, ff_hot at 1.62 and 1.98 V | 2.1 min |
-| top_cap | fixed capacitance of TOP_N and TOP_P in units | schematic, extracted comparator | all | 0.4 min |
-| tracking | TOP_P against the open-circuit source after steps from either rail to 35 to 80 % of VDD | schematic, extracted comparator | all | 2.6 min |
+| sw_hold | injection and droop of the top plates at levels 0, 3, 4 and 7 | schematic, extracted comparator | tt, ff_hot at 1.62 and 1.98 V | 2.5 min |
+| top_cap | fixed capacitance of TOP_N and TOP_P in units | schematic, extracted comparator | all | 0.3 min |
+| tracking | TOP_P against the open-circuit source after steps from either rail to 35 to 80 % of VDD | schematic, extracted comparator | all | 1.7 min |
 | vsw_droop | logic supply droop over two frames (`make crossings` only) | schematic, extracted comparator | crossings | about 3 min |
 | cmp_trip_cm | comparator trip point at six common modes, 30 samples (`make mismatch` only) | extracted | tt | about 3 min |
-| model | the comparator's trip points and noise, the sampling gate, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 7.1 min |
-| logic | self-checking testbench of trova_sar around the model (ramp, 400 random inputs, four EN cuts), and the reset test | RTL with the ideal model | none (Icarus) | 0.05 min |
+| model | the comparator's trip points and noise, the sampling gate, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 8.6 min |
+| logic | self-checking testbench of trova_sar around the model (ramp, 400 random inputs, four EN cuts), and the reset test | RTL with the ideal model | none (Icarus) | 0.1 min |
 | flow | reports of the OpenROAD flow of trova_sar: routing, antenna and DRC violations, and setup and hold slack at the slow and fast corners | routed layout | none | under 0.1 min (the flow itself runs in `make all`) |
 
-Times are from one run of `signoff run signoff/trova.toml` on 8 cores with other work beside it. The tests of the logic and of every measurement script run with `make test`.
+Times are the longest run of each bench in the CI run of commit 4f0f67c (25 min in all), where `signoff run` of the converter and of the comparator run side by side on 8 cores, so each bench shares the machine; the runs outside CI are from their own make targets. The tests of the logic and of every measurement script run with `make test`.
 
 ## Source
 
@@ -140,4 +146,4 @@ Other targets, none of them part of CI:
     make datasheet      # the datasheet's results table and plots, from the last sign-off run and the two above
     make layout_png     # the picture of the comparator layout
 
-CI (`.ci/run`) builds everything from source (cell netlists, the logic through the OpenROAD flow, and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and on `signoff/trova_comparator.toml`, prints the open items and the longest bench, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.
+CI (`.ci/run`) builds everything from source (cell netlists, the logic through the OpenROAD flow, and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and, side by side with it, on `signoff/trova_comparator.toml`, prints the open items, the longest bench and the CI time, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.
