@@ -228,20 +228,21 @@ def main():
         cosim.unlink()
     cosim.symlink_to(ROOT / "build/logic/trova_sar_cosim.vvp")
 
-    # block runs and the eight levels side by side, one ngspice thread each
+    # the eight levels, the longest run, beside the block runs one after another:
+    # two ngspice processes of one thread each, one more than sign-off counts for a bench
     commons = modelmeasure.trip_common_modes(vdd)
     order = modelmeasure.LEVEL_ORDER
     previous = {level: order[max(index - 1, 0)] for index, level in enumerate(order)}
-    jobs = {"levels": levels_deck(header, netlist),
-            "trips": trip_deck(header, netlist, vdd, commons),
-            "plates": plates_deck(header, netlist, vdd)}
+    blocks = {"trips": trip_deck(header, netlist, vdd, commons),
+              "plates": plates_deck(header, netlist, vdd)}
     for level in range(8):
-        jobs[f"sampling_{level}"] = sampling_deck(header, netlist, vdd, level, previous[level])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {name: pool.submit(cmp_cm.run_ngspice, directory, name, text) for name, text in jobs.items()}
+        blocks[f"sampling_{level}"] = sampling_deck(header, netlist, vdd, level, previous[level])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        levels_run = pool.submit(cmp_cm.run_ngspice, directory, "levels", levels_deck(header, netlist))
         noise = {common: cmp_noise.noise_sigma(header, netlist, directory, vdd, common)["sigma_v"]
                  for common in NOISE_COMMON_MODES}
-        outputs = {name: future.result() for name, future in futures.items()}
+        outputs = {name: cmp_cm.run_ngspice(directory, name, text) for name, text in blocks.items()}
+        outputs["levels"] = levels_run.result()
 
     # comparator trip point against common mode, and its noise
     searches = cmpmeasure.parse_search(outputs["trips"], vdd)

@@ -156,3 +156,8 @@ Model SNDR at ff_hot below its stretch line
 -------------------------------------------
 
 The model's SNDR (row model_sndr, a stretch line of 46 dB; model bench, model parameterised by the transistor runs of its corner) is 46.97 dB at tt and 48.08 dB at ss_cold but 45.27 dB at ff_hot, in the CI run of commit 4f0f67c and in ``make linearity`` on the same build. At ff_hot the model's end-point INL from a fine ramp bows to +0.82 LSB near mid-range (codes 110 to 130), against +0.40 LSB at tt and +0.35 LSB at ss_cold, and the tt spectrum's largest spur is the second harmonic (aliased to 0.1 MHz), which such a one-sided bow gives. The comparator's noise estimate is also larger at 110 C. The model takes both from the transistor runs of its corner (plate capacitance against voltage, the gate's leakage, the trip table and the noise), and which of them sets the bow, and how the SNDR splits between the bow and the noise, has not been separated by a run. No fix has been tried; the row is a stretch line, which sign-off prints as a note.
+
+Time-outs of the converter benches in CI
+----------------------------------------
+
+With ``signoff run`` of the converter and of the comparator one after the other, CI took 34 minutes (commit 3f31658). Run side by side they took 25 minutes (commit 4f0f67c), but in the next run (commit dfe8e88) adc_power at tt passed its 15-minute time-out and two rows gave no value. The bench's time had been 8.5 minutes with less beside it, and 12.2 and 13.7 minutes in the two CI runs before, because the model bench ran up to four ngspice processes at a time in the one core that sign-off counts for it, so that more processes ran than the machine has cores. The model bench now runs the eight levels beside its block runs taken one after another (two processes), and each converter bench's time-out is about twice its longest run seen in CI: adc_levels 20, adc_power 30, adc_powerdown 40 and model 20 minutes.
