@@ -4,7 +4,7 @@ TROVA is a successive-approximation ADC hard macro for the SKY130 process (sky13
 
 - 8 bits, 2 MS/s from a 24 MHz clock, straight binary output with a DONE strobe
 - input 0 to VREF from a source of up to 1 kOhm
-- 40.8 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit 4f0f67c)
+- 40.8 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit 8a4fb45)
 - no bias current, no reference buffer, no amplifier
 - behavioural model in SystemVerilog with real-number ports, parameterised from the transistors at each corner
 
@@ -45,7 +45,7 @@ Each row gives the specification's limit and the result at each corner of the si
 
 <!-- begin results: written by doc/datasheet.py -->
 
-Min and max are the specification's limits, and typ is the result at tt. Results are from the CI run (`.ci/run`, clean clone, 8 cores) of commit 4f0f67c for the corners, and `make mismatch` and `make linearity` on that build for the mismatch column. A blank corner is one that the row does not name.
+Min and max are the specification's limits, and typ is the result at tt. Results are from the CI run (`.ci/run`, clean clone, 8 cores) of commit 8a4fb45 for the corners, and `make mismatch` and `make linearity` on the build of commit 4f0f67c (the same circuits) for the mismatch column. A blank corner is one that the row does not name.
 
 | Parameter | Condition | Min | Typ | Max | Unit | tt | ss_cold | ff_hot | Mismatch | View | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -153,4 +153,4 @@ Three design limits of the project's own budget are not met, and stay open in `s
 | Charge injection of the sampling switches | 0.1 LSB | 1.71 LSB at level 7, tt | the gate's PMOS channel charge near VDD, taken up in the conversion by the P array's cut capacitor |
 | Fixed part of TOP_P | 0.7 to 1.3 u | -1.24 to -0.21 u | the P array's never-switched capacitor is cut to 123 units on purpose, to take up that injection |
 
-The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB, is missed at ff_hot with 45.27 dB (46.97 dB at tt, 48.08 dB at ss_cold; model, CI run of commit 4f0f67c); `doc/failures.rst` gives what is known of the cause.
+The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB, is missed at ff_hot with 45.27 dB (46.97 dB at tt, 48.08 dB at ss_cold; model, CI run of commit 8a4fb45); `doc/failures.rst` gives what is known of the cause.
