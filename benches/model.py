@@ -242,7 +242,7 @@ def main():
         noise = {common: cmp_noise.noise_sigma(header, netlist, directory, vdd, common)["sigma_v"]
                  for common in NOISE_COMMON_MODES}
         outputs = {name: cmp_cm.run_ngspice(directory, name, text) for name, text in blocks.items()}
-        outputs["levels"] = levels_run.result()
+        levels_run.result()  # the codes are read from levels.txt; this waits, and raises if ngspice failed
 
     # comparator trip point against common mode, and its noise
     searches = cmpmeasure.parse_search(outputs["trips"], vdd)
