@@ -37,11 +37,12 @@ xsar lclk lrst_n lcmp lsample ltie lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 l
 xloads data7 data6 data5 data4 data3 data2 data1 data0 done vdd 0 output_loads
 
 * The first sampling instant is at 219 ns and frames repeat every 500 ns, so
-* 1.73 us leaves two whole frames after the first one. Keep the step at 0.1 ns,
+* 1.25 us leaves one whole frame after the first one, which is all that the
+* average and the droop need with a steady input. Keep the step at 0.1 ns,
 * because at 0.5 ns the average current read 6% high.
 .control
 save i(vivdd) i(vivref) v(lsample) v(done) v(vdd) v(vsw)
-tran 0.1n 1.73u
+tran 0.1n 1.25u
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt i(vivdd) i(vivref) v(lsample) v(done) v(vdd) v(vsw)

@@ -15,6 +15,7 @@ FIRST_EDGE = 5e-9
 STEP = 50e-12
 
 RESOLUTION = 0.1e-3
+REPROBE_STEP = RESOLUTION / 4
 HALF_WIDTH = 3.2e-3
 MAX_HALF_WIDTH = 51.2e-3
 WINDOW = 2e-3
@@ -99,15 +100,32 @@ def search_block(common, vdd):
     The bracket doubles until its ends decide differently, whichever way round,
     so that a comparator with inverted polarity still gets a trip point and its
     wrong decisions are counted rather than stopping the run.
+
+    A probe that lands almost exactly on the trip point can leave the latch
+    metastable at the clock edge. Such a probe echoes `unresolved`, moves up by
+    REPROBE_STEP and runs again, and the search goes on from the moved value.
+    The step is under half the resolution, so a moved midpoint stays inside its
+    bracket; a re-probe that is still unresolved is echoed as it is and fails
+    the parse.
     """
     half = vdd / 2
     stop = FIRST_EDGE + EVALUATE + 2e-9
 
+    def probe(value, indent):
+        lines = [f"alterparam base = $&{value}",
+                 "reset",
+                 f"tran {STEP:.3g} {stop:.6g}",
+                 f"meas tran qv find v(q) when v(clk)={half:.6g} fall=1"]
+        return "\n".join(indent + line for line in lines)
+
     def run(value, decision):
-        return f"""  alterparam base = $&{value}
-  reset
-  tran {STEP:.3g} {stop:.6g}
-  meas tran qv find v(q) when v(clk)={half:.6g} fall=1
+        return f"""{probe(value, "  ")}
+  if qv gt {0.1 * vdd:.6g} and qv lt {0.9 * vdd:.6g}
+    echo "unresolved {common} $&{value} $&qv"
+    destroy all
+    let {value} = {value} + {REPROBE_STEP:.6g}
+{probe(value, "    ")}
+  end
   echo "search {common} $&{value} $&qv"
   let {decision} = qv gt {half:.6g}
   destroy all"""

@@ -7,30 +7,55 @@ import numpy as np
 from adcmeasure import crossings
 
 
+def _probe_values(words, line):
+    """Common mode, input and Q of one echoed probe line."""
+    if len(words) != 4:
+        raise ValueError(f"{words[0]} line with {len(words) - 1} values: {line.strip()}")
+    try:
+        values = tuple(float(word) for word in words[1:])
+    except ValueError:
+        raise ValueError(f"{words[0]} line not numeric: {line.strip()}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"{words[0]} line not finite: {line.strip()}")
+    return values
+
+
 def parse_search(lines, vdd):
     """Collect the search decisions that the deck echoes as `search CM VDIFF Q`.
 
     Returns {common mode: [(vdiff, decided high), ...]} in the order run. Q is
     read at the falling clock edge, so it must sit within 10% of a rail there.
+    A probe left metastable is echoed as `unresolved CM VDIFF Q` and run again
+    at a moved input; it is skipped only when the next probe line is that
+    re-probe's `search` line at the same common mode.
     """
     if not vdd > 0:
         raise ValueError(f"supply {vdd} is not positive")
     found = {}
+    pending = None
     for line in lines:
         words = line.split()
-        if not words or words[0] != "search":
+        if not words or words[0] not in ("search", "unresolved"):
             continue
-        if len(words) != 4:
-            raise ValueError(f"search line with {len(words) - 1} values: {line.strip()}")
-        try:
-            common, vdiff, q = (float(word) for word in words[1:])
-        except ValueError:
-            raise ValueError(f"search line not numeric: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in (common, vdiff, q)):
-            raise ValueError(f"search line not finite: {line.strip()}")
-        if 0.1 * vdd < q < 0.9 * vdd:
+        common, vdiff, q = _probe_values(words, line)
+        at_rail = not 0.1 * vdd < q < 0.9 * vdd
+
+        if pending is not None and (words[0] != "search" or round(common, 6) != pending[0]):
+            raise ValueError(f"no re-probe after: {pending[1]}")
+        pending = None
+
+        if words[0] == "unresolved":
+            if at_rail:
+                raise ValueError(f"unresolved line with Q at a logic level: {line.strip()}")
+            pending = (round(common, 6), line.strip())
+            continue
+
+        if not at_rail:
             raise ValueError(f"Q is {q} V at the clock edge, not a logic level: {line.strip()}")
         found.setdefault(round(common, 6), []).append((vdiff, q > vdd / 2))
+
+    if pending is not None:
+        raise ValueError(f"no re-probe after: {pending[1]}")
     if not found:
         raise ValueError("no search lines")
     return found

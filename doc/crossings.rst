@@ -701,7 +701,7 @@ The error grows toward the bottom of the range. Level 0 takes its last decisions
 Comparator offset against common mode
 -------------------------------------
 
-The bench ``cmp_trip_cm`` (``sweeps/cmp_trip_cm.py``) uses the comparator testbench of cmp_cm, with the same sources, loads and bisection to 0.1 mV, and finds the trip point of one mismatch sample at six common modes: 0.03, 0.2 and 0.45 V, VDD/2, VDD - 0.4 V and VDD - 0.03 V. It runs at tt with 30 samples (seeds 1 to 30). The spread of a sample is its largest minus its smallest trip point over the six common modes. The specification limits that spread to 3 mV at nominal matching only, so under mismatch the stretch row ``comparator_trip_spread_mismatch`` records it against the same 3 mV and gates nothing.
+The bench ``cmp_trip_cm`` (``benches/cmp_trip_cm.py``, also run in CI by ``signoff/trova.toml``) uses the comparator testbench of cmp_cm, with the same sources, loads and bisection to 0.1 mV, and finds the trip point of one mismatch sample at six common modes: 0.03, 0.2 and 0.45 V, VDD/2, VDD - 0.4 V and VDD - 0.03 V. It runs at tt with 30 samples (seeds 1 to 30). The spread of a sample is its largest minus its smallest trip point over the six common modes. The specification limits that spread to 3 mV at nominal matching only, so under mismatch the stretch row ``comparator_trip_spread_mismatch`` records it against the same 3 mV and gates nothing.
 
 The table of each sample (common mode in volts against trip point in millivolts) is kept in ``build/mismatch/comparator_trips/sample_NN.txt`` for the model.
 

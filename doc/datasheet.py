@@ -181,6 +181,22 @@ ROWS = [
      "0.03 V to VDD - 0.03 V, nominal matching", "extracted"),
     ("Comparator", "comparator_offset_sigma", "Offset, sigma",
      "VDD/2, 30 fixed-seed mismatch samples", "extracted"),
+    ("Comparator", "comparator_trip_sigma_30mv", "Trip point, sigma (design limit)",
+     "30 mV common mode, 30 fixed-seed mismatch samples", "extracted"),
+    ("Comparator", "comparator_trip_sigma_200mv", "Trip point, sigma (design limit)",
+     "0.2 V common mode, 30 samples", "extracted"),
+    ("Comparator", "comparator_trip_sigma_450mv", "Trip point, sigma (design limit)",
+     "0.45 V common mode, 30 samples", "extracted"),
+    ("Comparator", "comparator_trip_sigma_900mv", "Trip point, sigma (design limit)",
+     "VDD/2, 30 samples", "extracted"),
+    ("Comparator", "comparator_trip_sigma_1400mv", "Trip point, sigma (printed only)",
+     "VDD - 0.4 V, 30 samples; no threshold is decided there", "extracted"),
+    ("Comparator", "comparator_trip_sigma_1770mv", "Trip point, sigma (printed only)",
+     "VDD - 0.03 V, 30 samples; no threshold is decided there", "extracted"),
+    ("Comparator", "comparator_input_cap_inn", "Input capacitance, INN (design limit)",
+     "in reset, step from VDD to VDD/2, in array units", "extracted"),
+    ("Comparator", "comparator_input_cap_inp", "Input capacitance, INP (design limit)",
+     "as above", "extracted"),
     ("Comparator", "comparator_trip_15mv", "Trip point (design limit)",
      "15 mV common mode, nominal", "extracted"),
     ("Comparator", "comparator_trip_20mv", "Trip point (design limit)",
@@ -249,6 +265,8 @@ def mismatch_column(row, mismatch, linearity):
         within = sum(error <= 1.0 for error in errors)
         return (f"worst {number(errors[-1])}, {within} of {len(errors)} samples within 1 LSB "
                 "(tt, make mismatch)")
+    if row == "comparator_offset_sigma" or row.startswith("comparator_trip_sigma_"):
+        return "the tt result is the sigma of 30 fixed-seed samples"
     if row == "model_sndr" and linearity:
         spread = linearity["mismatch_sndr_db"]
         if spread:

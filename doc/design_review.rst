@@ -162,3 +162,43 @@ The third piece of work built the behavioural model, the logic's testbench and r
      - moderate
      - The kit-gate netlist is written from the flow's routed netlist (6_final_sim.v), with every cell but the fill on VSW, and each net's load taken from the capacitance that the flow's OpenRCX extracted (6_final.spef).
      - adc_power at every corner and adc_powerdown at every corner, both on the routed netlist. tests/test_logic_spice.py (the built netlist is the routed one, on the logic supply, with the cosimulation wrapper's ports).
+
+The specification built
+-----------------------
+
+A review of the built design read its schematics, core, logic, model, benches and records, and the waveforms of a CI run, and reran the converter with inputs that the project's benches do not use at all three corners. Every binding row holds at nominal matching, so these findings concern yield, a user's conditions and the honesty of a figure. Only the first is covered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - In 30 fixed-seed samples at tt the comparator's trip point had a sigma of 13.2 mV at 0.03 V of common mode, 7.1 mV at 0.2 V and 5.7 mV at 0.45 V against 3.2 mV at VDD/2. Level 0 read 2 to 10 against 5 over 10 converter samples, and one sample in ten kept every level within 1 LSB.
+     - serious
+     - Every threshold-setting decision is taken between about 20 mV and VDD/2 (doc/comparator.rst), so the offset is held there. The parallel devices grew from 1/0.5 to 2/1 um, the LVT sub pair from 5 to 8 um2 and the main pair went from 6 to 4 um2, within the input capacitance that TOP_N can spare. The sigma at 0.45 V stays over its 4 mV line, because the sub pair decides alone there and its own mismatch would need twice the area (doc/comparator.rst, doc/failures.rst).
+     - cmp_trip_cm@tt, 30 samples, extracted (rows comparator_trip_sigma_30mv, _200mv, _450mv (open) and _900mv; _1400mv and _1770mv printed). cmp_cin at every corner (rows comparator_input_cap_inn and _inp). ``make mismatch`` and ``make shares``.
+   * - 26
+     - The P array's cut to 123 units corrects the sampling PMOS's injection by code, not by input. At ff_hot a held-out run read the centres of codes 192, 224 and 254 one code high, and with a 1 Ohm source the bottom code centres one code high at tt and three codes high at ff_hot.
+     - serious
+     - Planned: cut the injection at its source, trim only the constant parasitic, and redo the trim once the arrays are drawn.
+     - Not covered yet.
+   * - 27
+     - With the pin moved toward VDD after the sampling instant, as a multiplexed monitor moves it, the LVT gate leaks into a held low TOP_P at ff_hot (3.9 to 18.8 mV over the conversion at code 0), and the centres of codes 0 and 1 read two codes high. sw_hold keeps the pin still and reports 0.003 LSB.
+     - serious
+     - Planned: sw_hold and adc_levels move the pin 5 ns after the measured sampling instant, and the gate's off leakage is cut until the rows hold with a moving pin.
+     - Not covered yet.
+   * - 28
+     - The model samples the ideal source plus a static error table, so it has no input bandwidth. The tracking time constants of the gate and source give a third harmonic near 3 LSB for the 0.95 MHz sine at ss_cold, about 33 dB SNDR, against the 48.1 dB that the model reports.
+     - serious
+     - Planned: a tracking state in the model with a time constant against voltage measured at its corner, the sine driven through the source resistance, and SNDR against input frequency in the datasheet.
+     - Not covered yet.
+   * - 29
+     - The never-switched P capacitor's bottom plate sits on VREF, so a VREF change between the sampling instant and a decision moves threshold T by d (256 - T)/256, one code for 7 mV at the bottom of the range.
+     - moderate
+     - Planned: that capacitor's bottom plate goes to VSS, and the datasheet states the VREF source that the benches assume.
+     - Not covered yet.

@@ -161,3 +161,26 @@ Time-outs of the converter benches in CI
 ----------------------------------------
 
 With ``signoff run`` of the converter and of the comparator one after the other, CI took 34 minutes (commit 3f31658). Run side by side they took 25 minutes (commit 4f0f67c), but in the next run (commit dfe8e88) adc_power at tt passed its 15-minute time-out and two rows gave no value. The bench's time had been 8.5 minutes with less beside it, and 12.2 and 13.7 minutes in the two CI runs before, because the model bench ran up to four ngspice processes at a time in the one core that sign-off counts for it, so that more processes ran than the machine has cores. The model bench now runs the eight levels beside its block runs taken one after another (two processes), and each converter bench's time-out is about twice its longest run seen in CI: adc_levels 20, adc_power 30, adc_powerdown 40 and model 20 minutes.
+
+Comparator offset against common mode under mismatch
+----------------------------------------------------
+
+The rows on the comparator's trip-point sigma (cmp_trip_cm, 30 fixed-seed samples at tt) were first run on the comparator as it was drawn before (main pair 4/1.5, LVT sub pair 5/1, parallel devices 1/0.5, sub tail 0.42/1 um): 13.24 mV at 30 mV of common mode, 7.09 mV at 0.2 V, 5.71 mV at 0.45 V and 3.21 mV at VDD/2, with 7.79 and 11.01 mV at VDD - 0.4 V and VDD - 0.03 V (``signoff sim signoff/trova.toml cmp_trip_cm --corner tt --samples 30``, extracted). Its inputs measured 0.574, 0.518 and 0.644 u in reset at tt, ss_cold and ff_hot (cmp_cin, extracted).
+
+The offset shares of that comparator (``make shares``, doc/comparator.rst) put 8.1 mV at 30 mV on the parallel devices, whose small area gives them 6.8 mV of pair sigma behind a sub-path gain of only 0.84, and 6.9 mV on the sub pair. A stronger sub tail was expected to raise the sub path's gain, but it lowers it: with the tail at 1/1 and 2/0.5 um the parallel devices' gain to the input rose from 1.30 to 1.53 and 1.81 (schematic), because the sub pair then runs in strong inversion and P2 and Q2 split less before they reach the parallel devices' threshold. Larger parallel devices cut their share at no input capacitance: at 2/1 um their gain fell to 0.58 and their share to 2.0 mV.
+
+Each attempt below was run on the schematic (tt, 30 samples, cmp_trip_cm; input capacitance from cmp_cin at ff_hot; decision time from cmp_cm at ss_cold):
+
+==============================================================  =====  =====  =====  =====  =========  ========
+Sizes (um) that differ from the first comparator                30 mV  0.2 V  0.45 V VDD/2  cin, ff    decide
+==============================================================  =====  =====  =====  =====  =========  ========
+none (the first comparator, for reference)                      13.79  7.84   7.00   2.71   0.526 u    5.89 ns
+parallel 2/1, sub pair 8/1                                      6.04   5.73   5.70   2.71   0.681 u
+parallel 2/1, sub pair 10/1, main pair 3/1                      5.51   5.16   5.13   3.66   0.648 u    8.01 ns
+parallel 2/1, sub pair 9/1, main pair 4/1, sub tail 0.84/1      5.98   5.40   5.33   3.19              6.01 ns
+parallel 2/1, sub pair 8/1, main pair 4/1, sub tail 0.84/1      6.22   5.69   5.62   3.19   0.604 u    5.93 ns
+==============================================================  =====  =====  =====  =====  =========  ========
+
+Figures are sigma in mV. The last row is the design. Its sub pair is the largest that leaves room for the drawn wiring within the 0.77 u input-capacitance row, and the stronger sub tail takes back the decision time that the larger sub pair and parallel devices cost (7.80 ns at ss_cold with a 9/1 sub pair and the 0.42/1 tail). The row at 0.45 V stays open: the sub pair decides alone there, and its own mismatch would need about twice the area that the input capacitance allows (doc/comparator.rst). An LVT main pair (4/1.5 and 8/0.75 um) and parallel devices with a tail of their own were tried for it and left the main pair's gain at 0.45 V at 0.03 to 0.08 (shares on the schematic), so neither was kept.
+
+DRAWN

@@ -4,7 +4,7 @@ SWEEP_JOBS ?= 3
 CROSSING_BENCHES ?=
 MISMATCH_BENCHES ?= cmp_trip_cm adc_levels
 
-.PHONY: crossings mismatch linearity
+.PHONY: crossings mismatch linearity shares decisions
 
 # A run whose row is missed exits non-zero too, so exit codes are only logged.
 # record.py then fails the target for any figure that no run gave.
@@ -32,3 +32,17 @@ linearity: all
 	  --corner {} -j 1 --out build/linearity/{} > build/linearity/{}.log 2>&1; \
 	  echo "model at {}: exit status $$?"'
 	$(PYTHON) sweeps/linearity.py build/linearity build/mismatch/comparator_trips doc/linearity.rst
+
+# offset share of each comparator pair at nominal matching, from 1 mV on one gate
+shares: all
+	@mkdir -p build/shares
+	signoff sim sweeps/mismatch.toml cmp_shares --corner tt --samples 0 --out build/shares > build/shares.log 2>&1 \
+	  || { cat build/shares.log; exit 1; }
+	cat build/shares/spec/cmp_shares/tt/shares.txt
+
+# common mode and residue at every decision of the eight levels at tt
+decisions: all
+	@mkdir -p build/decisions
+	signoff sim signoff/trova.toml adc_levels --corner tt -j 1 --out build/decisions > build/decisions.log 2>&1; \
+	  echo "adc_levels at tt: exit status $$?"
+	$(PYTHON) sweeps/decisions.py build/decisions/spec/adc_levels/tt/levels_top.txt --vdd 1.8

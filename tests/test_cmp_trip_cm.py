@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
+sys.path.insert(0, str(ROOT / "benches"))
 import cmp_trip_cm  # noqa: E402
 import record  # noqa: E402
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import cmp_cm  # noqa: E402
 import cmpmeasure  # noqa: E402
 from adcmeasure import read_wrdata  # noqa: E402
 
@@ -46,6 +47,94 @@ def test_parse_search_rejects(name):
 def test_parse_search_no_lines():
     with pytest.raises(ValueError):
         cmpmeasure.parse_search([], VDD)
+
+
+# metastable probes
+
+def test_parse_search_skips_reprobed():
+    found = cmpmeasure.parse_search(lines("cmp_search_unresolved.log"), VDD)
+    assert sorted(found) == [0.39, 0.9]
+    assert len(found[0.9]) == 9
+    assert (pytest.approx(0.000875), True) in found[0.9]
+    assert all(vdiff != pytest.approx(0.00085) for vdiff, _ in found[0.9])
+    assert cmpmeasure.trip_point(found[0.9], cmp_cm.RESOLUTION) == pytest.approx(0.8492185e-3, abs=1e-9)
+    assert cmpmeasure.trip_point(found[0.39], cmp_cm.RESOLUTION) == pytest.approx(-1.22656e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["cmp_search_unresolved_cut.log", "cmp_search_unresolved_garbled.log"])
+def test_parse_search_rejects_unresolved(name):
+    with pytest.raises(ValueError):
+        cmpmeasure.parse_search(lines(name), VDD)
+
+
+@pytest.mark.parametrize("damage", ["next mode", "twice", "still mid-rail", "logic level",
+                                    "not numeric", "not finite", "extra value"])
+def test_parse_search_rejects_unresolved_variants(damage):
+    log = lines("cmp_search_unresolved.log")
+    index = log.index("unresolved 0.9 0.00085 0.93121")
+    if damage == "next mode":
+        log = log[:index + 1] + [line for line in log[index + 1:] if not line.startswith("search 0.9")]
+    elif damage == "twice":
+        log.insert(index + 1, "unresolved 0.9 0.000875 0.88")
+    elif damage == "still mid-rail":
+        log[log.index("search 0.9 0.000875 1.79959")] = "search 0.9 0.000875 0.88"
+    elif damage == "logic level":
+        log[index] = "unresolved 0.9 0.00085 1.79959"
+    elif damage == "not numeric":
+        log[index] = "unresolved 0.9 0.00085 0.9312x"
+    elif damage == "not finite":
+        log[index] = "unresolved 0.9 nan 0.93121"
+    else:
+        log[index] = "unresolved 0.9 0.00085 0.93121 1.8"
+    with pytest.raises(ValueError):
+        cmpmeasure.parse_search(log, VDD)
+
+
+def reprobed_search(trip, common=0.9, center=0.05e-3):
+    """Echoed lines of a comparator that is metastable within 1 uV of trip, searched as the deck does."""
+    echoed = []
+
+    def probe(vdiff):
+        vdiff = float(f"{vdiff:.6g}")
+        if abs(vdiff - trip) < 1e-6:
+            echoed.append(f"unresolved {common} {vdiff:.6g} 0.9")
+            vdiff += cmp_cm.REPROBE_STEP
+        echoed.append(f"search {common} {vdiff:.6g} {VDD if vdiff > trip else 0.0:g}")
+        return vdiff, vdiff > trip
+
+    width = cmp_cm.HALF_WIDTH
+    low, low_high = probe(center - width)
+    high, high_high = probe(center + width)
+    while low_high == high_high:
+        width *= 2
+        low, low_high = probe(center - width)
+        high, high_high = probe(center + width)
+    while high - low > cmp_cm.RESOLUTION * 1.0001:
+        middle, middle_high = probe((low + high) / 2)
+        if middle_high == low_high:
+            low = middle
+        else:
+            high = middle
+    return echoed
+
+
+@pytest.mark.parametrize("trip", [0.85e-3, 0.05e-3, -3.15e-3, 3.25e-3])
+def test_trip_point_reprobed_on_probe(trip):
+    echoed = reprobed_search(trip)
+    assert any(line.startswith("unresolved") for line in echoed)
+    found = cmpmeasure.parse_search(echoed, VDD)
+    assert cmpmeasure.trip_point(found[0.9], cmp_cm.RESOLUTION) == pytest.approx(trip, abs=0.05e-3)
+
+
+def test_search_block_reprobes():
+    text = cmp_cm.search_block(0.9, VDD)
+    assert text.count("if qv gt 0.18 and qv lt 1.62") == text.count('echo "search 0.9')
+    for value in ("lo", "hi", "mid"):
+        assert f'echo "unresolved 0.9 $&{value} $&qv"' in text
+        assert f"let {value} = {value} + 2.5e-05" in text
+    # each probe has its transient and the re-probe's
+    assert text.count("tran 5e-11") == 2 * text.count('echo "search 0.9')
+    assert 0 < cmp_cm.REPROBE_STEP < cmp_cm.RESOLUTION / 2
 
 
 # trip point

@@ -314,7 +314,7 @@ name = "adc_levels"
 deck = "benches/adc_levels.sp"
 [[bench]]
 name = "cmp_trip_cm"
-command = "python3 sweeps/cmp_trip_cm.py"
+command = "python3 benches/cmp_trip_cm.py"
 cell = ["trova_comparator"]
 [[spec]]
 name = "levels_mismatch"

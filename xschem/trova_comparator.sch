@@ -31,29 +31,29 @@ C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=CLK}
 C {lab_pin.sym} 620 -270 0 0 {name=l15 lab=Q1}
 C {lab_pin.sym} 620 -300 0 0 {name=l16 lab=VDD}
 T {Precharge, minimum size to keep P1 and Q1 light. 20 ns of reset is ample} 100 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M01 W=4 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M01 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l17 lab=P1}
 C {lab_pin.sym} -20 -100 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 20 -70 0 0 {name=l19 lab=TAIL_MAIN}
 C {lab_pin.sym} 20 -100 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M02 W=4 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M02 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l21 lab=Q1}
 C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 620 -70 0 0 {name=l23 lab=TAIL_MAIN}
 C {lab_pin.sym} 620 -100 0 0 {name=l24 lab=VSS}
-T {Main pair, 6 um2 each: 2.0 mV pair sigma, which is most of the offset at VDD/2} -20 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M31 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Main pair, 4 um2 each (2.4 mV pair sigma). Its area went to the sub pair, which decides below 0.45 V} -20 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M31 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l25 lab=P1}
 C {lab_pin.sym} 180 -100 0 0 {name=l26 lab=Q2}
 C {lab_pin.sym} 220 -70 0 0 {name=l27 lab=TAIL_MAIN}
 C {lab_pin.sym} 220 -100 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M41 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M41 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l29 lab=Q1}
 C {lab_pin.sym} 380 -100 0 0 {name=l30 lab=P2}
 C {lab_pin.sym} 420 -70 0 0 {name=l31 lab=TAIL_MAIN}
 C {lab_pin.sym} 420 -100 0 0 {name=l32 lab=VSS}
 T {Parallel devices, crossed on purpose: Q2 rises first when INP is higher, so it must discharge P1.} 100 -210 0 0 0.25 0.25 {}
-T {Same-side wiring makes the two preamplifiers fight near mid-supply. 0.5 um2 each} 100 -190 0 0 0.25 0.25 {}
+T {Same-side wiring makes the two preamplifiers fight near mid-supply. 2 um2 each, so that near ground their own offset is under 2.6 mV at the input} 100 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M00 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l33 lab=TAIL_MAIN}
 C {lab_pin.sym} 280 100 0 0 {name=l34 lab=CLK}
@@ -62,26 +62,26 @@ C {lab_pin.sym} 320 100 0 0 {name=l36 lab=VSS}
 T {Main tail. Its current sets how fast P1 and Q1 fall, not the charge per decision} 380 90 0 0 0.25 0.25 {}
 
 T {Sub preamplifier} 980 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M10 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M10 W=0.84 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1080 -300 0 0 {name=l38 lab=CLKB}
 C {lab_pin.sym} 1120 -270 0 0 {name=l39 lab=TAIL_SUB}
 C {lab_pin.sym} 1120 -300 0 0 {name=l40 lab=VDD}
-T {Sub tail, deliberately weak (0.42/1). P2 and Q2 reach the parallel devices' threshold about 2.2 ns after CLK,} 1200 -340 0 0 0.25 0.25 {}
-T {when the latch has already tipped at mid-supply (tt), so the LVT pair adds under 0.1 mV of offset there.} 1200 -320 0 0 0.25 0.25 {}
+T {Sub tail, weak on purpose (0.84/1): a stronger tail lowers the sub-path gain in front of the parallel devices.} 1200 -340 0 0 0.25 0.25 {}
+T {At mid-supply the latch tips before P2 and Q2 reach the parallel devices' threshold, so the LVT pair adds no offset there} 1200 -320 0 0 0.25 0.25 {}
 T {Standard threshold, so the LVT pair cannot leak in power-down} 1200 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=M11 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=M11 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l41 lab=TAIL_SUB}
 C {lab_pin.sym} 980 -100 0 0 {name=l42 lab=INP}
 C {lab_pin.sym} 1020 -70 0 0 {name=l43 lab=P2}
 C {lab_pin.sym} 1020 -100 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=M12 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=M12 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=l45 lab=TAIL_SUB}
 C {lab_pin.sym} 1180 -100 0 0 {name=l46 lab=INN}
 C {lab_pin.sym} 1220 -70 0 0 {name=l47 lab=Q2}
 C {lab_pin.sym} 1220 -100 0 0 {name=l48 lab=VDD}
-T {LVT sub pair, 5 um2 each (6.9 mV pair sigma), sized for the offset below 0.4 V where it decides alone.} 1300 -120 0 0 0.25 0.25 {}
-T {With the main pair this is 19 to 21 fF per input in reset at tt} 1300 -100 0 0 0.25 0.25 {}
+T {LVT sub pair, 8 um2 each (5.5 mV pair sigma), which sets the offset below 0.45 V where it decides alone.} 1300 -120 0 0 0.25 0.25 {}
+T {Its area is bounded by the input capacitance that TOP_N can spare (row comparator_input_cap_inn)} 1300 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l49 lab=P2}
 C {lab_pin.sym} 980 100 0 0 {name=l50 lab=CLKB}

@@ -3,11 +3,9 @@
 
 import os
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import cmp_cm  # noqa: E402
-import cmpmeasure  # noqa: E402
+import cmp_cm
+import cmpmeasure
 
 TABLE = "trips.txt"
 

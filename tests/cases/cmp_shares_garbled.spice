@@ -1,0 +1,3 @@
+.subckt trova_comparator INP INN CLK OUTP OUTN VDD VSS
+XM01 P1 INP TAIL_MAIN VSS sky130_fd_pr__nfet_01v8 L=1.5 W=four nf=1
+.ends
