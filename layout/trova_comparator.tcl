@@ -1,4 +1,5 @@
-# trova_comparator, mirror-symmetric about x = 0 with P1, Q2 and OUTP on the left; M10 alone is off the axis
+# trova_comparator, mirror-symmetric about x = 0 with P1, Q2 and OUTP on the left; M10, the trims
+# and the gate tracks of M31 and M41 are not
 
 drc off
 snap internal
@@ -17,14 +18,14 @@ proc twin {layer x1 y1 x2 y2} {
 }
 
 # Device with its diffusion centred on (x, y). A gate contact on one side
-# only shifts the generated cell by the offset below. Cover is the kit's
-# gate contact coverage in percent.
-proc device {name model w l x y {contacts both} {turn 0} {cover 100}} {
+# only shifts the generated cell by the offset below. Cover and sd_cover are
+# the kit's gate and source/drain contact coverage in percent.
+proc device {name model w l x y {contacts both} {turn 0} {cover 100} {sd_cover 100}} {
     set top [expr {$contacts ne "bottom"}]
     set bottom [expr {$contacts ne "top"}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 0 topc $top botc $bottom \
-        polycov $cover viagate $cover
+        polycov $cover viagate $cover diffcov $sd_cover viasrc $sd_cover viadrn $sd_cover
     if {$turn} {
         select cell $name
         clockwise 90
@@ -42,9 +43,9 @@ proc device {name model w l x y {contacts both} {turn 0} {cover 100}} {
     select clear
 }
 
-proc pair {name model w l x y {contacts both} {cover 100}} {
-    device ${name}_left $model $w $l [expr {-$x}] $y $contacts 0 $cover
-    device ${name}_right $model $w $l $x $y $contacts 0 $cover
+proc pair {name model w l x y {contacts both} {cover 100} {turn 0} {sd_cover 100}} {
+    device ${name}_left $model $w $l [expr {-$x}] $y $contacts $turn $cover $sd_cover
+    device ${name}_right $model $w $l $x $y $contacts $turn $cover $sd_cover
 }
 
 # Via 1 on a vertical (v) or horizontal (h) piece of metal 1
@@ -62,11 +63,6 @@ proc via2 {x y} {
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-}
-
 proc track {x1 x2 y} {
     rect m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
 }
@@ -76,12 +72,11 @@ proc riser {x y1 y2} {
 }
 
 proc stub {x y1 y2 {width 0.29}} {
-    rect m1 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+    rect m1 [expr {$x - $width / 2}] [expr {min($y1, $y2)}] [expr {$x + $width / 2}] [expr {max($y1, $y2)}]
 }
 
 proc twin_via1 {x y {along v}} {via1 $x $y $along; via1 [expr {-$x}] $y $along}
 proc twin_via2 {x y} {via2 $x $y; via2 [expr {-$x}] $y}
-proc twin_via3 {x y} {via3 $x $y; via3 [expr {-$x}] $y}
 proc twin_track {x1 x2 y} {track $x1 $x2 $y; track [expr {-$x2}] [expr {-$x1}] $y}
 proc twin_riser {x y1 y2} {riser $x $y1 $y2; riser [expr {-$x}] $y1 $y2}
 proc twin_stub {x y1 y2 {width 0.29}} {stub $x $y1 $y2 $width; stub [expr {-$x}] $y1 $y2 $width}
@@ -97,195 +92,249 @@ proc tap {kind y x1 x2} {
     rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
-# Dummy: both strips and the gate contact joined in metal 1, on the side away
-# from the input channel
-proc dummy_ring {x y strip half bar} {
-    set left [expr {$x - $strip - 0.115}]
-    set right [expr {$x + $strip + 0.115}]
-    if {$bar > 0} {
-        set low [expr {$y - $half}]
-        set high [expr {$y + $bar + 0.115}]
-        twin m1 $left [expr {$high - 0.23}] $right $high
-    } else {
-        set low [expr {$y + $bar - 0.115}]
-        set high [expr {$y + $half}]
-        twin m1 $left $low $right [expr {$low + 0.23}]
+# Columns and tracks of one ABBA row, drains facing across the gap between
+# the inner and outer device. The Q and P tracks both span the two halves and
+# both risers, so that neither is the longer.
+proc track_block {centre tail_ys q_y p_y q_riser p_riser {far ""}} {
+    global inner outer
+    set tail_in [expr {$inner - 0.645}]
+    set q_column [expr {$inner + 0.645}]
+    set p_column [expr {$outer - 0.645}]
+    set tail_out [expr {$outer + 0.645}]
+    foreach {x ys} [list $tail_in $tail_ys $q_column $q_y $p_column $p_y $tail_out $tail_ys] {
+        if {$far ne ""} {
+            set end $far
+        } elseif {[lindex $ys 0] > $centre} {
+            set end [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+        } else {
+            set end [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
+        }
+        twin_stub $x $centre $end 0.23
+        foreach y $ys {
+            twin_via1 $x $y
+        }
     }
-    twin m1 $left $low [expr {$left + 0.23}] $high
-    twin m1 [expr {$right - 0.23}] $low $right $high
+    foreach y $tail_ys {
+        track [expr {-$tail_out - 0.16}] [expr {$tail_out + 0.16}] $y
+    }
+    set end [expr {max($p_column + 0.16, abs($q_riser) + 0.185, abs($p_riser) + 0.185)}]
+    track -$end $end $q_y
+    track -$end $end $p_y
+    via2 $q_riser $q_y
+    via2 $p_riser $p_y
 }
 
 # Rows and levels (um). The sub pair sits right under the main pair, so that
-# the eight input gates meet in one channel between them.
+# the eight input gates meet in one channel between them; the parallel
+# devices sit on the main pair's columns above it.
+set inner 1.0
+set outer 3.0
+set dummy_x 5.0
 set main_y 0.0
-set sub_y -3.385
-set row2_bottom 2.575
-set cross_y 2.785
-set tail_y 3.3
-set tail_gate_y 3.795
-set inverter_n 5.8
-set row3_top 7.3
-set row4_bottom 10.595
-set rail_vdd_low -5.55
-set rail_vss_mid 4.75
-set rail_vdd_top 13.25
-set edge 8.25
+set sub_y -4.135
+set row2_y 3.9
+set rail_vdd_low -8.65
+set rail_vss_mid 7.5
+set edge 8.4
 
-# The input pairs get the smallest gate contacts the kit draws, which keeps
-# INP and INN light
+# The input pairs get the smallest gate contacts the kit draws. They and the
+# latch devices that drive OUTP and OUTN get source and drain contacts over
+# half their width: the fringe from gate to contact is most of what the
+# layout adds to INP and INN, and much of what it adds between OUTP and OUTN.
+# The extra source and drain resistance is negligible at these currents.
 set gate_cover 10
+set pair_cover 50
 
 # Trims that even out the wiring of each pair, set from the extracted netlist
-set p1_trim 0.04
-set q2_trim 0.12
+set p1_trim 0.9
+set p2_trim 2.6
+set inn_trim 4.5
 set outn_trim 0.415
-set inn_line_top 5.32
 
-set bar2 [expr {$row2_bottom - 0.275}]
-set clkb_low [expr {$bar2 - 0.45}]
+# Levels
+set gate_main [expr {$main_y - 1.275}]
+set gate_sub [expr {$sub_y + 2.32}]
+set q1_y [expr {$main_y + 1.95}]
+set main_tail_y [list [expr {$main_y + 1.45}] [expr {$main_y + 2.95}]]
+set p1_y [expr {$main_y + 2.45}]
+set p2_y [expr {$sub_y - 2.565}]
+set sub_tail_y [expr {$sub_y - 3.065}]
+set q2_y [expr {$sub_y - 3.565}]
+set gate_low [expr {$row2_y + 0.775}]
+set gate_high [expr {$row2_y + 1.575}]
+set reset_y [expr {$gate_low + 0.22}]
+set tail_link [expr {$row2_y + 2.0}]
+set tail_y [expr {$row2_y + 2.55}]
+set tail_gate_y [expr {$tail_y + 0.1}]
+set jog_y [expr {$row2_y + 2.05}]
+set reset_x 6.5
+set sub_riser 2.0
+set main_riser 4.0
+set clkb_edge 7.54
+
+# Main pair, ABBA with dummies: M01 outer, M02 inner, gate contacts facing the channel
+pair xm01 nfet_01v8 2 1 $outer $main_y bottom $gate_cover 0 $pair_cover
+pair xm02 nfet_01v8 2 1 $inner $main_y bottom $gate_cover 0 $pair_cover
+pair xdummy_main nfet_01v8 2 1 $dummy_x $main_y top
+
+# Sub pair, ABBA with dummies: M11 outer, M12 inner, gate contacts facing the channel
+pair xm11 pfet_01v8_lvt 4 1 $outer $sub_y top $gate_cover 0 $pair_cover
+pair xm12 pfet_01v8_lvt 4 1 $inner $sub_y top $gate_cover 0 $pair_cover
+pair xdummy_sub pfet_01v8_lvt 4 1 $dummy_x $sub_y bottom
+
+# Parallel devices on the main pair's columns: M31 over M01, M41 over M02
+pair xm31 nfet_01v8 1 1 $outer $row2_y top $gate_cover
+pair xm41 nfet_01v8 1 1 $inner $row2_y top $gate_cover
+pair xdummy_parallel nfet_01v8 1 1 $dummy_x $row2_y top
+
+# Main tail and the P2/Q2 reset
+device xm00 nfet_01v8 1 0.5 0 $tail_y both 1
+pair xm13 nfet_01v8 0.42 0.15 $reset_x $reset_y both 100 1
+
+# Rails, taps and wells
+tap n $rail_vdd_low -$edge $edge
+tap p $rail_vss_mid -$edge $edge
+rect nwell [expr {-$edge - 0.2}] [expr {$rail_vdd_low - 0.55}] [expr {$edge + 0.2}] [expr {$sub_y + 2.5}]
+
+# Dummies tied to their rails
+twin m1 [expr {$dummy_x - 0.76}] [expr {$main_y + 1.0}] [expr {$dummy_x + 0.76}] [expr {$main_y + 1.39}]
+twin m1 [expr {$dummy_x - 0.76}] [expr {$row2_y + 0.5}] [expr {$dummy_x + 0.76}] [expr {$row2_y + 0.89}]
+twin_stub [expr {$dummy_x + 0.645}] [expr {$main_y + 1.0}] $rail_vss_mid 0.23
+twin m1 [expr {$dummy_x - 0.76}] [expr {$sub_y - 2.435}] [expr {$dummy_x + 0.76}] [expr {$sub_y - 2.0}]
+twin_stub [expr {$dummy_x + 0.645}] [expr {$sub_y - 2.0}] $rail_vdd_low 0.23
+
+# Input channel: INN across on the M02 contact row, INP bridged in metal 2
+# on the M11 row, so that the inputs cross only at the INN straps
+set strap_low [expr {$gate_sub - 0.115}]
+set strap_high [expr {$gate_main + 0.115}]
+twin m1 [expr {$outer - 0.145}] $strap_low [expr {$outer + 0.145}] $strap_high
+twin m1 [expr {$inner - 0.145}] $strap_low [expr {$inner + 0.145}] $strap_high
+set inn_end [expr {$inner + 0.145}]
+rect m1 -$inn_end [expr {$gate_main - 0.115}] $inn_end $strap_high
+twin_via1 $outer $gate_sub h
+track [expr {-$outer - 0.16}] [expr {$outer + 0.16}] $gate_sub
+
+# INN trim: a line down the centre of the sub pair, so that both inputs load
+# their arrays alike
+via1 0 $gate_main h
+via2 0 $gate_main
+riser 0 [expr {$gate_main - $inn_trim}] [expr {$gate_main + 0.17}]
+
+# Main pair and parallel devices: one set of columns through both rows, Q1
+# and P1 between two TAIL_MAIN tracks
+track_block $main_y $main_tail_y $q1_y $p1_y $main_riser -$main_riser [expr {$row2_y - 0.5}]
+
+# Sub pair: TAIL_SUB between P2 and Q2, on across to M10
+track_block $sub_y $sub_tail_y $q2_y $p2_y -$sub_riser $sub_riser [expr {$q2_y - 0.16}]
+
+# Sub tail beside the sub pair
+set m10_x -6.8
+set m10_y [expr {$p2_y - 0.645}]
+device xm10 pfet_01v8 0.84 1 $m10_x $m10_y both 1
+track [expr {$m10_x - 0.16}] [expr {-$outer - 0.645}] $sub_tail_y
+rect m2 [expr {$m10_x - 0.16}] $sub_tail_y [expr {$m10_x + 0.16}] $p2_y
+via1 $m10_x $p2_y h
+stub $m10_x $rail_vdd_low [expr {$m10_y - 0.53}] 0.5
+
+# Gates of the parallel devices on two tracks. Each net runs on the low track
+# on the side of its riser and on the high one across the centre, so that
+# CLK, CLKB and TAIL_MAIN above reach P2 and Q2 alike; Q2 crosses P2 in
+# metal 3.
+via1 $inner $gate_low h
+via1 -$outer $gate_low h
+twin_stub $outer [expr {$row2_y + 0.66}] [expr {$gate_high + 0.16}] 0.29
+twin_stub $inner [expr {$row2_y + 0.66}] [expr {$gate_high + 0.16}] 0.29
+via1 -$inner $gate_high
+via1 $outer $gate_high
+track -0.13 [expr {$reset_x + 0.16}] $gate_low
+rect m2 -0.13 [expr {$gate_low - 0.13}] 0.13 [expr {$gate_high + 0.13}]
+track [expr {-$outer - 0.16}] 0.13 $gate_high
+track [expr {-$reset_x - 0.16}] -0.315 $gate_low
+track 0.315 [expr {$outer + 0.16}] $gate_high
+set cross_y [expr {($gate_low + $gate_high) / 2}]
+via2 -0.5 $gate_low
+via2 0.5 $gate_high
+rect m3 -0.67 [expr {$gate_low - 0.17}] -0.33 [expr {$cross_y + 0.17}]
+rect m3 -0.67 [expr {$cross_y - 0.17}] 0.67 [expr {$cross_y + 0.17}]
+rect m3 0.33 [expr {$cross_y - 0.17}] 0.67 [expr {$gate_high + 0.17}]
+
+# Main tail drain on the outer TAIL_MAIN columns, which pass the two gate
+# tracks alike
+twin_stub [expr {$outer + 0.645}] [expr {$row2_y + 0.5}] [expr {$tail_link + 0.115}] 0.23
+rect m1 [expr {-$outer - 0.76}] [expr {$tail_link - 0.115}] [expr {$outer + 0.76}] [expr {$tail_link + 0.115}]
+rect m1 -0.5 [expr {$tail_link}] 0.5 [expr {$tail_y - 0.28}]
+rect m1 -0.5 [expr {$tail_y + 0.28}] 0.5 $rail_vss_mid
+
+# Reset devices at the far ends of the low track
+twin_via1 $reset_x $gate_low h
+twin m1 [expr {$reset_x - 0.21}] [expr {$reset_y + 0.105}] [expr {$reset_x + 0.21}] $rail_vss_mid
+
+# CLKB to the reset gates
+twin m1 [expr {$reset_x - 0.6}] [expr {$reset_y - 0.185}] [expr {$reset_x - 0.37}] [expr {$reset_y + 0.185}]
+twin m1 [expr {$reset_x + 0.37}] [expr {$reset_y - 0.145}] [expr {$clkb_edge + 0.13}] [expr {$reset_y + 0.145}]
+twin_via1 $clkb_edge $reset_y
+twin_via2 $clkb_edge $reset_y
+
+# P1 and Q1 up to the latch, P1 with its trim
+riser -$main_riser [expr {$p1_y - 0.17}] [expr {$jog_y + 0.17}]
+track [expr {-$main_riser - $p1_trim}] -$main_riser $p1_y
+riser $main_riser [expr {$q1_y - 0.17}] [expr {$jog_y + 0.17}]
+twin m3 3.125 [expr {$jog_y - 0.17}] $main_riser [expr {$jog_y + 0.17}]
+
+# P2 and Q2 pass both pairs midway between the drains of their two halves;
+# P2 runs on to its trim over the VDD rail
+riser -$sub_riser [expr {$q2_y - 0.17}] [expr {$gate_low + 0.17}]
+riser $sub_riser [expr {$rail_vdd_low - 0.17}] [expr {$gate_low + 0.17}]
+twin_via2 $sub_riser $gate_low
+via2 $sub_riser $rail_vdd_low
+track [expr {$sub_riser - 0.185}] [expr {$sub_riser + $p2_trim}] $rail_vdd_low
+
+# CLKB to M10
+via1 -$clkb_edge $m10_y
+via2 -$clkb_edge $m10_y
+
+# Latch rows
+set row3_top [expr {$rail_vss_mid + 2.55}]
+set inverter_n [expr {$rail_vss_mid + 1.05}]
+set row4_bottom [expr {$row3_top + 3.995}]
+set rail_vdd_top [expr {$row4_bottom + 2.655}]
+
 set bar3 [expr {$row3_top + 0.275}]
 set clk_low [expr {$bar3 + 0.45}]
 set outn_y [expr {$bar3 + 0.9}]
-set outp_y [expr {$bar3 + 1.35}]
-set clk_y [expr {$bar3 + 1.8}]
-set clkb_y [expr {$bar3 + 2.25}]
+set outp_y [expr {$bar3 + 2.05}]
+set clk_y [expr {$bar3 + 2.5}]
+set clkb_y [expr {$bar3 + 2.95}]
 set bar4 [expr {$row4_bottom - 0.32}]
 
-# Main pair, ABBA with dummies: M01 outer, M02 inner, gate contacts facing the channel
-pair xm01 nfet_01v8 2 1.5 4.02 $main_y bottom $gate_cover
-pair xm02 nfet_01v8 2 1.5 1.34 $main_y bottom $gate_cover
-pair xdummy_main nfet_01v8 2 1.5 6.70 $main_y top
-
-# Sub pair, ABBA with dummies: M11 outer, M12 inner, gate contacts facing the channel
-pair xm11 pfet_01v8_lvt 2.5 1 3.77 $sub_y top $gate_cover
-pair xm12 pfet_01v8_lvt 2.5 1 1.59 $sub_y top $gate_cover
-pair xdummy_sub pfet_01v8_lvt 2.5 1 5.95 $sub_y bottom
-
-# Parallel devices, main tail and the P2/Q2 reset
-pair xm31 nfet_01v8 1 0.5 2.2 [expr {$row2_bottom + 0.5}] bottom
-pair xm14 nfet_01v8 0.42 0.15 3.7 [expr {$row2_bottom + 0.21}] bottom
-device xm00 nfet_01v8 1 0.5 0 [expr {$tail_y + 0.395}] both 1
-
 # Latch NMOS and the clock inverter's NMOS
-pair xm21 nfet_01v8 2 0.5 3.125 [expr {$row3_top - 1.0}] top
-pair xm25 nfet_01v8 1 0.3 4.6 [expr {$row3_top - 0.5}] top
+pair xm21 nfet_01v8 2 0.5 3.125 [expr {$row3_top - 1.0}] top 100 0 $pair_cover
+pair xm25 nfet_01v8 1 0.3 4.6 [expr {$row3_top - 0.5}] top 100 0 $pair_cover
 device xmckn nfet_01v8 0.5 0.15 0 $inverter_n both 1
 
 # Latch PMOS, precharge, latch tail and inverter PMOS in halves
-pair xm23 pfet_01v8 2 0.5 4.6 [expr {$row4_bottom + 1.0}] bottom
+pair xm23 pfet_01v8 2 0.5 4.6 [expr {$row4_bottom + 1.0}] bottom 100 0 $pair_cover
 pair xm03 pfet_01v8 0.42 0.15 3.345 [expr {$row4_bottom + 0.21}] bottom
 pair xm20 pfet_01v8 1 0.15 2.3 [expr {$row4_bottom + 0.5}] bottom
 pair xmckp pfet_01v8 0.5 0.15 1.25 [expr {$row4_bottom + 0.25}] bottom
 
-# Rails, taps and wells; the two VDD rails are joined up both sides in metal 3
-tap n $rail_vdd_low -$edge $edge
-tap p $rail_vss_mid -$edge $edge
+# Upper rail and well; the two VDD rails are joined up both sides in metal 3
 tap n $rail_vdd_top -$edge $edge
-rect nwell -8.6 [expr {$rail_vdd_low - 0.55}] 8.6 [expr {$sub_y + 1.75}]
-rect nwell -8.6 [expr {$row4_bottom - 0.9}] 8.6 [expr {$rail_vdd_top + 0.55}]
-twin_via1 8.06 $rail_vdd_low h
-twin_via1 8.06 $rail_vdd_top h
-twin_via2 8.06 $rail_vdd_low
-twin_via2 8.06 $rail_vdd_top
-twin_riser 8.06 [expr {$rail_vdd_low - 0.17}] [expr {$rail_vdd_top + 0.17}]
-
-# Dummies tied to their rails
-dummy_ring 6.70 $main_y 0.895 1.0 1.275
-dummy_ring 5.95 $sub_y 0.645 1.25 -1.57
-twin m1 7.48 [expr {$main_y + 1.16}] 7.71 $rail_vss_mid
-twin m1 6.48 $rail_vdd_low 6.71 [expr {$sub_y - 1.57}]
-
-# Input channel: M01 and M11 gates strapped on each side and bridged in metal 4,
-# M02 and M12 gates on one strip between them
-set strap_low [expr {$sub_y + 1.505}]
-set strap_high [expr {$main_y - 1.34}]
-set inn_end 1.735
-twin m1 3.625 $strap_low 4.165 $strap_high
-rect m1 -$inn_end $strap_low $inn_end $strap_high
-set bridge_x 3.77
-set bridge_line_y [expr {$sub_y + 1.445}]
-set bridge_y [expr {$sub_y + 1.57}]
-twin_via1 $bridge_x $bridge_y h
-twin_via2 $bridge_x $bridge_y
-twin_via3 $bridge_x $bridge_y
-twin m4 [expr {$bridge_x - 0.19}] [expr {$bridge_line_y - 0.15}] [expr {$bridge_x + 0.19}] [expr {$bridge_y + 0.19}]
-twin m3 [expr {$bridge_x - 0.19}] [expr {$bridge_y - 0.19}] [expr {$bridge_x + 0.45}] [expr {$bridge_y + 0.19}]
-rect m4 -$bridge_x [expr {$bridge_line_y - 0.15}] $bridge_x [expr {$bridge_line_y + 0.15}]
-
-# INN gets a metal 4 line up the centre, so that both inputs load their arrays alike
-set inn_stack_y [expr {$main_y - 1.3}]
-via1 0 $inn_stack_y
-via2 0 $inn_stack_y
-via3 0 $inn_stack_y
-rect m3 -0.19 [expr {$inn_stack_y - 0.19}] 0.19 [expr {$inn_stack_y + 0.45}]
-rect m4 -0.15 $inn_stack_y 0.15 $inn_line_top
-
-# Main pair: P1 and Q1 tracks in the middle, shielded above and below by TAIL_MAIN
-set p1_y [expr {$main_y + 0.3}]
-set q1_y [expr {$main_y - 0.3}]
-set main_tail_y [expr {$main_y + 0.87}]
-foreach y [list [expr {$main_y - 0.87}] $main_tail_y] {
-    twin_via1 4.915 $y
-    twin_via1 0.445 $y
-    track -5.075 5.075 $y
-}
-twin_via1 3.125 $p1_y
-twin_via1 2.235 $q1_y
-track -3.785 3.285 $p1_y
-track -3.285 3.785 $q1_y
-
-# Sub pair, the same way with TAIL_SUB, which runs on across to M10
-set p2_y [expr {$sub_y + 0.3}]
-set q2_y [expr {$sub_y - 0.3}]
-set sub_tail_y [expr {$sub_y + 0.9}]
-foreach y [list [expr {$sub_y - 0.9}] $sub_tail_y] {
-    twin_via1 4.415 $y
-    twin_via1 0.945 $y
-}
-track -4.575 4.575 [expr {$sub_y - 0.9}]
-track -7.81 4.575 $sub_tail_y
-via1 -7.65 $sub_tail_y h
-twin_via1 3.125 $p2_y
-twin_via1 2.235 $q2_y
-track -3.285 3.285 $p2_y
-track -3.285 3.285 $q2_y
-
-# M10 beside the sub pair: source down to the rail, CLKB from its riser on
-# the right gate contact
-set m10_gate_y [expr {$sub_tail_y - 0.645}]
-device xm10 pfet_01v8 0.42 1 -7.65 $m10_gate_y both 1
-rect m1 -7.795 $rail_vdd_low -7.505 [expr {$m10_gate_y - 0.645}]
-via1 -7.12 $m10_gate_y
-track -7.28 -5.4 $m10_gate_y
-
-# Parallel devices and main tail: P1 and TAIL on the upper track, Q2 from M14 below
-twin_via1 2.595 $tail_y
-twin_via1 1.805 $tail_y
-twin_via1 0.25 $tail_y
-twin_track -3.31 -2.435 $tail_y
-track -2.0 2.0 $tail_y
-twin_via1 3.48 $cross_y
-twin_track -3.64 -2.0 $cross_y
-twin_stub 3.92 [expr {$row2_bottom + 0.42}] $rail_vss_mid 0.23
-rect m1 -0.5 [expr {$tail_y + 0.675}] 0.5 $rail_vss_mid
-twin_via1 0.775 $tail_gate_y
-
-# Reset gates on the low CLKB track, which also feeds M10 on the left;
-# M31 and M41 gates up to the cross track
-twin_stub 3.7 [expr {$clkb_low - 0.16}] $bar2
-twin_via1 3.7 $clkb_low
-track -5.585 5.585 $clkb_low
-twin_via1 2.2 $bar2 h
-twin m2 2.07 $bar2 2.33 $cross_y
-twin m2 2.2 [expr {$bar2 - 0.13}] 2.68 [expr {$bar2 + 0.13}]
+rect nwell [expr {-$edge - 0.2}] [expr {$row4_bottom - 0.9}] [expr {$edge + 0.2}] [expr {$rail_vdd_top + 0.55}]
+set vdd_riser [expr {$edge - 0.2}]
+twin_via1 $vdd_riser $rail_vdd_low h
+twin_via1 $vdd_riser $rail_vdd_top h
+twin_via2 $vdd_riser $rail_vdd_low
+twin_via2 $vdd_riser $rail_vdd_top
+twin_riser $vdd_riser [expr {$rail_vdd_low - 0.17}] [expr {$rail_vdd_top + 0.17}]
 
 # Latch NMOS: OUTP between M25 and M21, sources down to the rail
 set outp_low [expr {$row3_top - 0.5}]
 twin_via1 3.52 $outp_low
 twin_via1 4.305 $outp_low
 twin_track -4.465 -3.36 $outp_low
-twin_stub 2.73 $rail_vss_mid [expr {$row3_top - 2.0}] 0.23
-twin_stub 4.895 $rail_vss_mid [expr {$row3_top - 1.0}] 0.23
+twin_stub 2.73 $rail_vss_mid [expr {$row3_top - 1.0}] 0.23
+twin_stub 4.895 $rail_vss_mid [expr {$row3_top - 0.5}] 0.23
 twin_via1 3.125 $bar3 h
 
 # Clock inverter NMOS: source down, CLKB up to its track, CLK on both gate contacts
@@ -293,12 +342,18 @@ set clkb_mid [expr {$inverter_n + 0.52}]
 rect m1 -0.25 $rail_vss_mid 0.25 [expr {$inverter_n - 0.22}]
 stub 0 [expr {$inverter_n + 0.22}] [expr {$clkb_mid + 0.16}] 0.26
 via1 0 $clkb_mid
-track -1.65 1.65 $clkb_mid
+track [expr {-$clkb_edge - 0.185}] [expr {$clkb_edge + 0.185}] $clkb_mid
 twin_via1 0.525 $inverter_n
 twin m1 0.395 [expr {$inverter_n - 0.16}] 0.72 [expr {$inverter_n + 0.16}]
 twin_track -0.91 -0.39 $inverter_n
 
-# Latch gates: OUTN and OUTP cross between two CLK tracks, one via on each stub
+# CLKB down both edges to the reset gates and on the left to M10; the right
+# one runs as far, so that both halves of the cell see the same
+twin_via2 $clkb_edge $clkb_mid
+twin_riser $clkb_edge [expr {$m10_y - 0.17}] [expr {$clkb_mid + 0.17}]
+
+# Latch gates: OUTN and OUTP cross between two CLK tracks, one via on each
+# stub, spaced apart so that the latch outputs barely see each other
 twin_stub 4.6 $bar3 $bar4
 via1 -4.6 $outn_y
 via1 4.6 $outp_y
@@ -341,45 +396,22 @@ twin_via2 3.91 $outp_high
 via2 -3.91 $outp_y
 via2 3.91 $outn_y
 
-riser -3.6 [expr {$q1_y - 0.17 - $p1_trim}] [expr {$tail_y + 0.17}]
-riser 3.6 [expr {$q1_y - 0.17}] [expr {$tail_y + 0.17}]
-twin_riser 3.125 [expr {$tail_y - 0.17}] [expr {$low4 + 0.17}]
-twin m3 3.125 [expr {$tail_y - 0.17}] 3.6 [expr {$tail_y + 0.17}]
-via2 -3.6 $p1_y
-via2 3.6 $q1_y
-twin_via2 3.125 $tail_y
+twin_riser 3.125 [expr {$jog_y - 0.17}] [expr {$low4 + 0.17}]
 twin_via2 3.125 $bar3
 twin_via2 3.125 $low4
 
-# P2 and Q2 pass both pairs midway between the drains of their two halves
-riser -2.68 [expr {$q2_y - 0.17 - $q2_trim}] [expr {$bar2 + 0.17}]
-riser 2.68 [expr {$q2_y - 0.17}] [expr {$bar2 + 0.17}]
-twin_via2 2.68 $bar2
-via2 -2.68 $q2_y
-via2 2.68 $p2_y
-
-twin_riser 1.45 [expr {$clkb_low - 0.17}] [expr {$clkb_mid + 0.17}]
-twin_via2 1.45 $clkb_low
-twin_via2 1.45 $clkb_mid
 riser 0 [expr {$clkb_mid - 0.17}] [expr {$inverter_p + 0.17}]
 via2 0 $clkb_mid
 via2 0 $clkb_y
 via2 0 $inverter_p
 
-# CLKB down to M10, with a like stub on the right
-twin_riser 5.4 [expr {$m10_gate_y - 0.17}] [expr {$clkb_low + 0.17}]
-twin_via2 5.4 $clkb_low
-via2 -5.4 $m10_gate_y
-
+twin m1 0.66 $tail_y 0.89 [expr {$tail_gate_y + 0.16}]
+twin_via1 0.775 $tail_gate_y
 twin_riser 0.775 [expr {$tail_gate_y - 0.17}] [expr {$clk_y + 0.17}]
 twin_via2 0.775 $tail_gate_y
 twin_via2 0.775 $inverter_n
 twin_via2 0.775 $clk_low
 twin_via2 0.775 $clk_y
-
-riser 0 [expr {$main_tail_y - 0.17}] [expr {$tail_y + 0.17}]
-via2 0 $main_tail_y
-via2 0 $tail_y
 
 # Ports
 proc pin {name layer x y} {
@@ -387,9 +419,9 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin INP m4 0 $bridge_line_y
-pin INN m4 0 $main_y
-pin CLK m3 -0.775 6.8
+pin INP m2 0 $gate_sub
+pin INN m1 0 $gate_main
+pin CLK m3 -0.775 [expr {$rail_vss_mid + 0.45}]
 pin OUTP m3 -3.91 [expr {$outp_high - 0.6}]
 pin OUTN m3 3.91 [expr {$outp_high - 0.6}]
 pin VDD m1 0 $rail_vdd_top
