@@ -97,13 +97,13 @@ Each row is one figure at one crossing. The run column gives the command that re
      - sw_hold
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - hold_droop (at most 0.1 LSB)
-     - 0.003657 LSB, met
+     - 0.003658 LSB, met
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - sampling_injection (at most 0.1 LSB)
-     - 1.094 LSB, missed (stretch)
+     - 1.093 LSB, missed (stretch)
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
@@ -115,7 +115,7 @@ Each row is one figure at one crossing. The run column gives the command that re
      - sw_hold
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - sampling_injection (at most 0.1 LSB)
-     - 2.259 LSB, missed (stretch)
+     - 2.262 LSB, missed (stretch)
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
@@ -127,25 +127,25 @@ Each row is one figure at one crossing. The run column gives the command that re
      - sw_hold
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - sampling_injection (at most 0.1 LSB)
-     - 1.822 LSB, missed (stretch)
+     - 1.825 LSB, missed (stretch)
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - hold_droop (at most 0.1 LSB)
-     - 0.0001661 LSB, met
+     - 0.0001667 LSB, met
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - sampling_injection (at most 0.1 LSB)
-     - 1.52 LSB, missed (stretch)
+     - 1.519 LSB, missed (stretch)
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - tracking
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - tracking (at most 0.25 LSB)
-     - 0.155 LSB, met
+     - 0.1551 LSB, met
      - ``signoff sim sweeps/crossings.toml tracking --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - tracking
@@ -163,55 +163,55 @@ Each row is one figure at one crossing. The run column gives the command that re
      - tracking
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - tracking (at most 0.25 LSB)
-     - 0.01881 LSB, met
+     - 0.01883 LSB, met
      - ``signoff sim sweeps/crossings.toml tracking --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - top_plate_n (at least 0.7, at most 1.3 u)
-     - 0.8909 u, met
+     - 0.9346 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - top_plate_p (at least 0.7, at most 1.3 u)
-     - -1.239 u, missed
+     - -1.232 u, missed
      - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - top_plate_n (at least 0.7, at most 1.3 u)
-     - 1.189 u, met
+     - 1.224 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - top_plate_p (at least 0.7, at most 1.3 u)
-     - -0.1591 u, missed
+     - -0.155 u, missed
      - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - top_plate_n (at least 0.7, at most 1.3 u)
-     - 0.8639 u, met
+     - 0.8929 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - top_plate_p (at least 0.7, at most 1.3 u)
-     - -1.481 u, missed
+     - -1.48 u, missed
      - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - top_plate_n (at least 0.7, at most 1.3 u)
-     - 1.216 u, met
+     - 1.276 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - top_plate_p (at least 0.7, at most 1.3 u)
-     - 0.1296 u, missed
+     - 0.1404 u, missed
      - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -223,7 +223,7 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - comparator_decision_time (at most 10 ns)
-     - 8.778 ns, met
+     - 8.197 ns, met
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -235,13 +235,13 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - comparator_trip_0p39 (at least -1, at most 1 mV)
-     - 0 mV, met (stretch)
+     - -0.1 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - comparator_trip_0p52 (at least -1, at most 1 mV)
-     - 0 mV, met (stretch)
+     - -0.1 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -265,37 +265,37 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - comparator_decision_time (at most 10 ns)
-     - 6.992 ns, met
+     - 6.717 ns, met
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - comparator_offset_shift (at most 3 mV)
-     - 0.3 mV, met (stretch)
+     - 0.8 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - comparator_trip_0p39 (at least -1, at most 1 mV)
-     - -0.1 mV, met (stretch)
+     - 0.2 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - comparator_trip_0p52 (at least -1, at most 1 mV)
-     - -0.1 mV, met (stretch)
+     - 0.2 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - comparator_trip_15mv (at least -1, at most 1 mV)
-     - -0.5 mV, met (stretch)
+     - 0.9 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - comparator_trip_20mv (at least -1, at most 1 mV)
-     - -0.5 mV, met (stretch)
+     - 0.9 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -307,37 +307,37 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - comparator_decision_time (at most 10 ns)
-     - 4.362 ns, met
+     - 4.289 ns, met
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - comparator_offset_shift (at most 3 mV)
-     - 0.3 mV, met (stretch)
+     - 0.8 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - comparator_trip_0p39 (at least -1, at most 1 mV)
-     - -0.1 mV, met (stretch)
+     - 0.2 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - comparator_trip_0p52 (at least -1, at most 1 mV)
-     - -0.1 mV, met (stretch)
+     - 0.2 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - comparator_trip_15mv (at least -1, at most 1 mV)
-     - -0.3 mV, met (stretch)
+     - 0.9 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - comparator_trip_20mv (at least -1, at most 1 mV)
-     - -0.3 mV, met (stretch)
+     - 0.9 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -349,7 +349,7 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - comparator_decision_time (at most 10 ns)
-     - 8.778 ns, met
+     - 8.197 ns, met
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -361,13 +361,13 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - comparator_trip_0p39 (at least -1, at most 1 mV)
-     - 0 mV, met (stretch)
+     - -0.1 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - comparator_trip_0p52 (at least -1, at most 1 mV)
-     - 0 mV, met (stretch)
+     - -0.1 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -391,13 +391,13 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - sf (sf, 1.8 V, 27 C, R and C typical)
      - comparator_decision_time (at most 10 ns)
-     - 4.943 ns, met
+     - 4.959 ns, met
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - sf (sf, 1.8 V, 27 C, R and C typical)
      - comparator_offset_shift (at most 3 mV)
-     - 0.3 mV, met (stretch)
+     - 0.4 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -409,19 +409,19 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - sf (sf, 1.8 V, 27 C, R and C typical)
      - comparator_trip_0p52 (at least -1, at most 1 mV)
-     - 0 mV, met (stretch)
+     - 0.1 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - sf (sf, 1.8 V, 27 C, R and C typical)
      - comparator_trip_15mv (at least -1, at most 1 mV)
-     - -0.1 mV, met (stretch)
+     - 0 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - sf (sf, 1.8 V, 27 C, R and C typical)
      - comparator_trip_20mv (at least -1, at most 1 mV)
-     - -0.1 mV, met (stretch)
+     - 0 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner sf`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -433,61 +433,61 @@ Each row is one figure at one crossing. The run column gives the command that re
      - cmp_cm
      - fs (fs, 1.8 V, 27 C, R and C typical)
      - comparator_decision_time (at most 10 ns)
-     - 6.085 ns, met
+     - 5.784 ns, met
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - fs (fs, 1.8 V, 27 C, R and C typical)
      - comparator_offset_shift (at most 3 mV)
-     - 0.5 mV, met (stretch)
+     - 0.9 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - fs (fs, 1.8 V, 27 C, R and C typical)
      - comparator_trip_0p39 (at least -1, at most 1 mV)
-     - -0.1 mV, met (stretch)
+     - 0 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - fs (fs, 1.8 V, 27 C, R and C typical)
      - comparator_trip_0p52 (at least -1, at most 1 mV)
-     - -0.1 mV, met (stretch)
+     - 0 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - fs (fs, 1.8 V, 27 C, R and C typical)
      - comparator_trip_15mv (at least -1, at most 1 mV)
-     - -0.5 mV, met (stretch)
+     - 1 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
      - fs (fs, 1.8 V, 27 C, R and C typical)
      - comparator_trip_20mv (at least -1, at most 1 mV)
-     - -0.5 mV, met (stretch)
+     - 0.9 mV, met (stretch)
      - ``signoff sim sweeps/crossings.toml cmp_cm --corner fs`` (extracted trova_comparator, schematic elsewhere)
    * - header and logic
      - vsw_droop
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - header_droop (at most 30 mV)
-     - 7.53 mV, met
+     - 9.34 mV, met
      - ``signoff sim sweeps/crossings.toml vsw_droop --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - header and logic
      - vsw_droop
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - header_droop (at most 30 mV)
-     - 9.07 mV, met
+     - 13.92 mV, met
      - ``signoff sim sweeps/crossings.toml vsw_droop --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - header and logic
      - vsw_droop
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - header_droop (at most 30 mV)
-     - 12.62 mV, met
+     - 17.14 mV, met
      - ``signoff sim sweeps/crossings.toml vsw_droop --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - header and logic
      - vsw_droop
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - header_droop (at most 30 mV)
-     - 7.529 mV, met
+     - 9.342 mV, met
      - ``signoff sim sweeps/crossings.toml vsw_droop --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - whole converter
      - adc_levels
@@ -536,10 +536,10 @@ Missed at the crossings:
 
 - hold_droop at ff_hot_1v62: 0.6958 LSB (at most 0.1 LSB)
 - hold_droop at ff_hot_rc_high: 0.3943 LSB (at most 0.1 LSB)
-- top_plate_p at ss_cold: -1.239 u (at least 0.7, at most 1.3 u)
-- top_plate_p at ff_hot_1v62: -0.1591 u (at least 0.7, at most 1.3 u)
-- top_plate_p at ff_hot_rc_high: -1.481 u (at least 0.7, at most 1.3 u)
-- top_plate_p at ss_cold_rc_low: 0.1296 u (at least 0.7, at most 1.3 u)
+- top_plate_p at ss_cold: -1.232 u (at least 0.7, at most 1.3 u)
+- top_plate_p at ff_hot_1v62: -0.155 u (at least 0.7, at most 1.3 u)
+- top_plate_p at ff_hot_rc_high: -1.48 u (at least 0.7, at most 1.3 u)
+- top_plate_p at ss_cold_rc_low: 0.1404 u (at least 0.7, at most 1.3 u)
 
 .. end crossings summary
 
@@ -578,7 +578,7 @@ The codes of the eight levels at each crossing of adc_levels were as follows (VI
      - 215
      - 250
    * - ff_hot_1v62
-     - 6
+     - 5
      - 40
      - 75
      - 110
@@ -645,58 +645,58 @@ adc_levels runs at tt with ten mismatch samples (seeds 1 to 10, device mismatch 
      - Sigma of error (LSB)
    * - 0
      - 5.12
-     - 2 to 10
-     - 5.38
-     - 8
-     - 2.32
+     - 3 to 6
+     - 1.62
+     - 3
+     - 1.03
    * - 1
      - 40.23
-     - 38 to 43
-     - 3.27
-     - 5
-     - 1.55
+     - 39 to 41
+     - 1.27
+     - 2
+     - 0.92
    * - 2
      - 75.34
-     - 73 to 78
-     - 3.16
-     - 5
-     - 1.42
+     - 74 to 76
+     - 1.16
+     - 2
+     - 0.92
    * - 3
      - 110.45
-     - 108 to 112
-     - 2.05
-     - 4
-     - 1.08
+     - 109 to 111
+     - 1.05
+     - 2
+     - 0.92
    * - 4
      - 145.55
-     - 144 to 147
-     - 1.95
-     - 3
-     - 1.06
+     - 144 to 146
+     - 1.05
+     - 2
+     - 0.88
    * - 5
      - 180.66
      - 179 to 182
      - 1.84
      - 3
-     - 0.94
+     - 0.92
    * - 6
      - 215.77
-     - 215 to 216
-     - 0.73
-     - 1
-     - 0.52
+     - 214 to 216
+     - 1.27
+     - 2
+     - 0.84
    * - 7
      - 250.88
-     - 250 to 251
-     - 0.62
-     - 1
-     - 0.32
+     - 249 to 252
+     - 1.62
+     - 3
+     - 0.84
 
-Run: ``signoff sim sweeps/mismatch.toml adc_levels --corner tt`` (10 fixed-seed samples), extracted trova_comparator, schematic elsewhere. 1 of 10 samples kept every level within 1 LSB, and the worst level of the worst sample was 5.38 LSB off.
+Run: ``signoff sim sweeps/mismatch.toml adc_levels --corner tt`` (10 fixed-seed samples), extracted trova_comparator, schematic elsewhere. 1 of 10 samples kept every level within 1 LSB, and the worst level of the worst sample was 1.84 LSB off.
 
 .. end levels mismatch
 
-The error grows toward the bottom of the range. Level 0 takes its last decisions at about 20 mV of common mode, where the comparator's offset under mismatch has a sigma of about 13 mV, or 2 LSB (next section), against 3.2 mV at mid-supply. The top levels decide near mid-supply and stay within one code. The specification's rows hold at nominal matching, so this is a record of yield, and it is the offset that the behavioural model has to carry.
+Every sample keeps every level within 2 LSB. The levels are spread by the comparator's offset at the common mode where each takes its last decisions, which under mismatch has a sigma of 6.1 to 6.6 mV from 30 mV to 0.45 V and 2.8 mV at mid-supply (next section). Before the comparator's parallel devices and sub pair were enlarged, that sigma was about 13 mV near ground and level 0 read 2 to 10. The specification's rows hold at nominal matching, so this is a record of yield, and it is the offset that the behavioural model has to carry.
 
 Comparator offset against common mode
 -------------------------------------
@@ -714,25 +714,25 @@ The table of each sample (common mode in volts against trip point in millivolts)
      - Mean trip point (mV)
      - Sigma of trip point (mV)
    * - 0.03
-     - -3.86
-     - 13.24
+     - +0.45
+     - 6.61
    * - 0.20
-     - -1.20
-     - 7.09
+     - -0.14
+     - 6.09
    * - 0.45
-     - -0.23
-     - 5.71
+     - -0.29
+     - 6.06
    * - 0.90
-     - -0.02
-     - 3.21
+     - +0.36
+     - 2.82
    * - 1.40
-     - +0.56
-     - 7.79
+     - +0.20
+     - 5.17
    * - 1.77
-     - +0.97
-     - 11.01
+     - +0.10
+     - 7.08
 
-Run: ``signoff sim sweeps/mismatch.toml cmp_trip_cm --corner tt`` (30 fixed-seed samples), extracted trova_comparator, schematic elsewhere. The worst spread over common mode was 38.90 mV (sample 8). The spread averaged 16.65 mV with a sigma of 7.67 mV.
+Run: ``signoff sim sweeps/mismatch.toml cmp_trip_cm --corner tt`` (30 fixed-seed samples), extracted trova_comparator, schematic elsewhere. The worst spread over common mode was 24.00 mV (sample 21). The spread averaged 8.88 mV with a sigma of 5.78 mV.
 
 .. end trip mismatch
 

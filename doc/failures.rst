@@ -13,14 +13,14 @@ Leakage of the LVT sampling PMOS at ff_hot
 
 At level 7 the held TOP_P falls by about VREF/2 during the conversion while VIN stays at 0.98 VREF, so the off LVT PMOS sees about 40 mV of source-gate voltage below threshold and up to 1 V across it. At ff_hot this leakage pushes TOP_P up during the conversion. The design limit is 0.1 LSB of droop (row hold_droop). Four sizes were run (sw_hold at ff_hot, 1.62 V and 1.98 V, and at tt for injection; the first three with a 20 fF capacitor standing in for each comparator input, the fourth with the extracted comparator and the frame of the design, where the gate opens at c3 falling):
 
-========================  ===========================  ====================  ===============================
-PMOS W/L (um)             droop at level 7, ff_hot     injection, level 7    worst Ron at ss_cold
-========================  ===========================  ====================  ===============================
-30 / 0.5                  1.63 LSB (1.62 V)            1.24 LSB (tt)         1.5 kOhm
-16 / 0.6                  0.41 LSB (1.62 V)            0.67 LSB (tt)         3.0 kOhm
-20 / 0.8                  0.15 LSB (1.98 V)            1.25 LSB (tt, 1.98 V) not run
-32 / 0.6                  0.70 LSB (1.62 V)            1.70 LSB (tt)         tracking 0.155 LSB (1 kOhm)
-========================  ===========================  ====================  ===============================
+========================  ===========================  ======================  ===============================
+PMOS W/L (um)             droop at level 7, ff_hot     injection, level 7      worst Ron at ss_cold
+========================  ===========================  ======================  ===============================
+30 / 0.5                  1.63 LSB (1.62 V)            1.24 LSB (tt)           1.5 kOhm
+16 / 0.6                  0.41 LSB (1.62 V)            0.67 LSB (tt)           3.0 kOhm
+20 / 0.8                  0.15 LSB (1.98 V)            1.25 LSB (tt, 1.98 V)   not run
+32 / 0.6                  0.70 LSB (1.62 V)            1.70 LSB (tt)           tracking 0.155 LSB (1 kOhm)
+========================  ===========================  ======================  ===============================
 
 Leakage falls with length, but injection grows with gate area and the on-resistance with L/W, so no plain gate meets both design limits. We first chose 16/0.6, which gives the smallest sum of droop and injection at level 7. It tracks too slowly (next entries), so the design now has 32/0.6 with an NMOS dummy, and the droop and injection rows stay open in signoff/pending with its figures (the fourth row, run with the gate of the design, 60/0.15 NMOS and 45 um NMOS dummy). A bootstrapped gate would fix both, but the sampling switch is kept plain.
 
@@ -110,7 +110,9 @@ P array and gate                                           top_cap, top_plate_p
 125 u, PMOS 24/0.6 with a 12/0.6 dummy                     -0.87 to 1.31 u
 125 u, PMOS 24/0.6, no PMOS dummy                          -0.09 to 0.73 u
 123 u, PMOS 32/0.6, no PMOS dummy (the design)             -1.24 to -0.21 u
-=========================================================  ===================== The trim cannot follow the injection's spread over the corners, which is why level 7 reads 252 (1.62 LSB) at ff_hot.
+=========================================================  =====================
+
+The trim cannot follow the injection's spread over the corners, which is why level 7 reads 252 (1.62 LSB) at ff_hot.
 
 First conversion at ff_hot
 --------------------------
@@ -167,20 +169,20 @@ Comparator offset against common mode under mismatch
 
 The rows on the comparator's trip-point sigma (cmp_trip_cm, 30 fixed-seed samples at tt) were first run on the comparator as it was drawn before (main pair 4/1.5, LVT sub pair 5/1, parallel devices 1/0.5, sub tail 0.42/1 um): 13.24 mV at 30 mV of common mode, 7.09 mV at 0.2 V, 5.71 mV at 0.45 V and 3.21 mV at VDD/2, with 7.79 and 11.01 mV at VDD - 0.4 V and VDD - 0.03 V (``signoff sim signoff/trova.toml cmp_trip_cm --corner tt --samples 30``, extracted). Its inputs measured 0.574, 0.518 and 0.644 u in reset at tt, ss_cold and ff_hot (cmp_cin, extracted).
 
-The offset shares of that comparator (``make shares``, doc/comparator.rst) put 8.1 mV at 30 mV on the parallel devices, whose small area gives them 6.8 mV of pair sigma behind a sub-path gain of only 0.84, and 6.9 mV on the sub pair. A stronger sub tail was expected to raise the sub path's gain, but it lowers it: with the tail at 1/1 and 2/0.5 um the parallel devices' gain to the input rose from 1.30 to 1.53 and 1.81 (schematic), because the sub pair then runs in strong inversion and P2 and Q2 split less before they reach the parallel devices' threshold. Larger parallel devices cut their share at no input capacitance: at 2/1 um their gain fell to 0.58 and their share to 2.0 mV.
+The offset shares of that comparator (``make shares``, doc/comparator.rst) put 8.1 mV at 30 mV on the parallel devices, whose small area gives them 6.8 mV of pair sigma behind a sub-path gain of only 0.84, and 6.9 mV on the sub pair. A stronger sub tail was expected to raise the sub path's gain, but it lowers it: with the tail at 1/1 and 2/0.5 um the parallel devices' gain to the input rose from 1.30 to 1.53 and 1.81 (schematic), which we read as the sub pair leaving weak inversion, so that P2 and Q2 split less before they reach the parallel devices' threshold. Larger parallel devices cut their share at no input capacitance: at 2/1 um their gain fell to 0.58 and their share to 2.0 mV.
 
-Each attempt below was run on the schematic (tt, 30 samples, cmp_trip_cm; input capacitance from cmp_cin at ff_hot; decision time from cmp_cm at ss_cold):
+Each attempt below was run with ``signoff sim --schematic`` on a copy of the comparator's schematic netlist with the sizes of its first column, through a configuration like sweeps/mismatch.toml that pointed at that copy (trip-point sigma from cmp_trip_cm, 30 samples at tt; input capacitance from cmp_cin at ff_hot; decision time from cmp_cm at ss_cold; a blank was not run):
 
-==============================================================  =====  =====  =====  =====  =========  ========
-Sizes (um) that differ from the first comparator                30 mV  0.2 V  0.45 V VDD/2  cin, ff    decide
-==============================================================  =====  =====  =====  =====  =========  ========
-none (the first comparator, for reference)                      13.79  7.84   7.00   2.71   0.526 u    5.89 ns
-parallel 2/1, sub pair 8/1                                      6.04   5.73   5.70   2.71   0.681 u
-parallel 2/1, sub pair 10/1, main pair 3/1                      5.51   5.16   5.13   3.66   0.648 u    8.01 ns
-parallel 2/1, sub pair 9/1, main pair 4/1, sub tail 0.84/1      5.98   5.40   5.33   3.19              6.01 ns
-parallel 2/1, sub pair 8/1, main pair 4/1, sub tail 0.84/1      6.22   5.69   5.62   3.19   0.604 u    5.93 ns
-==============================================================  =====  =====  =====  =====  =========  ========
+==============================================================  =====  =====  ======  =====  =========  ========
+Sizes (um) that differ from the first comparator                30 mV  0.2 V  0.45 V  VDD/2  cin, ff    decide
+==============================================================  =====  =====  ======  =====  =========  ========
+none (the first comparator, for reference)                      13.79  7.84   7.00    2.71   0.526 u    5.89 ns
+parallel 2/1, sub pair 8/1                                      6.04   5.73   5.70    2.71   0.681 u
+parallel 2/1, sub pair 10/1, main pair 3/1                      5.51   5.16   5.13    3.66   0.648 u    8.01 ns
+parallel 2/1, sub pair 9/1, main pair 4/1, sub tail 0.84/1      5.98   5.40   5.33    3.19              6.01 ns
+parallel 2/1, sub pair 8/1, main pair 4/1, sub tail 0.84/1      6.22   5.69   5.62    3.19   0.604 u    5.93 ns
+==============================================================  =====  =====  ======  =====  =========  ========
 
 Figures are sigma in mV. The last row is the design. Its sub pair is the largest that leaves room for the drawn wiring within the 0.77 u input-capacitance row, and the stronger sub tail takes back the decision time that the larger sub pair and parallel devices cost (7.80 ns at ss_cold with a 9/1 sub pair and the 0.42/1 tail). The row at 0.45 V stays open: the sub pair decides alone there, and its own mismatch would need about twice the area that the input capacitance allows (doc/comparator.rst). An LVT main pair (4/1.5 and 8/0.75 um) and parallel devices with a tail of their own were tried for it and left the main pair's gain at 0.45 V at 0.03 to 0.08 (shares on the schematic), so neither was kept.
 
-DRAWN
+Drawn at these sizes (commit 5447949), the comparator gives 6.61, 6.09, 6.06 and 2.82 mV at 30 mV, 0.2 V, 0.45 V and VDD/2, and 5.17 and 7.08 mV at VDD - 0.4 V and VDD - 0.03 V (cmp_trip_cm, 30 samples at tt, extracted). Each input measures 0.615, 0.560 and 0.681 u at tt, ss_cold and ff_hot (cmp_cin, extracted). The first draw read trip points of 5.0 to 6.1 mV at tt and a spread of 8.4 mV over common mode (cmp_cm, extracted), because CLK, CLKB and TAIL_MAIN coupled unequally into P2 and Q2 along the parallel devices' gate tracks. Each of those gate nets now runs half on a low track and half on a high one, crossing at the centre, and trims on P1, P2 and INN even out the rest, which brings every nominal trip point within 0.2 mV at tt. The decision time at ss_cold is 8.2 ns, against 8.7 ns for the earlier layout.

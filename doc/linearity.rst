@@ -22,23 +22,23 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - SNDR (dB)
    * - tt
      - 1.80
-     - -0.41 / +0.41
-     - -0.05 / +0.40
+     - -0.44 / +0.44
+     - -0.08 / +0.36
      - 0
-     - 46.97
+     - 47.61
    * - ss_cold
      - 1.62
-     - -0.53 / +0.56
-     - -0.30 / +0.35
+     - -0.50 / +0.50
+     - -0.26 / +0.35
      - 0
-     - 48.08
+     - 48.47
    * - ff_hot
      - 1.98
-     - -0.34 / +0.32
-     - +0.00 / +0.82
+     - -0.37 / +0.36
+     - +0.00 / +0.74
      - 0
-     - 45.27
+     - 46.13
 
-With the trip tables of the 30 comparator mismatch samples of ``make mismatch`` (typical corner, noise as at tt), the model's SNDR spans 39.04 to 47.85 dB, median 46.42 dB.
+With the trip tables of the 30 comparator mismatch samples of ``make mismatch`` (typical corner, noise as at tt), the model's SNDR spans 43.28 to 48.49 dB, median 47.88 dB.
 
 .. end linearity

@@ -53,7 +53,7 @@ C {lab_pin.sym} 380 -100 0 0 {name=l30 lab=P2}
 C {lab_pin.sym} 420 -70 0 0 {name=l31 lab=TAIL_MAIN}
 C {lab_pin.sym} 420 -100 0 0 {name=l32 lab=VSS}
 T {Parallel devices, crossed on purpose: Q2 rises first when INP is higher, so it must discharge P1.} 100 -210 0 0 0.25 0.25 {}
-T {Same-side wiring makes the two preamplifiers fight near mid-supply. 2 um2 each, so that near ground their own offset is under 2.6 mV at the input} 100 -190 0 0 0.25 0.25 {}
+T {Same-side wiring makes the two preamplifiers fight near mid-supply. 2 um2 each, which keeps their own offset near ground to about 3 mV at the input} 100 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M00 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l33 lab=TAIL_MAIN}
 C {lab_pin.sym} 280 100 0 0 {name=l34 lab=CLK}

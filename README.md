@@ -65,7 +65,7 @@ The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/
 | Hold droop of the top plates, levels 0, 3, 4 and 7 (design limit) | at most 0.1 LSB | 0.70 LSB, unmet | schematic, extracted comparator | sw_hold, ff_hot at 1.62 V |
 | Charge injection of the sampling switches (design limit) | at most 0.1 LSB | 1.71 LSB, unmet | schematic, extracted comparator | sw_hold, tt |
 
-The comparator's trip-point rows and its spread over common mode read 0 mV on the schematic, where the two halves are identical, and mean something only on the extracted netlist, which is what they are judged on. The drawn comparator measures 17.2 x 19.9 um (342 um2), and `signoff run signoff/trova_comparator.toml` judges it alone: DRC, LVS against the schematic, and the window row at all three corners on its extracted netlist, with two planted layout faults.
+The comparator's trip-point rows and its spread over common mode read 0 mV on the schematic, where the two halves are identical, and mean something only on the extracted netlist, which is what they are judged on. The drawn comparator measures 17.2 x 26.45 um (455 um2), and `signoff run signoff/trova_comparator.toml` judges it alone: DRC, LVS against the schematic, and the window row at all three corners on its extracted netlist, with two planted layout faults.
 
 The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF) were as follows.
 
@@ -77,7 +77,9 @@ The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF) were as follows.
 | code, ff_hot | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
 | code, ff_hot, kit-gate logic from the routed netlist (`make levels_gates` on the build of commit 4f0f67c) | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
 
-The sampling gate sets most of the remaining error. Its PMOS is wide enough to track near 1 V at ss_cold, where neither device has much overdrive, so its channel charge near VDD is large (1.71 LSB at level 7 at tt). A PMOS dummy would cancel it, but its own channel appears and vanishes as TOP_P passes about 0.8 V, which bends the transfer curve. Instead the P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take the injection up. This leaves TOP_P short of 256 units on purpose, and it cannot follow the injection's spread over the corners, which is why level 7 reads 252 at ff_hot. The PMOS also leaks with VIN near VDD at ff_hot. Three design limits (hold droop, injection and the TOP_P capacitance) are not met and are listed in `signoff/pending` with their attempts in `doc/failures.rst`. They are the only open items. `doc/design_review.rst` maps each review finding to the run that covers it, and `doc/crossings.rst` records the crossing corners and the mismatch runs. Under mismatch (10 fixed-seed samples at tt) only 1 of 10 samples keeps every level within 1 LSB, and level 0 reads 2 to 10 against 5, because the comparator's offset near ground has a sigma of about 13 mV. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate.
+The sampling gate sets most of the remaining error. Its PMOS is wide enough to track near 1 V at ss_cold, where neither device has much overdrive, so its channel charge near VDD is large (1.71 LSB at level 7 at tt). A PMOS dummy would cancel it, but its own channel appears and vanishes as TOP_P passes about 0.8 V, which bends the transfer curve. Instead the P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take the injection up. This leaves TOP_P short of 256 units on purpose, and it cannot follow the injection's spread over the corners, which is why level 7 reads 252 at ff_hot. The PMOS also leaks with VIN near VDD at ff_hot. Three design limits of the sampling network (hold droop, injection and the TOP_P capacitance) and the comparator's offset sigma at 0.45 V are not met, and are listed in `signoff/pending` with their attempts in `doc/failures.rst`. They are the only open items. `doc/design_review.rst` maps each review finding to the run that covers it, and `doc/crossings.rst` records the crossing corners and the mismatch runs. Under mismatch (10 fixed-seed samples at tt, `make mismatch` on the build of commit 5447949) every sample keeps every level within 2 LSB, the worst level of the worst sample being 1.84 LSB off, and 1 of 10 keeps every level within 1 LSB. Level 0 reads 3 to 6 against 5. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate.
+
+The comparator holds its offset where the conversion takes its threshold-setting decisions, between about 20 mV and VDD/2 (`doc/comparator.rst`). Over 30 fixed-seed samples at tt its trip point has a sigma of 6.61 mV at 30 mV of common mode, 6.09 mV at 0.2 V, 6.06 mV at 0.45 V and 2.82 mV at VDD/2, against 13.24, 7.09, 5.71 and 3.21 mV before the parallel devices and the sub pair were enlarged. Each input then takes 0.68 u of TOP_N's fixed part at ff_hot, against a budget of 0.77 u. The 4 mV design line at 0.45 V is missed, because the LVT sub pair decides alone there and would need twice the area that the input capacitance allows.
 
 ## Behavioural model, logic and flow
 
@@ -101,7 +103,9 @@ The logic bench runs trova_sar with the model in Icarus and checks every code ag
 | top_cap | fixed capacitance of TOP_N and TOP_P in units | schematic, extracted comparator | all | 0.2 min |
 | tracking | TOP_P against the open-circuit source after steps from either rail to 35 to 80 % of VDD | schematic, extracted comparator | all | 1.4 min |
 | vsw_droop | logic supply droop over two frames (`make crossings` only) | schematic, extracted comparator | crossings | about 3 min |
-| cmp_trip_cm | comparator trip point at six common modes, 30 samples (`make mismatch` only) | extracted | tt | about 3 min |
+| cmp_trip_cm | comparator trip point at six common modes, 0.03 V to VDD - 0.03 V, 30 fixed-seed mismatch samples; also in `make mismatch` | extracted | tt | CMPTRIP_TIME |
+| cmp_cin | each comparator input's capacitance in reset, stepped from VDD to VDD/2, in array units | extracted | all | CMPCIN_TIME |
+| cmp_shares | each device pair's share of the comparator's offset at 0.03, 0.45 V and VDD/2, from 1 mV in series with one gate (`make shares` only) | extracted | tt | about 2 min |
 | model | the comparator's trip points and noise, the sampling gate, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 7.7 min |
 | logic | self-checking testbench of trova_sar around the model (ramp, 400 random inputs, four EN cuts), and the reset test | RTL with the ideal model | none (Icarus) | 0.1 min |
 | flow | reports of the OpenROAD flow of trova_sar: routing, antenna and DRC violations, and setup and hold slack at the slow and fast corners | routed layout | none | under 0.1 min (the flow itself runs in `make all`) |
@@ -121,9 +125,9 @@ Times are the longest run of each bench in the CI run of commit 8a4fb45 (25 min 
 | benches/ | ngspice testbenches and their Python measurement scripts |
 | layout/ | the comparator's Magic Tcl layout script (`make layout`) and its make fragment; `make layout_png` renders doc/trova_comparator.png |
 | signoff/ | sign-off configurations of the converter and of the drawn comparator, the copies of the specification's limits, and the list of open items |
-| sweeps/ | crossing corners and mismatch runs outside CI (`make crossings`, `make mismatch`) and the script that records them in doc/crossings.rst |
+| sweeps/ | crossing corners, mismatch runs, the comparator's offset shares and the decision common modes, all outside CI (`make crossings`, `make mismatch`, `make shares`, `make decisions`), and the script that records the first two in doc/crossings.rst |
 | tests/ | pytest tests of the logic, the model and every measurement script; the logic testbench and reset test under tests/logic/; planted faults under tests/faults/ |
-| doc/ | the datasheet with its plots and their generator, design review, the log of design failures, the crossing and mismatch record, the model's linearity record, and the comparator's layout picture |
+| doc/ | the datasheet with its plots and their generator, the comparator's design notes (where it decides, its offset shares and its input-capacitance budget), design review, the log of design failures, the crossing and mismatch record, the model's linearity record, and the comparator's layout picture |
 
 ## Getting started
 
@@ -143,6 +147,8 @@ Other targets, none of them part of CI:
     make crossings      # each block's shortest bench at the crossing corners, into doc/crossings.rst
     make mismatch       # the converter (10 samples) and the comparator's trip against common mode (30)
     make linearity      # the model bench at each corner, then the model's DNL, INL and SNDR, into doc/linearity.rst
+    make shares         # each comparator pair's share of the offset at three common modes
+    make decisions      # common mode and residue at every decision of the eight levels at tt
     make datasheet      # the datasheet's results table and plots, from the last sign-off run and the two above
     make layout_png     # the picture of the comparator layout
 

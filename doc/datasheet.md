@@ -10,7 +10,7 @@ TROVA is a successive-approximation ADC hard macro for the SKY130 process (sky13
 
 ![Layout of the comparator](trova_comparator.png)
 
-The drawn comparator (trova_comparator, without the set-reset latch), 17.2 x 19.9 um (`make layout`, rendered by `doc/datasheet.py`).
+The drawn comparator (trova_comparator, without the set-reset latch), 17.2 x 26.45 um, 455 um2 (`make layout`, rendered by `doc/datasheet.py`; area from `signoff run signoff/trova_comparator.toml`).
 
 ## Pins
 
