@@ -265,8 +265,6 @@ def mismatch_column(row, mismatch, linearity):
         within = sum(error <= 1.0 for error in errors)
         return (f"worst {number(errors[-1])}, {within} of {len(errors)} samples within 1 LSB "
                 "(tt, make mismatch)")
-    if row == "comparator_offset_sigma" or row.startswith("comparator_trip_sigma_"):
-        return "the tt result is the sigma of 30 fixed-seed samples"
     if row == "model_sndr" and linearity:
         spread = linearity["mismatch_sndr_db"]
         if spread:

@@ -157,7 +157,7 @@ The model bench's leakage table was first a nested DC sweep of the plate and the
 Model SNDR at ff_hot below its stretch line
 -------------------------------------------
 
-The model's SNDR (row model_sndr, a stretch line of 46 dB; model bench, model parameterised by the transistor runs of its corner) is 46.97 dB at tt and 48.08 dB at ss_cold but 45.27 dB at ff_hot, in the CI run of commit 4f0f67c and in ``make linearity`` on the same build. At ff_hot the model's end-point INL from a fine ramp bows to +0.82 LSB near mid-range (codes 110 to 130), against +0.40 LSB at tt and +0.35 LSB at ss_cold, and the tt spectrum's largest spur is the second harmonic (aliased to 0.1 MHz), which such a one-sided bow gives. The comparator's noise estimate is also larger at 110 C. The model takes both from the transistor runs of its corner (plate capacitance against voltage, the gate's leakage, the trip table and the noise), and which of them sets the bow, and how the SNDR splits between the bow and the noise, has not been separated by a run. No fix has been tried; the row is a stretch line, which sign-off prints as a note.
+The model's SNDR (row model_sndr, a stretch line of 46 dB; model bench, model parameterised by the transistor runs of its corner) is 46.97 dB at tt and 48.08 dB at ss_cold but 45.27 dB at ff_hot, in the CI run of commit 4f0f67c and in ``make linearity`` on the same build. At ff_hot the model's end-point INL from a fine ramp bows to +0.82 LSB near mid-range (codes 110 to 130), against +0.40 LSB at tt and +0.35 LSB at ss_cold, and the tt spectrum's largest spur is the second harmonic (aliased to 0.1 MHz), which such a one-sided bow gives. The comparator's noise estimate is also larger at 110 C. The model takes both from the transistor runs of its corner (plate capacitance against voltage, the gate's leakage, the trip table and the noise), and which of them sets the bow, and how the SNDR splits between the bow and the noise, has not been separated by a run. No fix has been tried; the row is a stretch line, which sign-off prints as a note. With the comparator resized for its offset near ground (commit 5447949) the model's SNDR at ff_hot is 46.13 dB in ``make linearity`` and 46.1 dB in CI, over the line, and its INL bow at ff_hot is +0.74 LSB. Which of the comparator's changes moved it has not been separated either.
 
 Time-outs of the converter benches in CI
 ----------------------------------------

@@ -37,25 +37,29 @@ TROVA has no feedback amplifier and no self-biased block. The comparator is dyna
 
 ## Results
 
-The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/run`, clean clone, 8 cores) of commit 8a4fb45, at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels and in the model bench, and as kit gates in adc_power, adc_powerdown and adc_levels_gates, where the netlist is the one that the OpenROAD flow placed and routed, with its decap and tap cells and each net's extracted capacitance. The datasheet (`doc/datasheet.md`) gives every row at each corner in the usual form.
+The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/run`, clean clone, 8 cores) of commit CICOMMIT, at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels and in the model bench, and as kit gates in adc_power, adc_powerdown and adc_levels_gates, where the netlist is the one that the OpenROAD flow placed and routed, with its decap and tap cells and each net's extracted capacitance. The datasheet (`doc/datasheet.md`) gives every row at each corner in the usual form.
 
 | Figure | Limit | Result | View | Bench, corner |
 |---|---|---|---|---|
-| Eight levels, worst error, typical | at most 1 LSB | 0.73 LSB | schematic, extracted comparator | adc_levels, tt |
-| Eight levels, worst error, every corner | at most 2 LSB | 0.73 / 0.38 / 1.62 LSB | schematic, extracted comparator | adc_levels, tt / ss_cold / ff_hot |
-| Supply current at 2 MS/s (VDD 20.4 uA, VREF 20.4 uA) | at most 60 uA | 40.8 uA | schematic, extracted comparator | adc_power, tt |
+| Eight levels, worst error, typical | at most 1 LSB | 0.62 LSB | schematic, extracted comparator | adc_levels, tt |
+| Eight levels, worst error, every corner | at most 2 LSB | 0.62 / 0.38 / 1.62 LSB | schematic, extracted comparator | adc_levels, tt / ss_cold / ff_hot |
+| Supply current at 2 MS/s (VDD 22.2 uA, VREF 20.4 uA) | at most 60 uA | 42.6 uA | schematic, extracted comparator | adc_power, tt |
 | Power-down current, CLK running | at most 2 uA | 0.50 uA | schematic, extracted comparator | adc_powerdown, ff_hot |
 | First conversion after EN rises (levels 0 and 7) | at most 2 LSB | 1.62 LSB | schematic, extracted comparator | adc_powerdown, ff_hot |
 | Comparator wrong decisions at +-2 mV, 0.03 V to VDD - 0.03 V | 0 | 0 at every corner | extracted | cmp_cm, all; also `signoff/trova_comparator.toml` |
 | Comparator trip-point spread over common mode, nominal matching | at most 3 mV | 0.4 mV | extracted | cmp_cm, tt |
-| Comparator offset sigma at VDD/2, 30 fixed-seed samples | at most 4 mV | 3.21 mV | extracted | cmp_offset, tt |
-| Comparator nominal trip point at 15 mV, 20 mV, 0.39 V and 0.52 V (design limit) | within 1 mV | -0.5 to -0.1 mV | extracted | cmp_cm, tt |
-| Comparator decision time for 1 mV (design limit) | at most 10 ns | 4.4 to 8.7 ns | extracted | cmp_cm, all |
+| Comparator offset sigma at VDD/2, 30 fixed-seed samples | at most 4 mV | 2.82 mV | extracted | cmp_offset, tt |
+| Comparator trip-point sigma at 30 mV and 0.2 V of common mode, 30 samples (design limit) | at most 7 mV | 6.61 / 6.09 mV | extracted | cmp_trip_cm, tt |
+| Comparator trip-point sigma at 0.45 V and VDD/2, 30 samples (design limit) | at most 4 mV | 6.06 mV, unmet / 2.82 mV | extracted | cmp_trip_cm, tt |
+| Comparator trip-point sigma at VDD - 0.4 V and VDD - 0.03 V, 30 samples (printed only) | 4 mV | 5.17 / 7.08 mV | extracted | cmp_trip_cm, tt |
+| Comparator input capacitance in reset, each input, in array units (design limit) | at most 0.77 u | 0.56 to 0.68 u | extracted | cmp_cin, all |
+| Comparator nominal trip point at 15 mV, 20 mV, 0.39 V and 0.52 V (design limit) | within 1 mV | -0.1 to 0.2 mV | extracted | cmp_cm, tt |
+| Comparator decision time for 1 mV (design limit) | at most 10 ns | 4.3 to 8.2 ns | extracted | cmp_cm, all |
 | Tracking after a step from either rail, 1 kOhm source (design limit) | at most 0.25 LSB | 0.155 LSB | schematic | tracking, all (worst at ss_cold) |
-| Fixed part of TOP_N in units (design limit) | 0.7 to 1.3 u | 0.89 to 1.17 u | schematic, extracted comparator | top_cap, all |
-| Fixed part of TOP_P in units (design limit) | 0.7 to 1.3 u | -1.24 to -0.21 u, unmet on purpose | schematic, extracted comparator | top_cap, all |
-| Model against transistors, eight levels, largest code difference | at most 1 LSB | 0 / 0 / 1 LSB | model and schematic, extracted comparator | model, tt / ss_cold / ff_hot |
-| Model SNDR, 0.95 MHz sine at -0.5 dBFS, 4096 conversions (stretch) | at least 46 dB | 46.97 / 48.08 / 45.27 dB, missed at ff_hot | model, parameterised by transistor runs | model, tt / ss_cold / ff_hot |
+| Fixed part of TOP_N in units (design limit) | 0.7 to 1.3 u | 0.93 to 1.21 u | schematic, extracted comparator | top_cap, all |
+| Fixed part of TOP_P in units (design limit) | 0.7 to 1.3 u | -1.23 to -0.21 u, unmet on purpose | schematic, extracted comparator | top_cap, all |
+| Model against transistors, eight levels, largest code difference | at most 1 LSB | 1 / 0 / 0 LSB | model and schematic, extracted comparator | model, tt / ss_cold / ff_hot |
+| Model SNDR, 0.95 MHz sine at -0.5 dBFS, 4096 conversions (stretch) | at least 46 dB | 47.6 / 48.5 / 46.1 dB | model, parameterised by transistor runs | model, tt / ss_cold / ff_hot |
 | Failed checks of the logic testbench | 0 | 0 | RTL with the model | logic (Icarus) |
 | Unknown outputs after reset | 0 | 0 | RTL | logic (Icarus) |
 | Routing, antenna and DRC violations of the logic | 0 | 0 | routed layout | flow (OpenROAD, slow and fast) |
@@ -65,17 +69,17 @@ The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/
 | Hold droop of the top plates, levels 0, 3, 4 and 7 (design limit) | at most 0.1 LSB | 0.70 LSB, unmet | schematic, extracted comparator | sw_hold, ff_hot at 1.62 V |
 | Charge injection of the sampling switches (design limit) | at most 0.1 LSB | 1.71 LSB, unmet | schematic, extracted comparator | sw_hold, tt |
 
-The comparator's trip-point rows and its spread over common mode read 0 mV on the schematic, where the two halves are identical, and mean something only on the extracted netlist, which is what they are judged on. The drawn comparator measures 17.2 x 26.45 um (455 um2), and `signoff run signoff/trova_comparator.toml` judges it alone: DRC, LVS against the schematic, and the window row at all three corners on its extracted netlist, with two planted layout faults.
+The comparator's trip-point rows and its spread over common mode read 0 mV on the schematic, where the two halves are identical, and mean something only on the extracted netlist, which is what they are judged on. The drawn comparator measures 17.2 x 26.45 um (455 um2, from `signoff run signoff/trova_comparator.toml`), and `signoff run signoff/trova_comparator.toml` judges it alone: DRC, LVS against the schematic, and the window row at all three corners on its extracted netlist, with two planted layout faults.
 
 The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF) were as follows.
 
 | Level k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | VIN / LSB | 5.12 | 40.23 | 75.34 | 110.45 | 145.55 | 180.66 | 215.77 | 250.88 |
-| code, tt | 5 | 40 | 75 | 110 | 145 | 180 | 216 | 251 |
+| code, tt | 5 | 40 | 75 | 110 | 145 | 180 | 215 | 251 |
 | code, ss_cold | 5 | 40 | 75 | 110 | 145 | 180 | 215 | 250 |
-| code, ff_hot | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
-| code, ff_hot, kit-gate logic from the routed netlist (`make levels_gates` on the build of commit 4f0f67c) | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
+| code, ff_hot | 5 | 39 | 75 | 110 | 145 | 181 | 216 | 252 |
+| code, ff_hot, kit-gate logic from the routed netlist (`make levels_gates` on the build of commit 4f0f67c, with the comparator before its resize; not rerun since) | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
 
 The sampling gate sets most of the remaining error. Its PMOS is wide enough to track near 1 V at ss_cold, where neither device has much overdrive, so its channel charge near VDD is large (1.71 LSB at level 7 at tt). A PMOS dummy would cancel it, but its own channel appears and vanishes as TOP_P passes about 0.8 V, which bends the transfer curve. Instead the P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take the injection up. This leaves TOP_P short of 256 units on purpose, and it cannot follow the injection's spread over the corners, which is why level 7 reads 252 at ff_hot. The PMOS also leaks with VIN near VDD at ff_hot. Three design limits of the sampling network (hold droop, injection and the TOP_P capacitance) and the comparator's offset sigma at 0.45 V are not met, and are listed in `signoff/pending` with their attempts in `doc/failures.rst`. They are the only open items. `doc/design_review.rst` maps each review finding to the run that covers it, and `doc/crossings.rst` records the crossing corners and the mismatch runs. Under mismatch (10 fixed-seed samples at tt, `make mismatch` on the build of commit 5447949) every sample keeps every level within 2 LSB, the worst level of the worst sample being 1.84 LSB off, and 1 of 10 keeps every level within 1 LSB. Level 0 reads 3 to 6 against 5. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate.
 
@@ -152,4 +156,4 @@ Other targets, none of them part of CI:
     make datasheet      # the datasheet's results table and plots, from the last sign-off run and the two above
     make layout_png     # the picture of the comparator layout
 
-CI (`.ci/run`) builds everything from source (cell netlists, the logic through the OpenROAD flow, and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and, side by side with it, on `signoff/trova_comparator.toml`, prints the open items, the longest bench and the CI time, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.
+CI (`.ci/run`) builds everything from source (cell netlists, the logic through the OpenROAD flow, and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and, side by side with it, on `signoff/trova_comparator.toml` (six and two of the eight cores), prints the open items, the longest bench and the CI time, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.

@@ -4,7 +4,7 @@ TROVA is a successive-approximation ADC hard macro for the SKY130 process (sky13
 
 - 8 bits, 2 MS/s from a 24 MHz clock, straight binary output with a DONE strobe
 - input 0 to VREF from a source of up to 1 kOhm
-- 40.8 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit 8a4fb45)
+- 42.6 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit CICOMMIT)
 - no bias current, no reference buffer, no amplifier
 - behavioural model in SystemVerilog with real-number ports, parameterised from the transistors at each corner
 
@@ -45,35 +45,43 @@ Each row gives the specification's limit and the result at each corner of the si
 
 <!-- begin results: written by doc/datasheet.py -->
 
-Min and max are the specification's limits, and typ is the result at tt. Results are from the CI run (`.ci/run`, clean clone, 8 cores) of commit 8a4fb45 for the corners, and `make mismatch` and `make linearity` on the build of commit 4f0f67c (the same circuits) for the mismatch column. A blank corner is one that the row does not name.
+Min and max are the specification's limits, and typ is the result at tt. Results are from RUNNAME. A blank corner is one that the row does not name.
 
 | Parameter | Condition | Min | Typ | Max | Unit | tt | ss_cold | ff_hot | Mismatch | View | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | **Conversion** | | | | | | | | | | | |
-| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, tt |  | 0.729 | 1 | LSB | 0.729 |  |  | worst 5.38, 1 of 10 samples within 1 LSB (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
-| Code error, eight levels | as above, every corner |  | 0.729 | 2 | LSB | 0.729 | 0.38 | 1.62 |  | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, tt |  | 0.62 | 1 | LSB | 0.62 |  |  | worst 1.84, 1 of 10 samples within 1 LSB (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error, eight levels | as above, every corner |  | 0.62 | 2 | LSB | 0.62 | 0.38 | 1.62 |  | schematic, extracted comparator, RTL logic | adc_levels |
 | Code error of the first conversion | after EN rises, levels 0 and 7 |  |  | 2 | LSB |  |  | 1.62 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
-| Model against transistors | largest code difference, eight levels |  | 0 | 1 | LSB | 0 | 0 | 1 |  | model and schematic | model |
-| SNDR (stretch) | model, 0.95 MHz at -0.5 dBFS, 2 MS/s, estimated noise | 46 | 47 |  | dB | 47 | 48.1 | 45.3 | 39.0 to 47.8 dB over 30 trip tables (model, make linearity) | model | model |
+| Model against transistors | largest code difference, eight levels |  | 1 | 1 | LSB | 1 | 0 | 0 |  | model and schematic | model |
+| SNDR (stretch) | model, 0.95 MHz at -0.5 dBFS, 2 MS/s, estimated noise | 46 | 47.6 |  | dB | 47.6 | 48.5 | 46.1 | 43.3 to 48.5 dB over 30 trip tables (model, make linearity) | model | model |
 | **Supply** | | | | | | | | | | | |
-| Supply current | VDD and VREF together, 2 MS/s |  | 40.8 | 60 | uA | 40.8 |  |  |  | schematic, extracted comparator, kit-gate logic | adc_power |
+| Supply current | VDD and VREF together, 2 MS/s |  | 42.6 | 60 | uA | 42.6 |  |  |  | schematic, extracted comparator, kit-gate logic | adc_power |
 | Power-down current | EN low, CLK running |  |  | 2 | uA |  |  | 0.501 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
 | Logic supply drop (design limit) | VSW below VDD over whole frames |  |  | 30 | mV |  | 9.34 | 17.1 |  | schematic, kit-gate logic | adc_power |
 | **Comparator** | | | | | | | | | | | |
 | Wrong decisions | +-2 mV about the trip point, 0.03 V to VDD - 0.03 V |  | 0 | 0 | decisions | 0 | 0 | 0 |  | extracted | cmp_cm |
 | Trip-point spread over common mode | 0.03 V to VDD - 0.03 V, nominal matching |  | 0.4 | 3 | mV | 0.4 |  |  |  | extracted | cmp_cm |
-| Offset, sigma | VDD/2, 30 fixed-seed mismatch samples |  | 3.21 (sigma of 30 samples) | 4 | mV | 3.21 (sigma of 30 samples) |  |  |  | extracted | cmp_offset |
-| Trip point (design limit) | 15 mV common mode, nominal | -1 | -0.5 | 1 | mV | -0.5 |  |  |  | extracted | cmp_cm |
-| Trip point (design limit) | 20 mV common mode, nominal | -1 | -0.5 | 1 | mV | -0.5 |  |  |  | extracted | cmp_cm |
-| Trip point (design limit) | 0.39 V common mode, nominal | -1 | -0.2 | 1 | mV | -0.2 |  |  |  | extracted | cmp_cm |
-| Trip point (design limit) | 0.52 V common mode, nominal | -1 | -0.1 | 1 | mV | -0.1 |  |  |  | extracted | cmp_cm |
-| Decision time (design limit) | CLK rising to CMP settled, 1 mV input |  | 5.22 | 10 | ns | 5.22 | 8.71 | 4.37 |  | extracted | cmp_cm |
+| Offset, sigma | VDD/2, 30 fixed-seed mismatch samples |  | 2.82 (sigma of 30 samples) | 4 | mV | 2.82 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_offset |
+| Trip point, sigma (design limit) | 30 mV common mode, 30 fixed-seed mismatch samples |  | 6.61 (sigma of 30 samples) | 7 | mV | 6.61 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
+| Trip point, sigma (design limit) | 0.2 V common mode, 30 samples |  | 6.09 (sigma of 30 samples) | 7 | mV | 6.09 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
+| Trip point, sigma (design limit) | 0.45 V common mode, 30 samples |  | 6.06 (sigma of 30 samples) | 4 | mV | 6.06 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
+| Trip point, sigma (design limit) | VDD/2, 30 samples |  | 2.82 (sigma of 30 samples) | 4 | mV | 2.82 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
+| Trip point, sigma (printed only) | VDD - 0.4 V, 30 samples; no threshold is decided there |  | 5.17 (sigma of 30 samples) | 4 | mV | 5.17 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
+| Trip point, sigma (printed only) | VDD - 0.03 V, 30 samples; no threshold is decided there |  | 7.08 (sigma of 30 samples) | 4 | mV | 7.08 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
+| Input capacitance, INN (design limit) | in reset, step from VDD to VDD/2, in array units |  | 0.615 | 0.77 | u | 0.615 | 0.56 | 0.681 |  | extracted | cmp_cin |
+| Input capacitance, INP (design limit) | as above |  | 0.616 | 0.77 | u | 0.616 | 0.561 | 0.682 |  | extracted | cmp_cin |
+| Trip point (design limit) | 15 mV common mode, nominal | -1 | 0.2 | 1 | mV | 0.2 |  |  |  | extracted | cmp_cm |
+| Trip point (design limit) | 20 mV common mode, nominal | -1 | 0.2 | 1 | mV | 0.2 |  |  |  | extracted | cmp_cm |
+| Trip point (design limit) | 0.39 V common mode, nominal | -1 | -0.1 | 1 | mV | -0.1 |  |  |  | extracted | cmp_cm |
+| Trip point (design limit) | 0.52 V common mode, nominal | -1 | 0 | 1 | mV | 0 |  |  |  | extracted | cmp_cm |
+| Decision time (design limit) | CLK rising to CMP settled, 1 mV input |  | 5.06 | 10 | ns | 5.06 | 8.2 | 4.29 |  | extracted | cmp_cm |
 | **Sampling** | | | | | | | | | | | |
 | Tracking error (design limit) | TOP_P against the source after a step from either rail, 1 kOhm |  | 0.00441 | 0.25 | LSB | 0.00441 | 0.155 | 0.000517 |  | schematic, extracted comparator | tracking |
 | Charge injection (design limit) | differential, levels 0, 3, 4 and 7 |  | 1.71 | 0.1 | LSB | 1.71 |  |  |  | schematic, extracted comparator | sw_hold |
 | Hold droop (design limit) | held difference over the conversion, levels 0, 3, 4 and 7 |  |  | 0.1 | LSB |  |  | 0.696 (vdd=1.62) / 0.532 (vdd=1.98) |  | schematic, extracted comparator | sw_hold |
-| Fixed part of TOP_N (design limit) | tie, comparator input, wiring | 0.7 | 1 | 1.3 | u | 1 | 0.891 | 1.17 |  | schematic, extracted comparator | top_cap |
-| Fixed part of TOP_P (design limit) | beside its 128-unit capacitor | 0.7 | -0.765 | 1.3 | u | -0.765 | -1.24 | -0.207 |  | schematic, extracted comparator | top_cap |
+| Fixed part of TOP_N (design limit) | tie, comparator input, wiring | 0.7 | 1.05 | 1.3 | u | 1.05 | 0.935 | 1.21 |  | schematic, extracted comparator | top_cap |
+| Fixed part of TOP_P (design limit) | beside its 128-unit capacitor | 0.7 | -0.761 | 1.3 | u | -0.761 | -1.23 | -0.206 |  | schematic, extracted comparator | top_cap |
 | **Logic** | | | | | | | | | | | |
 | Failed checks | testbench of trova_sar around the model |  | 0 | 0 | checks | 0 |  |  |  | RTL in Icarus | logic |
 | Unknown outputs after reset | EN low, then 40 cycles; EN cut mid-frame |  | 0 | 0 | outputs | 0 |  |  |  | RTL in Icarus | logic |
@@ -145,12 +153,13 @@ The comparator's trip point against common mode, nominal at each corner from the
 
 ## Limits not met
 
-Three design limits of the project's own budget are not met, and stay open in `signoff/pending` with their attempts in `doc/failures.rst`:
+Four design limits of the project's own budget are not met, and stay open in `signoff/pending` with their attempts in `doc/failures.rst`:
 
 | Design limit | Limit | Best figure | Reason |
 |---|---|---|---|
 | Hold droop of the held top plates | 0.1 LSB | 0.70 LSB at level 7, ff_hot, 1.62 V | the LVT sampling gate, sized to track in 167 ns at ss_cold, leaks at 110 C |
 | Charge injection of the sampling switches | 0.1 LSB | 1.71 LSB at level 7, tt | the gate's PMOS channel charge near VDD, taken up in the conversion by the P array's cut capacitor |
 | Fixed part of TOP_P | 0.7 to 1.3 u | -1.24 to -0.21 u | the P array's never-switched capacitor is cut to 123 units on purpose, to take up that injection |
+| Comparator trip-point sigma at 0.45 V | 4 mV | 6.06 mV (extracted; 5.13 mV on the schematic with a larger sub pair) | the LVT sub pair decides alone at 0.45 V, and 4 mV needs about twice the area that the input capacitance allows (doc/comparator.rst) |
 
-The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB, is missed at ff_hot with 45.27 dB (46.97 dB at tt, 48.08 dB at ss_cold; model, CI run of commit 8a4fb45); `doc/failures.rst` gives what is known of the cause.
+The specification's own limits are all met at every corner they name, and so is its one stretch line, the model's SNDR of at least 46 dB (47.6, 48.5 and 46.1 dB at tt, ss_cold and ff_hot; model, CI run of commit CICOMMIT).
