@@ -180,7 +180,7 @@ A review of the built design read its schematics, core, logic, model, benches an
    * - 25
      - In 30 fixed-seed samples at tt the comparator's trip point had a sigma of 13.2 mV at 0.03 V of common mode, 7.1 mV at 0.2 V and 5.7 mV at 0.45 V against 3.2 mV at VDD/2. Level 0 read 2 to 10 against 5 over 10 converter samples, and one sample in ten kept every level within 1 LSB.
      - serious
-     - Every threshold-setting decision is taken between about 20 mV and VDD/2 (doc/comparator.rst), so the offset is held there. The parallel devices grew from 1/0.5 to 2/1 um, the LVT sub pair from 5 to 8 um2 and the main pair went from 6 to 4 um2, within the input capacitance that TOP_N can spare. The sigma at 0.45 V stays over its 4 mV line, because the sub pair decides alone there and its own mismatch would need twice the area (doc/comparator.rst, doc/failures.rst).
+     - Every threshold-setting decision is taken between about 20 mV and VDD/2 (doc/comparator.rst), so the offset is held there. The parallel devices grew from 1/0.5 to 2/1 um, the LVT sub pair from 5 to 8 um2 and the main pair went from 6 to 4 um2, within the input capacitance that TOP_N can spare, and the sub tail doubled to 0.84/1 um to keep the decision time. The sigma is now 6.61, 6.09, 6.06 and 2.82 mV at 30 mV, 0.2 V, 0.45 V and VDD/2, and every level of ten converter samples is within 2 LSB. The sigma at 0.45 V stays over its 4 mV line, because the sub pair decides alone there and its own mismatch would need twice the area (doc/comparator.rst, doc/failures.rst).
      - cmp_trip_cm@tt, 30 samples, extracted (rows comparator_trip_sigma_30mv, _200mv, _450mv (open) and _900mv; _1400mv and _1770mv printed). cmp_cin at every corner (rows comparator_input_cap_inn and _inp). ``make mismatch`` and ``make shares``.
    * - 26
      - The P array's cut to 123 units corrects the sampling PMOS's injection by code, not by input. At ff_hot a held-out run read the centres of codes 192, 224 and 254 one code high, and with a 1 Ohm source the bottom code centres one code high at tt and three codes high at ff_hot.

@@ -157,7 +157,7 @@ The model bench's leakage table was first a nested DC sweep of the plate and the
 Model SNDR at ff_hot below its stretch line
 -------------------------------------------
 
-The model's SNDR (row model_sndr, a stretch line of 46 dB; model bench, model parameterised by the transistor runs of its corner) is 46.97 dB at tt and 48.08 dB at ss_cold but 45.27 dB at ff_hot, in the CI run of commit 4f0f67c and in ``make linearity`` on the same build. At ff_hot the model's end-point INL from a fine ramp bows to +0.82 LSB near mid-range (codes 110 to 130), against +0.40 LSB at tt and +0.35 LSB at ss_cold, and the tt spectrum's largest spur is the second harmonic (aliased to 0.1 MHz), which such a one-sided bow gives. The comparator's noise estimate is also larger at 110 C. The model takes both from the transistor runs of its corner (plate capacitance against voltage, the gate's leakage, the trip table and the noise), and which of them sets the bow, and how the SNDR splits between the bow and the noise, has not been separated by a run. No fix has been tried; the row is a stretch line, which sign-off prints as a note. With the comparator resized for its offset near ground (commit 5447949) the model's SNDR at ff_hot is 46.13 dB in ``make linearity`` and 46.1 dB in CI, over the line, and its INL bow at ff_hot is +0.74 LSB. Which of the comparator's changes moved it has not been separated either.
+The model's SNDR (row model_sndr, a stretch line of 46 dB; model bench, model parameterised by the transistor runs of its corner) is 46.97 dB at tt and 48.08 dB at ss_cold but 45.27 dB at ff_hot, in the CI run of commit 4f0f67c and in ``make linearity`` on the same build. At ff_hot the model's end-point INL from a fine ramp bows to +0.82 LSB near mid-range (codes 110 to 130), against +0.40 LSB at tt and +0.35 LSB at ss_cold, and the tt spectrum's largest spur is the second harmonic (aliased to 0.1 MHz), which such a one-sided bow gives. The comparator's noise estimate is also larger at 110 C. The model takes both from the transistor runs of its corner (plate capacitance against voltage, the gate's leakage, the trip table and the noise), and which of them sets the bow, and how the SNDR splits between the bow and the noise, has not been separated by a run. No fix has been tried; the row is a stretch line, which sign-off prints as a note. With the comparator resized for its offset near ground (commit 5447949) the model's SNDR at ff_hot is 46.13 dB in ``make linearity`` and 46.1 dB in CI, over the line, and its INL bow at ff_hot is +0.74 LSB. Which of the comparator's changes moved it has not been separated either. With the same comparator the model is one code off the transistors at tt, at level 6 (216 against 215, in the model bench of that CI run and in ``make linearity``), whose input lies 0.23 LSB below the threshold of code 216; the agreement rows allow 1 LSB, and the cause has not been traced.
 
 Time-outs of the converter benches in CI
 ----------------------------------------
@@ -186,3 +186,8 @@ parallel 2/1, sub pair 8/1, main pair 4/1, sub tail 0.84/1      6.22   5.69   5.
 Figures are sigma in mV. The last row is the design. Its sub pair is the largest that leaves room for the drawn wiring within the 0.77 u input-capacitance row, and the stronger sub tail takes back the decision time that the larger sub pair and parallel devices cost (7.80 ns at ss_cold with a 9/1 sub pair and the 0.42/1 tail). The row at 0.45 V stays open: the sub pair decides alone there, and its own mismatch would need about twice the area that the input capacitance allows (doc/comparator.rst). An LVT main pair (4/1.5 and 8/0.75 um) and parallel devices with a tail of their own were tried for it and left the main pair's gain at 0.45 V at 0.03 to 0.08 (shares on the schematic), so neither was kept.
 
 Drawn at these sizes (commit 5447949), the comparator gives 6.61, 6.09, 6.06 and 2.82 mV at 30 mV, 0.2 V, 0.45 V and VDD/2, and 5.17 and 7.08 mV at VDD - 0.4 V and VDD - 0.03 V (cmp_trip_cm, 30 samples at tt, extracted). Each input measures 0.615, 0.560 and 0.681 u at tt, ss_cold and ff_hot (cmp_cin, extracted). The first draw read trip points of 5.0 to 6.1 mV at tt and a spread of 8.4 mV over common mode (cmp_cm, extracted), because CLK, CLKB and TAIL_MAIN coupled unequally into P2 and Q2 along the parallel devices' gate tracks. Each of those gate nets now runs half on a low track and half on a high one, crossing at the centre, and trims on P1, P2 and INN even out the rest, which brings every nominal trip point within 0.2 mV at tt. The decision time at ss_cold is 8.2 ns, against 8.7 ns for the earlier layout.
+
+CI time with the comparator's sigma rows
+----------------------------------------
+
+The 30 samples of cmp_trip_cm took about 18 core-minutes in CI, and with them the converter's sign-off took 28.8 minutes and the whole CI run 30 minutes (commit 5a031ee), against an aim of 30. The converter's long single runs set that time: adc_powerdown at ff_hot took 22.7 minutes and adc_power at ss_cold and ff_hot, which start only after the locked rows' runs, 12 minutes from minute 10, and both sign-offs together ran eleven or more processes on the eight cores for most of the run. Three changes took the time back. adc_power simulates one whole frame after the first instead of two (1.25 us instead of 1.73 us, 40.77 uA at tt either way on the earlier comparator). adc_powerdown leaves 0.36 us of power-down before EN first rises instead of 0.6 us, eight CLK edges after the 0.4 us of start-up (2.51 us instead of 2.76 us, the same 0.501 uA and 1.62 LSB at ff_hot). CI gives the converter's sign-off six cores and the comparator's two. In the CI run of commit 6381709 the converter's sign-off took 26 minutes, its longest run adc_powerdown at ff_hot 15.3 minutes, and the whole CI run 27 minutes.

@@ -37,7 +37,7 @@ TROVA has no feedback amplifier and no self-biased block. The comparator is dyna
 
 ## Results
 
-The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/run`, clean clone, 8 cores) of commit CICOMMIT, at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels and in the model bench, and as kit gates in adc_power, adc_powerdown and adc_levels_gates, where the netlist is the one that the OpenROAD flow placed and routed, with its decap and tap cells and each net's extracted capacitance. The datasheet (`doc/datasheet.md`) gives every row at each corner in the usual form.
+The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/run`, clean clone, 8 cores) of commit 6381709, at each corner the row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 110 C). The comparator is simulated from its extracted layout (Magic, capacitance only) everywhere, and every other block from its schematic (xschem leaf cells and kit standard cells as transistors, with estimated wire loads). The logic runs in Icarus through d_cosim in adc_levels and in the model bench, and as kit gates in adc_power, adc_powerdown and adc_levels_gates, where the netlist is the one that the OpenROAD flow placed and routed, with its decap and tap cells and each net's extracted capacitance. The datasheet (`doc/datasheet.md`) gives every row at each corner in the usual form.
 
 | Figure | Limit | Result | View | Bench, corner |
 |---|---|---|---|---|
@@ -97,24 +97,24 @@ The logic bench runs trova_sar with the model in Icarus and checks every code ag
 
 | Bench | Purpose | View | Corners | Time (longest corner) |
 |---|---|---|---|---|
-| adc_levels | eight levels, 0 to 7, in an order with large steps; logic in Icarus | schematic, extracted comparator | all | 7.8 min |
+| adc_levels | eight levels, 0 to 7, in an order with large steps; logic in Icarus | schematic, extracted comparator | all | 6.5 min |
 | adc_levels_gates | the same with the logic as kit gates from the routed netlist (`make levels_gates`, not in CI) | schematic, extracted comparator | ff_hot | 19.6 min (beside `make linearity`) |
-| adc_power | average VDD and VREF current over whole frames, logic as kit gates; VSW droop | schematic, extracted comparator | tt, ss_cold, ff_hot | 13.5 min |
-| adc_powerdown | power-down current with CLK running, and the first code after EN rises | schematic, extracted comparator | ff_hot | 16.4 min |
-| cmp_cm | comparator and latch: trip point from 15 mV to VDD - 0.03 V, decisions at +-2 and +-1 mV | extracted | all | 6.7 min |
+| adc_power | average VDD and VREF current over whole frames, logic as kit gates; VSW droop | schematic, extracted comparator | tt, ss_cold, ff_hot | 9.1 min |
+| adc_powerdown | power-down current with CLK running, and the first code after EN rises | schematic, extracted comparator | ff_hot | 15.3 min |
+| cmp_cm | comparator and latch: trip point from 15 mV to VDD - 0.03 V, decisions at +-2 and +-1 mV | extracted | all | 5.3 min |
 | cmp_offset | comparator trip point at VDD/2, 30 fixed-seed mismatch samples | extracted | tt | 0.1 min a sample |
-| sw_hold | injection and droop of the top plates at levels 0, 3, 4 and 7 | schematic, extracted comparator | tt, ff_hot at 1.62 and 1.98 V | 2.3 min |
+| sw_hold | injection and droop of the top plates at levels 0, 3, 4 and 7 | schematic, extracted comparator | tt, ff_hot at 1.62 and 1.98 V | 1.3 min |
 | top_cap | fixed capacitance of TOP_N and TOP_P in units | schematic, extracted comparator | all | 0.2 min |
-| tracking | TOP_P against the open-circuit source after steps from either rail to 35 to 80 % of VDD | schematic, extracted comparator | all | 1.4 min |
+| tracking | TOP_P against the open-circuit source after steps from either rail to 35 to 80 % of VDD | schematic, extracted comparator | all | 1.6 min |
 | vsw_droop | logic supply droop over two frames (`make crossings` only) | schematic, extracted comparator | crossings | about 3 min |
-| cmp_trip_cm | comparator trip point at six common modes, 0.03 V to VDD - 0.03 V, 30 fixed-seed mismatch samples; also in `make mismatch` | extracted | tt | CMPTRIP_TIME |
-| cmp_cin | each comparator input's capacitance in reset, stepped from VDD to VDD/2, in array units | extracted | all | CMPCIN_TIME |
+| cmp_trip_cm | comparator trip point at six common modes, 0.03 V to VDD - 0.03 V, 30 fixed-seed mismatch samples; also in `make mismatch` | extracted | tt | 0.3 min a sample |
+| cmp_cin | each comparator input's capacitance in reset, stepped from VDD to VDD/2, in array units | extracted | all | under 0.1 min |
 | cmp_shares | each device pair's share of the comparator's offset at 0.03, 0.45 V and VDD/2, from 1 mV in series with one gate (`make shares` only) | extracted | tt | about 2 min |
-| model | the comparator's trip points and noise, the sampling gate, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 7.7 min |
+| model | the comparator's trip points and noise, the sampling gate, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 9.2 min |
 | logic | self-checking testbench of trova_sar around the model (ramp, 400 random inputs, four EN cuts), and the reset test | RTL with the ideal model | none (Icarus) | 0.1 min |
 | flow | reports of the OpenROAD flow of trova_sar: routing, antenna and DRC violations, and setup and hold slack at the slow and fast corners | routed layout | none | under 0.1 min (the flow itself runs in `make all`) |
 
-Times are the longest run of each bench in the CI run of commit 8a4fb45 (25 min in all), where `signoff run` of the converter and of the comparator run side by side on 8 cores, so each bench shares the machine; the runs outside CI are from their own make targets. The tests of the logic and of every measurement script run with `make test`.
+Times are the longest run of each bench in the CI run of commit 6381709 (27 min in all), where `signoff run` of the converter and of the comparator run side by side on six and two of the 8 cores, so each bench shares the machine; the runs outside CI are from their own make targets. The tests of the logic and of every measurement script run with `make test`.
 
 ## Source
 

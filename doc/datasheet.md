@@ -4,7 +4,7 @@ TROVA is a successive-approximation ADC hard macro for the SKY130 process (sky13
 
 - 8 bits, 2 MS/s from a 24 MHz clock, straight binary output with a DONE strobe
 - input 0 to VREF from a source of up to 1 kOhm
-- 42.6 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit CICOMMIT)
+- 42.6 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit 6381709)
 - no bias current, no reference buffer, no amplifier
 - behavioural model in SystemVerilog with real-number ports, parameterised from the transistors at each corner
 
@@ -45,7 +45,7 @@ Each row gives the specification's limit and the result at each corner of the si
 
 <!-- begin results: written by doc/datasheet.py -->
 
-Min and max are the specification's limits, and typ is the result at tt. Results are from RUNNAME. A blank corner is one that the row does not name.
+Min and max are the specification's limits, and typ is the result at tt. Results are from the CI run (`.ci/run`, clean clone, 8 cores) of commit 6381709 for the corners, and `make mismatch` and `make linearity` on the build of commit 5447949 (the same circuits) for the mismatch column. A blank corner is one that the row does not name.
 
 | Parameter | Condition | Min | Typ | Max | Unit | tt | ss_cold | ff_hot | Mismatch | View | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -62,13 +62,13 @@ Min and max are the specification's limits, and typ is the result at tt. Results
 | **Comparator** | | | | | | | | | | | |
 | Wrong decisions | +-2 mV about the trip point, 0.03 V to VDD - 0.03 V |  | 0 | 0 | decisions | 0 | 0 | 0 |  | extracted | cmp_cm |
 | Trip-point spread over common mode | 0.03 V to VDD - 0.03 V, nominal matching |  | 0.4 | 3 | mV | 0.4 |  |  |  | extracted | cmp_cm |
-| Offset, sigma | VDD/2, 30 fixed-seed mismatch samples |  | 2.82 (sigma of 30 samples) | 4 | mV | 2.82 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_offset |
-| Trip point, sigma (design limit) | 30 mV common mode, 30 fixed-seed mismatch samples |  | 6.61 (sigma of 30 samples) | 7 | mV | 6.61 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
-| Trip point, sigma (design limit) | 0.2 V common mode, 30 samples |  | 6.09 (sigma of 30 samples) | 7 | mV | 6.09 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
-| Trip point, sigma (design limit) | 0.45 V common mode, 30 samples |  | 6.06 (sigma of 30 samples) | 4 | mV | 6.06 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
-| Trip point, sigma (design limit) | VDD/2, 30 samples |  | 2.82 (sigma of 30 samples) | 4 | mV | 2.82 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
-| Trip point, sigma (printed only) | VDD - 0.4 V, 30 samples; no threshold is decided there |  | 5.17 (sigma of 30 samples) | 4 | mV | 5.17 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
-| Trip point, sigma (printed only) | VDD - 0.03 V, 30 samples; no threshold is decided there |  | 7.08 (sigma of 30 samples) | 4 | mV | 7.08 (sigma of 30 samples) |  |  | the tt result is the sigma of 30 fixed-seed samples | extracted | cmp_trip_cm |
+| Offset, sigma | VDD/2, 30 fixed-seed mismatch samples |  | 2.82 (sigma of 30 samples) | 4 | mV | 2.82 (sigma of 30 samples) |  |  |  | extracted | cmp_offset |
+| Trip point, sigma (design limit) | 30 mV common mode, 30 fixed-seed mismatch samples |  | 6.61 (sigma of 30 samples) | 7 | mV | 6.61 (sigma of 30 samples) |  |  |  | extracted | cmp_trip_cm |
+| Trip point, sigma (design limit) | 0.2 V common mode, 30 samples |  | 6.09 (sigma of 30 samples) | 7 | mV | 6.09 (sigma of 30 samples) |  |  |  | extracted | cmp_trip_cm |
+| Trip point, sigma (design limit) | 0.45 V common mode, 30 samples |  | 6.06 (sigma of 30 samples) | 4 | mV | 6.06 (sigma of 30 samples) |  |  |  | extracted | cmp_trip_cm |
+| Trip point, sigma (design limit) | VDD/2, 30 samples |  | 2.82 (sigma of 30 samples) | 4 | mV | 2.82 (sigma of 30 samples) |  |  |  | extracted | cmp_trip_cm |
+| Trip point, sigma (printed only) | VDD - 0.4 V, 30 samples; no threshold is decided there |  | 5.17 (sigma of 30 samples) | 4 | mV | 5.17 (sigma of 30 samples) |  |  |  | extracted | cmp_trip_cm |
+| Trip point, sigma (printed only) | VDD - 0.03 V, 30 samples; no threshold is decided there |  | 7.08 (sigma of 30 samples) | 4 | mV | 7.08 (sigma of 30 samples) |  |  |  | extracted | cmp_trip_cm |
 | Input capacitance, INN (design limit) | in reset, step from VDD to VDD/2, in array units |  | 0.615 | 0.77 | u | 0.615 | 0.56 | 0.681 |  | extracted | cmp_cin |
 | Input capacitance, INP (design limit) | as above |  | 0.616 | 0.77 | u | 0.616 | 0.561 | 0.682 |  | extracted | cmp_cin |
 | Trip point (design limit) | 15 mV common mode, nominal | -1 | 0.2 | 1 | mV | 0.2 |  |  |  | extracted | cmp_cm |
@@ -162,4 +162,4 @@ Four design limits of the project's own budget are not met, and stay open in `si
 | Fixed part of TOP_P | 0.7 to 1.3 u | -1.24 to -0.21 u | the P array's never-switched capacitor is cut to 123 units on purpose, to take up that injection |
 | Comparator trip-point sigma at 0.45 V | 4 mV | 6.06 mV (extracted; 5.13 mV on the schematic with a larger sub pair) | the LVT sub pair decides alone at 0.45 V, and 4 mV needs about twice the area that the input capacitance allows (doc/comparator.rst) |
 
-The specification's own limits are all met at every corner they name, and so is its one stretch line, the model's SNDR of at least 46 dB (47.6, 48.5 and 46.1 dB at tt, ss_cold and ff_hot; model, CI run of commit CICOMMIT).
+The specification's own limits are all met at every corner they name, and so is its one stretch line, the model's SNDR of at least 46 dB (47.6, 48.5 and 46.1 dB at tt, ss_cold and ff_hot; model, CI run of commit 6381709).
