@@ -15,7 +15,9 @@ FIRST_EDGE = 5e-9
 STEP = 50e-12
 
 RESOLUTION = 0.1e-3
-REPROBE_STEP = RESOLUTION / 4
+# under half the resolution, so that a moved midpoint stays inside its bracket
+REPROBE_FRACTION = 0.25
+REPROBE_STEP = RESOLUTION * REPROBE_FRACTION
 HALF_WIDTH = 3.2e-3
 MAX_HALF_WIDTH = 51.2e-3
 WINDOW = 2e-3
@@ -94,7 +96,7 @@ cwq q 0 10f
 SEARCH_VECTORS = [f"let {name} = 0" for name in ("trip", "width", "lo", "hi", "mid", "dlo", "dhi", "dmid")]
 
 
-def search_block(common, vdd):
+def search_block(common, vdd, resolution=RESOLUTION):
     """Control lines that find the trip point at one common mode by bisection.
 
     The bracket doubles until its ends decide differently, whichever way round,
@@ -103,12 +105,13 @@ def search_block(common, vdd):
 
     A probe that lands almost exactly on the trip point can leave the latch
     metastable at the clock edge. Such a probe echoes `unresolved`, moves up by
-    REPROBE_STEP and runs again, and the search goes on from the moved value.
-    The step is under half the resolution, so a moved midpoint stays inside its
-    bracket; a re-probe that is still unresolved is echoed as it is and fails
-    the parse.
+    a quarter of the resolution and runs again, and the search goes on from the
+    moved value. The step is under half the resolution, so a moved midpoint
+    stays inside its bracket; a re-probe that is still unresolved is echoed as
+    it is and fails the parse.
     """
     half = vdd / 2
+    step = resolution * REPROBE_FRACTION
     stop = FIRST_EDGE + EVALUATE + 2e-9
 
     def probe(value, indent):
@@ -123,7 +126,7 @@ def search_block(common, vdd):
   if qv gt {0.1 * vdd:.6g} and qv lt {0.9 * vdd:.6g}
     echo "unresolved {common} $&{value} $&qv"
     destroy all
-    let {value} = {value} + {REPROBE_STEP:.6g}
+    let {value} = {value} + {step:.6g}
 {probe(value, "    ")}
   end
   echo "search {common} $&{value} $&qv"
@@ -149,7 +152,7 @@ end
 if dlo eq dhi
   let trip = center
 else
-  while hi - lo gt {RESOLUTION * 1.0001:.6g}
+  while hi - lo gt {resolution * 1.0001:.6g}
     let mid = (lo + hi) / 2
 {run("mid", "dmid")}
     if dmid eq dlo
@@ -162,6 +165,16 @@ else
   let center = lo
 end
 """
+
+
+def trip_deck(header, netlist, vdd, commons, resolution=RESOLUTION):
+    """The comparator's trip point at each common mode, by bisection to resolution."""
+    control = ["", ".control", "set wr_vecnames", "set wr_singlescale", "save v(clk) v(q)",
+               f"let center = {resolution / 2}"] + SEARCH_VECTORS
+    for common in commons:
+        control.append(search_block(common, vdd, resolution))
+    control += [".endc", ".end", ""]
+    return circuit(header, netlist, vdd) + "\n".join(control)
 
 
 def sequence_block(sign, path):

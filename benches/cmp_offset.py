@@ -10,10 +10,7 @@ import cmpmeasure
 def main():
     header, netlist, directory, vdd = cmp_cm.environment()
     common = round(vdd / 2, 4)
-    control = (["", ".control", "save v(clk) v(q)", f"let center = {cmp_cm.RESOLUTION / 2}"]
-               + cmp_cm.SEARCH_VECTORS + [cmp_cm.search_block(common, vdd), ".endc", ".end", ""])
-    lines = cmp_cm.run_ngspice(directory, "cmp_offset",
-                               cmp_cm.circuit(header, netlist, vdd) + "\n".join(control))
+    lines = cmp_cm.run_ngspice(directory, "cmp_offset", cmp_cm.trip_deck(header, netlist, vdd, [common]))
     searches = cmpmeasure.parse_search(lines, vdd)
     if list(searches) != [round(common, 6)]:
         raise RuntimeError(f"search lines for {sorted(searches)}, expected {common} V only")

@@ -45,12 +45,7 @@ def main():
     header, netlist, directory, vdd = cmp_cm.environment()
     modes = common_modes(vdd)
 
-    control = (["", ".control", "save v(clk) v(q)", f"let center = {cmp_cm.RESOLUTION / 2}"]
-               + cmp_cm.SEARCH_VECTORS
-               + [cmp_cm.search_block(common, vdd) for common in modes]
-               + [".endc", ".end", ""])
-    lines = cmp_cm.run_ngspice(directory, "cmp_trip_cm",
-                               cmp_cm.circuit(header, netlist, vdd) + "\n".join(control))
+    lines = cmp_cm.run_ngspice(directory, "cmp_trip_cm", cmp_cm.trip_deck(header, netlist, vdd, modes))
     trips = trips_from_log(lines, vdd, modes)
 
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")

@@ -183,16 +183,6 @@ set wr_vecnames
 """
 
 
-def trip_deck(header, netlist, vdd, commons):
-    """The comparator's trip point at each common mode, by cmp_cm's search."""
-    control = ["", ".control", "set wr_vecnames", "set wr_singlescale", "save v(clk) v(q)",
-               f"let center = {cmp_cm.RESOLUTION / 2}"] + cmp_cm.SEARCH_VECTORS
-    for common in commons:
-        control.append(cmp_cm.search_block(common, vdd))
-    control += [".endc", ".end", ""]
-    return cmp_cm.circuit(header, netlist, vdd) + "\n".join(control)
-
-
 def levels_deck(header, netlist):
     text = expand("benches/adc_levels.sp", "./cosim.vvp")
     return f"* TROVA model bench, eight levels on transistors\n.include {header}\n.include {netlist}\n" + text
@@ -233,7 +223,7 @@ def main():
     commons = modelmeasure.trip_common_modes(vdd)
     order = modelmeasure.LEVEL_ORDER
     previous = {level: order[max(index - 1, 0)] for index, level in enumerate(order)}
-    blocks = {"trips": trip_deck(header, netlist, vdd, commons),
+    blocks = {"trips": cmp_cm.trip_deck(header, netlist, vdd, commons),
               "plates": plates_deck(header, netlist, vdd)}
     for level in range(8):
         blocks[f"sampling_{level}"] = sampling_deck(header, netlist, vdd, level, previous[level])

@@ -191,11 +191,8 @@ def write_table(path, modes, table, total, comment):
 
 
 def trips(header, netlist_path, directory, name, vdd, modes):
-    control = (["", ".control", "save v(clk) v(q)", f"let center = {cmp_cm.RESOLUTION / 2}"]
-               + cmp_cm.SEARCH_VECTORS
-               + [cmp_cm.search_block(common, vdd) for common in modes]
-               + [".endc", ".end", ""])
-    lines = cmp_cm.run_ngspice(directory, name, cmp_cm.circuit(header, netlist_path, vdd) + "\n".join(control))
+    deck = cmp_cm.trip_deck(header, netlist_path, vdd, modes, RESOLUTION)
+    lines = cmp_cm.run_ngspice(directory, name, deck)
     searches = cmpmeasure.parse_search(lines, vdd)
     return [cmpmeasure.trip_point(searches[round(common, 6)], RESOLUTION) for common in modes]
 
@@ -203,9 +200,6 @@ def trips(header, netlist_path, directory, name, vdd, modes):
 def main():
     header, netlist, directory, vdd = cmp_cm.environment()
     modes = common_modes(vdd)
-    # finer bisection than the bench's own, and a re-probe step to match it
-    cmp_cm.RESOLUTION = RESOLUTION
-    cmp_cm.REPROBE_STEP = RESOLUTION / 4
     with open(netlist) as handle:
         lines = handle.read().splitlines()
     found = devices(lines)

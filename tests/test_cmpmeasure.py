@@ -290,3 +290,18 @@ def test_decisions_rejects(damage):
         expected = [True, False, True]
     with pytest.raises(ValueError):
         cmpmeasure.decisions(time, clk, q, VDD, expected)
+
+
+def test_search_block_follows_its_resolution():
+    fine = cmp_cm.search_block(0.9, VDD, 10e-6)
+    assert "let mid = mid + 2.5e-06" in fine
+    assert "while hi - lo gt 1.0001e-05" in fine
+    assert "2.5e-05" not in fine
+    assert "let mid = mid + 2.5e-05" in cmp_cm.search_block(0.9, VDD)
+
+
+def test_trip_deck_searches_each_common_mode():
+    deck = cmp_cm.trip_deck("header.spice", "cells.spice", VDD, [0.03, 0.9], 10e-6)
+    assert deck.count("* common mode ") == 2
+    assert "let center = 5e-06" in deck
+    assert ".include cells.spice" in deck
