@@ -4,9 +4,11 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
-import cmpmeasure
-from adcmeasure import read_wrdata
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+import cmpmeasure  # noqa: E402
+from adcmeasure import read_wrdata  # noqa: E402
 
 PERIOD = 1 / 24e6
 EVALUATE = 20.8e-9

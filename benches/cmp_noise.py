@@ -7,10 +7,13 @@ import re
 import subprocess
 import sys
 
+from pathlib import Path
+
 import numpy as np
 
-import cmp_cm
-from adcmeasure import crossings, read_columns, read_wrdata
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+import cmp_cm  # noqa: E402
+from adcmeasure import crossings, read_columns, read_wrdata  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 

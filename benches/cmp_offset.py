@@ -2,9 +2,11 @@
 """Comparator trip point at mid-supply, one mismatch sample per run."""
 
 import sys
+from pathlib import Path
 
-import cmp_cm
-import cmpmeasure
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+import cmp_cm  # noqa: E402
+import cmpmeasure  # noqa: E402
 
 
 def main():

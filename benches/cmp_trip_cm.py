@@ -3,9 +3,11 @@
 
 import os
 import sys
+from pathlib import Path
 
-import cmp_cm
-import cmpmeasure
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+import cmp_cm  # noqa: E402
+import cmpmeasure  # noqa: E402
 
 TABLE = "trips.txt"
 

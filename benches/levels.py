@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from adcmeasure import codes_at_done, level_error_lsb, level_vin, read_wrdata  # noqa: E402
 
 ORDER = [0, 7, 1, 6, 2, 5, 3, 4]

@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 import cmp_cm  # noqa: E402
 import cmp_noise  # noqa: E402
 import cmpmeasure  # noqa: E402

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from adcmeasure import corner_vdd, crossings, mean_current, read_wrdata, run_file  # noqa: E402
 
 LOGIC = Path(__file__).resolve().parent.parent / "build" / "logic" / "trova_sar.spice"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from adcmeasure import (codes_at_done, corner_vdd, crossings, level_error_lsb,  # noqa: E402
                         level_vin, mean_current, read_wrdata, run_file)
 

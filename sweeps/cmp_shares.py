@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import cmp_cm  # noqa: E402
 import cmpmeasure  # noqa: E402

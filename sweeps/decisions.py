@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from adcmeasure import crossings, read_wrdata  # noqa: E402
 
 ORDER = [0, 7, 1, 6, 2, 5, 3, 4]

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "measure"))
 import modelmeasure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 import pytest
 
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import cmp_cm  # noqa: E402
 import cmpmeasure  # noqa: E402

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import modelmeasure  # noqa: E402

@@ -126,7 +126,8 @@ Times are the longest run of each bench in the CI run of commit 6381709 (27 min 
 | model/ | the real-number model of the analog core and the testbench that converts a list of inputs with it |
 | flow/ | the OpenROAD flow's design configuration, constraints and hooks for trova_sar, and its make fragment |
 | logic/ | the generator of the logic's SPICE netlist from the flow's routed netlist and extracted capacitance |
-| benches/ | ngspice testbenches and their Python measurement scripts |
+| benches/ | ngspice testbenches, the post scripts that read them, and the command benches that write and run their own decks |
+| measure/ | the measurement libraries that the benches, sweeps and datasheet share: reading ngspice output, codes and errors, trip-point searches, the model's tables and SNDR |
 | layout/ | the comparator's Magic Tcl layout script (`make layout`) and its make fragment; `make layout_png` renders doc/trova_comparator.png |
 | signoff/ | sign-off configurations of the converter and of the drawn comparator, the copies of the specification's limits, and the list of open items |
 | sweeps/ | crossing corners, mismatch runs, the comparator's offset shares and the decision common modes, all outside CI (`make crossings`, `make mismatch`, `make shares`, `make decisions`), and the script that records the first two in doc/crossings.rst |
