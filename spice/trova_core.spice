@@ -24,8 +24,9 @@ xtieb TIE VSS VSS VDD VDD TIEB sky130_fd_sc_hd__inv_1
 xtie VREF TOPN TIEB VDD trova_tie
 
 * arrays and drivers
-* The P array's largest capacitor never switches, so its driver input is tied low.
-xcdacp TOPP BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 VSS trova_cdacp
+* The P array's largest capacitor never switches. Its bottom plate sits on VSS, so TOP_P
+* does not follow VREF during a conversion, and bit 7 of the P driver is left idle.
+xcdacp TOPP VSS BP6 BP5 BP4 BP3 BP2 BP1 BP0 VSS trova_cdacp
 xdrvp VSS PDN[6] PDN[5] PDN[4] PDN[3] PDN[2] PDN[1] PDN[0]
 + BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 VREF VSS trova_dacdrv
 xcdacn TOPN BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VSS trova_cdac
@@ -35,8 +36,8 @@ xdrvn NDN[7] NDN[6] NDN[5] NDN[4] NDN[3] NDN[2] NDN[1] NDN[0]
 * trims
 * Each top plate must carry 256 units. The N side's fixed part (tie, comparator input in
 * reset, routing) measures 0.89 to 1.17 u over the corners with the comparator as drawn
-* (top_cap), so it takes no trim. The P array's never-switched capacitor is cut to 123 u in
-* trova_cdacp, which offsets the sampling gate's injection near the top of the range.
+* (top_cap), so it takes no trim. The P array's never-switched capacitor is trimmed in
+* trova_cdacp for the constant parasitic of the sampling gate and the comparator input only.
 
 * top-plate routing to the comparator, estimate
 cwtopp TOPP VSS 5f
