@@ -6,8 +6,8 @@ TROVA power-down current and first conversion after enable, logic as kit gates
 
 .param tclk=41.6667n
 * CLK crosses mid-supply rising at 10.25 ns + k tclk
-.param tedge={10.25n + 18*tclk}
-.param tmid={10.25n + 42.5*tclk}
+.param tedge={10.25n + 9*tclk}
+.param tmid={10.25n + 33.5*tclk}
 .param thigh={17*tclk}
 .param f0={0.02 + 0.96*0/7} f7={0.02 + 0.96*7/7}
 
@@ -22,10 +22,10 @@ rvref supplyvref vref 10
 vclk clksrc 0 pulse(0 {vdd} 10n 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 rclk clksrc clk 50
 
-* EN low for the first 0.76 us, which leaves eight CLK edges of power-down
-* after the 0.4 us that start-up needs, then crossing mid-supply 0.05 ns before
-* CLK's rising edge 18. It rises again halfway between edges 42 and 43, where
-* CLK falls, so the clock gate sees both inputs move together.
+* EN low for the first 0.39 us, which leaves five whole CLK cycles of power-down
+* after 0.1 us, then crossing mid-supply 0.05 ns before CLK's rising edge 9. It
+* rises again halfway between edges 33 and 34, where CLK falls, so the clock gate
+* sees both inputs move together.
 ven ensrc 0 pwl(0 0
 + {tedge - 0.3n} 0 {tedge + 0.2n} {vdd}
 + {tedge + thigh} {vdd} {tedge + thigh + 0.5n} 0
@@ -50,7 +50,7 @@ xloads data7 data6 data5 data4 data3 data2 data1 data0 done vdd 0 output_loads
 
 .control
 save i(vivdd) i(vivref) v(en) v(clk) v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 0.1n 2.51u
+tran 0.1n 2.135u
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt i(vivdd) i(vivref) v(en) v(clk) v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

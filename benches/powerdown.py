@@ -14,8 +14,10 @@ COLUMNS = ["i(vivdd)", "i(vivref)", "v(en)", "v(clk)", "v(done)"] + BITS
 # EN rises twice: just before a CLK rising edge with level 0, then mid-cycle with level 7
 RISES = (("edge", 0), ("mid", 7))
 
-# The power-down window starts this late so that start-up transients are over
-SETTLE = 0.4e-6
+# The power-down window starts after the clock's first edges. The operating point
+# holds the power-down state, so the current is steady from the start (0.50 uA at
+# ff_hot in every 50 ns from 0 to 0.75 us)
+SETTLE = 0.1e-6
 
 
 def powerdown_window(time, en, clk, vdd):

@@ -4,7 +4,7 @@ SWEEP_JOBS ?= 3
 CROSSING_BENCHES ?=
 MISMATCH_BENCHES ?= cmp_trip_cm adc_levels
 
-.PHONY: crossings mismatch linearity shares decisions
+.PHONY: crossings mismatch linearity shares decisions gate_devices
 
 # A run whose row is missed exits non-zero too, so exit codes are only logged.
 # record.py then fails the target for any figure that no run gave.
@@ -46,3 +46,11 @@ decisions: all
 	signoff sim signoff/trova.toml adc_levels --corner tt -j 1 --out build/decisions > build/decisions.log 2>&1; \
 	  echo "adc_levels at tt: exit status $$?"
 	$(PYTHON) sweeps/decisions.py build/decisions/spec/adc_levels/tt/levels_top.txt --vdd 1.8
+
+# the sampling gate's devices per um at four corners: off leakage, on-conductance and channel charge
+gate_devices: all
+	@mkdir -p build/gate_devices
+	printf '%s\n' tt ss_cold ff_hot ff_hot_1v62 | xargs -P $(SWEEP_JOBS) -I{} sh -c 'signoff sim sweeps/gate.toml \
+	  gate_devices --corner {} -j 1 --out build/gate_devices/{} > build/gate_devices/{}.log 2>&1 \
+	  || { cat build/gate_devices/{}.log; exit 1; }'
+	cat build/gate_devices/*.log

@@ -63,8 +63,8 @@ def record(codes=(5, 250), en=((1010.2, 2031.1), 1718.6), done_at=(1552, 2594), 
             bit_changes[position].append((at - 0.5, level))
 
     # start-up current before the window, conversions after it
-    i_vdd = [(0, 40e-6), (300, 40e-6), (301, 0.3e-6), (first, 0.3e-6), (first + 1, 30e-6), (1e6, 30e-6)]
-    i_vref = [(0, 20e-6), (300, 20e-6), (301, 0.1e-6), (first, 0.1e-6), (first + 1, 8e-6), (1e6, 8e-6)]
+    i_vdd = [(0, 40e-6), (80, 40e-6), (81, 0.3e-6), (first, 0.3e-6), (first + 1, 30e-6), (1e6, 30e-6)]
+    i_vref = [(0, 20e-6), (80, 20e-6), (81, 0.1e-6), (first, 0.1e-6), (first + 1, 8e-6), (1e6, 8e-6)]
     table = {
         "time": time,
         "i(vivdd)": pwl(time, i_vdd),
@@ -87,7 +87,7 @@ def test_powerdown_current_from_both_supplies():
 
 def test_clock_must_run_in_powerdown():
     with pytest.raises(ValueError, match="CLK"):
-        powerdown.powerdown_figures(record(clock_stop=(350, 1000)), VDD)
+        powerdown.powerdown_figures(record(clock_stop=(150, 1000)), VDD)
 
 
 # first codes
