@@ -255,16 +255,17 @@ def main():
                                                 GRID_STEP, points)[0])
                  for index, pin in enumerate(pin_voltages(vdd))]
     leak_tie = modelmeasure.read_sweep(Path(directory) / "leak_tie.txt", "i(vtopn)", GRID_STEP, points)[0]
+    p_fixed = modelmeasure.never_switched_units(ROOT / "build/xschem/trova_cdacp.spice")
     middle = CAP_POINTS // 2
-    print(f"unit {unit * 1e15:.2f} fF; fixed parts at VDD/2: "
-          f"P {capacitance['p'][middle][1] / unit - 255:+.2f} u, N {capacitance['n'][middle][1] / unit - 255:+.2f} u",
-          file=sys.stderr)
+    print(f"unit {unit * 1e15:.2f} fF; P array's never-switched capacitor {p_fixed} u; fixed parts at VDD/2: "
+          f"P {capacitance['p'][middle][1] / unit - 127 - p_fixed:+.2f} u, "
+          f"N {capacitance['n'][middle][1] / unit - 255:+.2f} u", file=sys.stderr)
     parameters = Path(directory) / "trova_analog.txt"
     parameters.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak_gate, leak_tie,
-                                                      sampling, trips, noise, NOISE_SEED))
+                                                      sampling, trips, noise, NOISE_SEED, p_fixed))
     quiet = Path(directory) / "trova_analog_quiet.txt"
     quiet.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak_gate, leak_tie,
-                                                 sampling, trips, {}, NOISE_SEED))
+                                                 sampling, trips, {}, NOISE_SEED, p_fixed))
 
     # the eight levels on transistors
     table = read_wrdata(Path(directory) / "levels.txt", ["v(done)"] + levels.BITS)

@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -149,9 +150,45 @@ def read_sweep(path, name, step, inner, outer=1):
     return grid
 
 
-def parameter_text(unit, capacitance, leak_step, leak_gate, leak_tie, sampling, trips, noise, seed):
+def never_switched_units(netlist, cell="trova_cdacp", pin="B[7]"):
+    """Unit capacitors of a cell on its never-switched bottom plate, from the cell netlist.
+
+    Each must be a MIM instance of the unit's size (that of the cell's other
+    capacitors) with no multiplier, so that one instance is one unit.
+    """
+    inside = False
+    found = False
+    sizes = set()
+    count = 0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = found = True
+            continue
+        if not inside or not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if len(words) < 4 or "cap_mim" not in words[3]:
+            continue
+        settings = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        if settings.get("mf", "1") != "1" or settings.get("m", "1") != "1":
+            raise ValueError(f"{netlist}: {words[0]} has a multiplier")
+        sizes.add((settings.get("w"), settings.get("l")))
+        if words[2] == pin:
+            count += 1
+    if not found:
+        raise ValueError(f"{netlist}: no subcircuit {cell}")
+    if len(sizes) != 1:
+        raise ValueError(f"{netlist}: capacitors of {cell} come in {len(sizes)} sizes")
+    if count == 0:
+        raise ValueError(f"{netlist}: no capacitor of {cell} on {pin}")
+    return count
+
+
+def parameter_text(unit, capacitance, leak_step, leak_gate, leak_tie, sampling, trips, noise, seed, p_fixed):
     """The model's parameter file."""
-    lines = [f"unit {unit:.6g}", f"seed {int(seed)}"]
+    lines = [f"unit {unit:.6g}", f"p_fixed {int(p_fixed)}", f"seed {int(seed)}"]
     for side in ("p", "n"):
         for volts, farads in capacitance[side]:
             lines.append(f"cap_{side} {volts:.6g} {farads:.6g}")

@@ -23,10 +23,11 @@ module trova_analog (
   output logic       cmp
 );
 
-  // Unit counts as drawn: P_DN[i] and N_DN[i] switch 2^i units, and the P
-  // array's 123-unit capacitor never switches
-  localparam int P_FIXED_UNITS = 123;
-  localparam int P_UNITS = P_FIXED_UNITS + 127;
+  // Unit counts as drawn: P_DN[i] and N_DN[i] switch 2^i units between VREF
+  // and VSS. The P array's never-switched capacitor has its bottom plate on VSS,
+  // so only the 127 switched units hold charge against VREF; its own count
+  // (p_fixed) comes from the parameter file
+  localparam int P_SWITCHED_UNITS = 127;
   localparam int N_UNITS = 255;
 
   // Comparator regeneration and the latch, CMPCLK rising to CMP
@@ -47,6 +48,7 @@ module trova_analog (
   // Block figures, ideal until a parameter file is read: 256 units on each
   // plate, no leakage, no sampling error, no trip point and no noise
   real unit_f = 1.0;
+  int  p_fixed = 128;
   int  seed = 1;
   int  rows [CURVES] = '{0, 0, 0, 0, 0, 0, 0};
   real xs [CURVES][ROWS];
@@ -83,9 +85,14 @@ module trova_analog (
     return ys[curve][last];
   endfunction
 
-  // Capacitance of a top plate with every bottom plate on VREF, C(V)
+  // Ideal plate: its array and one unit of parasitic
+  function automatic real ideal_capacitance(input int side);
+    return (side == CAP_P ? P_SWITCHED_UNITS + p_fixed + 1.0 : N_UNITS + 1.0) * unit_f;
+  endfunction
+
+  // Capacitance of a top plate against voltage, C(V)
   function automatic real capacitance(input int side, input real v);
-    if (rows[side] == 0) return 256.0 * unit_f;
+    if (rows[side] == 0) return ideal_capacitance(side);
     return interpolate(side, v);
   endfunction
 
@@ -94,7 +101,7 @@ module trova_analog (
     int   last;
     real  below, slope, width;
     last = rows[side] - 1;
-    if (last < 0) return 256.0 * unit_f * v;
+    if (last < 0) return ideal_capacitance(side) * v;
     if (v <= xs[side][0]) return charge[side][0] + ys[side][0] * (v - xs[side][0]);
     for (int i = 1; i <= last; i++)
       if (v <= xs[side][i]) begin
@@ -158,6 +165,7 @@ module trova_analog (
       case (key)
         "unit":      begin expected = 1; count = $fscanf(file, "%f", unit_f); end
         "seed":      begin expected = 1; count = $fscanf(file, "%d", seed); end
+        "p_fixed":   begin expected = 1; count = $fscanf(file, "%d", p_fixed); end
         "leak_grid": begin
           expected = 2;
           count = $fscanf(file, "%d %f", leak_points, leak_step);
@@ -207,11 +215,11 @@ module trova_analog (
   end
 
   // Sampling: each plate keeps its charge from the instant it is let go, with
-  // every bottom plate on VREF
+  // every switched bottom plate on VREF
   always @(negedge sample) begin
     v_sampled = vin + interpolate(SAMPLING_ERROR, vin);                       // V_P = V_IN + e(V_IN)
     v_p = v_sampled;
-    q_p = plate_charge(CAP_P, v_p) - P_UNITS * unit_f * vref;                 // q_P = Q_P(V_P) - C_array V_REF
+    q_p = plate_charge(CAP_P, v_p) - P_SWITCHED_UNITS * unit_f * vref;        // q_P = Q_P(V_P) - C_switched V_REF
     t_p = $realtime;
   end
 
@@ -223,14 +231,14 @@ module trova_analog (
 
   // Decision on the plates as the bottom plates stand. A bottom plate pulled to
   // VSS leaves its capacitor's charge against VREF, so that
-  // Q(V) = q + V_REF (C_array - sum of the pulled C_i) (monotonic switching)
+  // Q(V) = q + V_REF (C_switched - sum of the pulled C_i) (monotonic switching)
   always @(posedge cmp_clk) begin
     real held_p, held_n;
     q_p = q_p + gate_leakage(vin, v_p) * ($realtime - t_p) * 1.0e-9;         // dq_P/dt = I_gate(V_IN, V_P)
     q_n = q_n + interpolate(LEAK_N, v_n) * ($realtime - t_n) * 1.0e-9;        // dq_N/dt = I_tie(V_N)
     t_p = $realtime;
     t_n = $realtime;
-    held_p = P_UNITS;
+    held_p = P_SWITCHED_UNITS;
     for (int i = 0; i < 7; i++) if (p_dn[i]) held_p -= 2 ** i;
     held_n = N_UNITS;
     for (int i = 0; i < 8; i++) if (n_dn[i]) held_n -= 2 ** i;

@@ -76,6 +76,17 @@ def test_a_larger_p_plate_takes_smaller_steps(image, tmp_path):
     assert convert(image, tmp_path, [high], flat(p_units=254.0)) == [229]
 
 
+def test_never_switched_units_only_set_the_ideal_p_plate(image, tmp_path):
+    # without tables the P plate is 127 + p_fixed + 1 units; 130 fixed units
+    # make its steps 1 % smaller, which reads about 1 LSB high near the top
+    high = (230 + 0.5) * LSB
+    assert convert(image, tmp_path, [high], f"unit {UNIT}\np_fixed 128\n") == [230]
+    assert convert(image, tmp_path, [high], f"unit {UNIT}\np_fixed 130\n") == [231]
+    assert convert(image, tmp_path, [high], f"unit {UNIT}\np_fixed 126\n") == [229]
+    # with a capacitance table the count changes nothing
+    assert convert(image, tmp_path, [high], flat(extra="p_fixed 100\n")) == [230]
+
+
 def test_sampling_error_moves_the_held_input(image, tmp_path):
     rows = f"sampling 0 {2 * LSB} 0\nsampling {VREF} {2 * LSB} 0\n"
     assert convert(image, tmp_path, [(100 + 0.5) * LSB], flat(extra=rows)) == [102]

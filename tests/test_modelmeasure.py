@@ -71,17 +71,50 @@ def test_parameter_text_keeps_tables_in_rising_order():
     capacitance = {"p": [(0.0, 1.0e-11), (1.8, 0.99e-11)], "n": [(0.0, 1.01e-11), (1.8, 1.0e-11)]}
     text = modelmeasure.parameter_text(3.9e-14, capacitance, 0.9, [(0.0, [0.0, -1e-9]), (1.8, [2e-9, 0.0])],
                                        [1e-12, 3e-12],
-                                       [(0.1, 1e-3, 3e-4)], {0.9: -1e-4, 0.03: 2e-4}, {0.4: 5e-4}, 7)
+                                       [(0.1, 1e-3, 3e-4)], {0.9: -1e-4, 0.03: 2e-4}, {0.4: 5e-4}, 7, 125)
     lines = text.splitlines()
-    assert lines[:2] == ["unit 3.9e-14", "seed 7"]
-    assert lines[2:6] == ["cap_p 0 1e-11", "cap_p 1.8 9.9e-12", "cap_n 0 1.01e-11", "cap_n 1.8 1e-11"]
-    assert lines[6] == "leak_grid 2 0.9"
+    assert lines[:3] == ["unit 3.9e-14", "p_fixed 125", "seed 7"]
+    assert lines[3:7] == ["cap_p 0 1e-11", "cap_p 1.8 9.9e-12", "cap_n 0 1.01e-11", "cap_n 1.8 1e-11"]
+    assert lines[7] == "leak_grid 2 0.9"
     # pin voltage first, then plate index
-    assert lines[7:11] == ["leak_p 0 0 0", "leak_p 0 1 -1e-09", "leak_p 1.8 0 2e-09", "leak_p 1.8 1 0"]
-    assert lines[11:13] == ["leak_n 0 1e-12", "leak_n 0.9 3e-12"]
-    assert lines[13] == "sampling 0.1 0.001 0.0003"
-    assert lines[14:16] == ["trip 0.03 0.0002", "trip 0.9 -0.0001"]
-    assert lines[16] == "noise 0.4 0.0005"
+    assert lines[8:12] == ["leak_p 0 0 0", "leak_p 0 1 -1e-09", "leak_p 1.8 0 2e-09", "leak_p 1.8 1 0"]
+    assert lines[12:14] == ["leak_n 0 1e-12", "leak_n 0.9 3e-12"]
+    assert lines[14] == "sampling 0.1 0.001 0.0003"
+    assert lines[15:17] == ["trip 0.03 0.0002", "trip 0.9 -0.0001"]
+    assert lines[17] == "noise 0.4 0.0005"
+
+
+def cdacp_netlist(path, fixed=3, switched=(1, 2), size="W=4.3 L=4.3", multiplier="MF=1 m=1"):
+    """A small trova_cdacp: fixed units on B[7], then the given counts on B[0] and B[1]."""
+    lines = ["** sch_path: cdacp.sch", ".subckt trova_cdacp TOP B[7] B[6] B[5] B[4] B[3] B[2] B[1] B[0] VSS",
+             "*.PININFO TOP:B B[7:0]:I VSS:B"]
+    lines += [f"XC7[{k}] TOP B[7] sky130_fd_pr__cap_mim_m3_1 {size} {multiplier}" for k in range(fixed)]
+    for bit, count in enumerate(switched):
+        lines += [f"XC{bit}[{k}] TOP B[{bit}] sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1"
+                  for k in range(count)]
+    lines += [".ends", ".subckt trova_other TOP B[7] VSS", "XC7[9] TOP B[7] sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3",
+              ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_never_switched_units_counts_b7_of_the_p_array_only(tmp_path):
+    assert modelmeasure.never_switched_units(cdacp_netlist(tmp_path / "a.spice", fixed=5)) == 5
+    assert modelmeasure.never_switched_units(cdacp_netlist(tmp_path / "b.spice", fixed=2, switched=(7, 9))) == 2
+
+
+def test_never_switched_units_fails_on_odd_netlists(tmp_path):
+    with pytest.raises(ValueError, match="no capacitor"):
+        modelmeasure.never_switched_units(cdacp_netlist(tmp_path / "a.spice", fixed=0))
+    with pytest.raises(ValueError, match="multiplier"):
+        modelmeasure.never_switched_units(cdacp_netlist(tmp_path / "b.spice", multiplier="MF=1 m=2"))
+    with pytest.raises(ValueError, match="2 sizes"):
+        modelmeasure.never_switched_units(cdacp_netlist(tmp_path / "c.spice", size="W=8.6 L=4.3"))
+    (tmp_path / "d.spice").write_text(".subckt trova_cdac TOP B[7] VSS\n.ends\n")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        modelmeasure.never_switched_units(tmp_path / "d.spice")
+    with pytest.raises(FileNotFoundError):
+        modelmeasure.never_switched_units(tmp_path / "none.spice")
 
 
 def capacitance_lines(points=3, skip=None):
