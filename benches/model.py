@@ -4,7 +4,6 @@
 import concurrent.futures
 import math
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -40,6 +39,12 @@ CAP_POINTS = 19
 PIN_STEPS = 16
 PIN_EDGES = (0.025, 0.05)
 
+# tracking network: the source's resistance as in every converter bench, and
+# one AC point a source voltage, near the plate's own pole
+R_SOURCE = 1000.0
+TRACK_POINTS = 37
+TRACK_HZ = 10e6
+
 
 def pin_voltages(vdd):
     pins = {round(vdd * k / PIN_STEPS, 6) for k in range(PIN_STEPS + 1)}
@@ -61,10 +66,13 @@ def expand(deck, cosim):
     return "\n".join(lines) + "\n"
 
 
-def sampling_deck(header, netlist, vdd, level, previous):
-    """TOP_P tracks from the previous level and is let go; TOP_N is let go from VREF."""
+def sampling_deck(header, netlist, vdd, level):
+    """TOP_P starts on the level and is let go; TOP_N is let go from VREF.
+
+    The plate starts settled, so the error is the gate's own at the instant it
+    opens; the model's tracking state carries the lag behind the source.
+    """
     frac = modelmeasure.level_vin(level, vdd) / vdd
-    start = modelmeasure.level_vin(previous, vdd)
     return f"""* TROVA model bench, sampling gate at level {level}
 .include {header}
 .include {netlist}
@@ -90,12 +98,12 @@ xbtie tiesrc 0 0 vsw vsw ltie sky130_fd_sc_hd__buf_2
 xbsample samplesrc 0 0 vsw vsw lsample sky130_fd_sc_hd__buf_2
 xbn7 n7src 0 0 vsw vsw lndn7 sky130_fd_sc_hd__buf_2
 
-* converter core, comparator held in reset, TOP_P left at the previous level
+* converter core, comparator held in reset, TOP_P on the level
 xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
 + vsw lclk lrst_n lcmp lsample ltie 0 0 0 0 0 0 0 0
 + lndn7 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 trova_core
-.ic v(xcore.topp)={start:.6g}
+.ic v(xcore.topp)={frac * vdd:.6g}
 
 .control
 save v(xcore.topp) v(xcore.topn) v(vref)
@@ -108,6 +116,66 @@ let err_n = vn_held - vref_tie
 echo "vin_level{level} = {frac * vdd:.6g}"
 echo "err_p_level{level} = $&err_p"
 echo "err_n_level{level} = $&err_n"
+.endc
+.end
+"""
+
+
+def tracking_deck(header, netlist, vdd):
+    """TOP_P tracking the source through R_SOURCE and the gate, at TRACK_POINTS source voltages.
+
+    Each point is an operating point with SAMPLE and TIE high and every bottom
+    plate on VREF, then one AC point of a source of 1.
+    """
+    latch = {"a_1108_47#": vdd, "a_1283_21#": 0, "a_543_47#": 0, "a_761_289#": vdd}
+    nodesets = " ".join(f"v(xcore.xaon.{flop}.{node})={volts}" for flop in ("xsync1", "xsync2")
+                        for node, volts in latch.items())
+    return f"""* TROVA model bench, tracking network
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/trova_core.spice
+.include {ROOT}/spice/trova_aon.spice
+
+vvdd vdd 0 {vdd}
+vvref vref 0 {vdd}
+vin vinsrc 0 0 ac 1
+rin vinsrc vin {R_SOURCE:g}
+ven en 0 {vdd}
+vclk clk 0 0
+
+* SAMPLE and TIE high through kit buffers on the switched supply
+vsample samplesrc 0 {vdd}
+vtie tiesrc 0 {vdd}
+xbsample samplesrc 0 0 vsw vsw lsample sky130_fd_sc_hd__buf_2
+xbtie tiesrc 0 0 vsw vsw ltie sky130_fd_sc_hd__buf_2
+
+* converter core, comparator held in reset
+xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
++ vsw lclk lrst_n lcmp lsample ltie 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 trova_core
+
+* The reset synchroniser's flops can rest in either state in an operating point.
+* Their latch nodes start as two clock edges leave them, so that LRST_N is high.
+.nodeset {nodesets}
+
+.control
+let k = 0
+while k le {TRACK_POINTS - 1}
+  let v = {vdd}*k/{TRACK_POINTS - 1}
+  alter vin dc = $&v
+  op
+  let sample = v(xcore.sample)
+  echo "sample $&v $&sample"
+  setplot const
+  ac lin 1 {TRACK_HZ:g} {TRACK_HZ:g}
+  let pin_re = real(v(vin))
+  let pin_im = imag(v(vin))
+  let top_re = real(v(xcore.topp))
+  let top_im = imag(v(xcore.topp))
+  echo "tracking $&v $&pin_re $&pin_im $&top_re $&top_im"
+  let k = k + 1
+end
 .endc
 .end
 """
@@ -188,25 +256,15 @@ def levels_deck(header, netlist):
     return f"* TROVA model bench, eight levels on transistors\n.include {header}\n.include {netlist}\n" + text
 
 
-def run_icarus(directory, name, inputs, vref, parameters):
-    """Codes of the model on the given inputs, one conversion each."""
-    folder = Path(directory)
-    image = folder / "tb_trova_model.vvp"
-    if not image.exists():
-        sources = [ROOT / "rtl/trova_sar.sv", ROOT / "model/trova_analog.sv", ROOT / "model/tb_trova_model.sv"]
-        build = subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(image)] + [str(s) for s in sources],
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        if build.returncode != 0:
-            raise RuntimeError(f"iverilog failed: {build.stdout.strip()}")
-    (folder / f"{name}_inputs.txt").write_text("".join(f"{value:.9g}\n" for value in inputs))
-    codes = folder / f"{name}_codes.txt"
-    result = subprocess.run(["vvp", "-n", str(image), f"+vref={vref:.9g}", f"+inputs={name}_inputs.txt",
-                             f"+codes={codes.name}", f"+trova_analog={parameters}"],
-                            cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.log").write_text(result.stdout)
-    if result.returncode != 0 or "$finish called" not in result.stdout:
-        raise RuntimeError(f"the model run {name} failed: {result.stdout.strip()[-400:]}")
-    return modelmeasure.read_codes(codes, len(inputs))
+def build_model(directory):
+    """The model's testbench image in the run folder."""
+    image = Path(directory) / "tb_trova_model.vvp"
+    sources = [ROOT / "rtl/trova_sar.sv", ROOT / "model/trova_analog.sv", ROOT / "model/tb_trova_model.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(image)] + [str(s) for s in sources],
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {build.stdout.strip()}")
+    return image
 
 
 def main():
@@ -222,11 +280,11 @@ def main():
     # two ngspice processes of one thread each, one more than sign-off counts for a bench
     commons = modelmeasure.trip_common_modes(vdd)
     order = modelmeasure.LEVEL_ORDER
-    previous = {level: order[max(index - 1, 0)] for index, level in enumerate(order)}
     blocks = {"trips": cmp_cm.trip_deck(header, netlist, vdd, commons),
-              "plates": plates_deck(header, netlist, vdd)}
+              "plates": plates_deck(header, netlist, vdd),
+              "tracking": tracking_deck(header, netlist, vdd)}
     for level in range(8):
-        blocks[f"sampling_{level}"] = sampling_deck(header, netlist, vdd, level, previous[level])
+        blocks[f"sampling_{level}"] = sampling_deck(header, netlist, vdd, level)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         levels_run = pool.submit(cmp_cm.run_ngspice, directory, "levels", levels_deck(header, netlist))
         noise = {common: cmp_noise.noise_sigma(header, netlist, directory, vdd, common)["sigma_v"]
@@ -246,8 +304,13 @@ def main():
     for common in NOISE_COMMON_MODES:
         print(f"noise at {common:.3f} V: {noise[common] * 1e6:.0f} uV rms", file=sys.stderr)
 
-    # sampling gate, and the held plates' capacitance and leakage
+    # sampling gate, tracking network, and the held plates' capacitance and leakage
     sampling = modelmeasure.parse_sampling(sum((outputs[f"sampling_{level}"] for level in range(8)), []))
+    tracking = modelmeasure.gate_and_plate(modelmeasure.parse_tracking(outputs["tracking"], TRACK_POINTS, vdd),
+                                           TRACK_HZ, R_SOURCE)
+    for volts, ohms, farads in tracking[::6]:
+        print(f"tracking at {volts:.2f} V: gate {ohms:.0f} Ohm, plate {farads * 1e12:.2f} pF, "
+              f"tau {(R_SOURCE + ohms) * farads * 1e9:.1f} ns with {R_SOURCE:.0f} Ohm", file=sys.stderr)
     capacitance = modelmeasure.parse_capacitance(outputs["plates"], CAP_POINTS)
     unit = capacitance["unit"][0][1]
     points = round(math.ceil(vdd / GRID_STEP - 1e-9)) + 1
@@ -262,10 +325,11 @@ def main():
           f"N {capacitance['n'][middle][1] / unit - 255:+.2f} u", file=sys.stderr)
     parameters = Path(directory) / "trova_analog.txt"
     parameters.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak_gate, leak_tie,
-                                                      sampling, trips, noise, NOISE_SEED, p_fixed))
+                                                      sampling, trips, noise, NOISE_SEED, p_fixed,
+                                                      R_SOURCE, tracking))
     quiet = Path(directory) / "trova_analog_quiet.txt"
     quiet.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak_gate, leak_tie,
-                                                 sampling, trips, {}, NOISE_SEED, p_fixed))
+                                                 sampling, trips, {}, NOISE_SEED, p_fixed, R_SOURCE, tracking))
 
     # the eight levels on transistors
     table = read_wrdata(Path(directory) / "levels.txt", ["v(done)"] + levels.BITS)
@@ -273,13 +337,14 @@ def main():
     spice = {level: code for level, (code, _) in levels.evaluate(conversions, vdd).items()}
 
     # the model on the same inputs, without noise as ngspice's transient has none; then a sine
+    image = build_model(directory)
     inputs = [modelmeasure.level_vin(level, vdd) for level in order]
-    model = dict(zip(order, run_icarus(directory, "levels_model", inputs, vdd, quiet)))
+    model = dict(zip(order, modelmeasure.run_model(image, directory, "levels_model", vdd, quiet, inputs=inputs)))
     for level in range(8):
         print(f"level {level}: model {model[level]}, transistors {spice[level]}", file=sys.stderr)
     print(f"code_diff_lsb = {modelmeasure.code_difference(model, spice)}")
-    sine = modelmeasure.sine_inputs(vdd, SINE_COUNT, SINE_CYCLES)
-    codes = run_icarus(directory, "sine_model", sine, vdd, parameters)
+    sine = modelmeasure.sine_source(vdd, SINE_COUNT, SINE_CYCLES)
+    codes = modelmeasure.run_model(image, directory, "sine_model", vdd, parameters, sine=sine)
     print(f"sndr_db = {modelmeasure.sndr_db(codes, SINE_CYCLES):.2f}")
     print(f"model bench time: {(time.monotonic() - started) / 60:.1f} min", file=sys.stderr)
     return 0

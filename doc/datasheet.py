@@ -125,6 +125,28 @@ def model_spectrum(linearity, out):
            out / "model_spectrum.png")
 
 
+def model_sndr_frequency(linearity, out):
+    """SNDR of the model against input frequency at each corner, with the 46 dB stretch line."""
+    record = json.loads((linearity / "linearity.json").read_text())["corners"]
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        points = np.array(record[corner]["frequencies"])
+        top = record[corner]["holds_to"]
+        if top is None:
+            label = f"{corner}, below 46 dB throughout"
+        elif top >= points[-1, 0]:
+            label = f"{corner}, 46 dB beyond {points[-1, 0] / 1e3:.0f} kHz"
+        else:
+            label = f"{corner}, 46 dB up to {top / 1e3:.0f} kHz"
+        axes.semilogx(points[:, 0] / 1e3, points[:, 1], "o-", ms=3, color=COLOURS[corner], label=label)
+    axes.axhline(46.0, color="k", lw=0.8, ls="--", label="stretch line")
+    axes.set_xlabel("input frequency (kHz) at 2 MS/s")
+    axes.set_ylabel("SNDR (dB)")
+    axes.legend(fontsize=7)
+    finish(figure, axes, "model: make linearity, -0.5 dBFS through 1 kOhm, tracking, noise and offset tables",
+           out / "model_sndr_frequency.png")
+
+
 def supply_current(spec, out):
     """VDD and VREF currents over two conversions at tt (adc_power)."""
     table = read_wrdata(spec / "adc_power" / "tt" / "power.txt", ["i(vivdd)", "i(vivref)", "v(lsample)"])
@@ -324,7 +346,13 @@ def main():
     parser.add_argument("--mismatch", type=Path, default=ROOT / "build/mismatch")
     parser.add_argument("--layout", type=Path, default=ROOT / "build/layout/trova_comparator.gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--model-only", action="store_true", help="only the model's plots, from make linearity")
     args = parser.parse_args()
+    if args.model_only:
+        model_linearity(args.linearity, args.out)
+        model_spectrum(args.linearity, args.out)
+        model_sndr_frequency(args.linearity, args.out)
+        return 0
     trips = args.mismatch / "comparator_trips"
     level_values = values(args.mismatch / "adc_levels/spec/values.csv").get("levels_mismatch", {})
     linearity = json.loads((args.linearity / "linearity.json").read_text())
@@ -335,6 +363,7 @@ def main():
     comparator_trip(args.signoff, trips, args.out)
     model_linearity(args.linearity, args.out)
     model_spectrum(args.linearity, args.out)
+    model_sndr_frequency(args.linearity, args.out)
     supply_current(args.signoff, args.out)
     layout_picture(args.layout, args.out)
     return 0

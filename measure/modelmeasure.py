@@ -2,9 +2,12 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
+
+import adcmeasure
 
 BITS = 8
 LEVEL_ORDER = [0, 7, 1, 6, 2, 5, 3, 4]
@@ -121,6 +124,75 @@ def parse_capacitance(lines, points):
     return tables
 
 
+TRACKING = re.compile(r"^tracking (\S+) (\S+) (\S+) (\S+) (\S+)$")
+SAMPLE = re.compile(r"^sample (\S+) (\S+)$")
+
+
+def parse_tracking(lines, points, vdd):
+    """Rows (volts, V_pin, V_top) of the tracking network's AC runs, in rising volts.
+
+    Each point echoes `sample V SAMPLE` from its operating point, then
+    `tracking V PIN_RE PIN_IM TOP_RE TOP_IM`: the complex pin and TOP_P
+    voltages for a source of 1 at DC voltage V. SAMPLE must be high at every
+    point, or the gate was off.
+    """
+    samples = {}
+    rows = []
+    for line in lines:
+        text = line.strip()
+        match = SAMPLE.match(text) or TRACKING.match(text)
+        if not match:
+            continue
+        try:
+            numbers = [float(word) for word in match.groups()]
+        except ValueError:
+            raise ValueError(f"tracking line is not numbers: {text}") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise ValueError(f"tracking line out of range: {text}")
+        if text.startswith("sample"):
+            samples[numbers[0]] = numbers[1]
+            continue
+        volts = numbers[0]
+        if volts not in samples:
+            raise ValueError(f"no operating point before the AC run at {volts:.3g} V")
+        if samples[volts] < vdd / 2:
+            raise ValueError(f"SAMPLE is {samples[volts]:.3g} V at {volts:.3g} V: the gate was off")
+        rows.append((volts, complex(numbers[1], numbers[2]), complex(numbers[3], numbers[4])))
+    if len(rows) != points:
+        raise ValueError(f"{len(rows)} tracking rows, {points} expected")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise ValueError("tracking rows are not in rising voltage")
+    return rows
+
+
+def gate_and_plate(rows, frequency, r_source):
+    """Rows (volts, R_gate, C) of the gate's on-resistance and TOP_P's capacitance.
+
+    The source of 1 drives the pin through r_source, so the pin current is
+    (1 - V_pin)/R_S. The gate carries it onto TOP_P: R_gate = Re((V_pin -
+    V_top)/I) and C = Im(I/V_top)/w. The plate's time constant is then
+    (R_S + R_gate) C, which must agree with Im(1/V_top)/w, the single pole of
+    the whole network, within 1 %.
+    """
+    omega = 2 * math.pi * frequency
+    table = []
+    for volts, pin, top in rows:
+        if top == 0:
+            raise ValueError(f"TOP_P does not follow the source at {volts:.3g} V")
+        current = (1 - pin) / r_source
+        resistance = ((pin - top) / current).real
+        capacitance = (current / top).imag / omega
+        if capacitance <= 0 or resistance < 0:
+            raise ValueError(f"no gate resistance and plate capacitance at {volts:.3g} V: "
+                             f"{resistance:.3g} Ohm, {capacitance:.3g} F")
+        pole = (1 / top).imag / omega
+        if abs((r_source + resistance) * capacitance - pole) > 0.01 * pole:
+            raise ValueError(f"the network at {volts:.3g} V is not a single pole: "
+                             f"{(r_source + resistance) * capacitance:.4g} s against {pole:.4g} s")
+        table.append((volts, resistance, capacitance))
+    return table
+
+
 def read_sweep(path, name, step, inner, outer=1):
     """Currents of a DC sweep written by wrdata, as outer x inner nested lists.
 
@@ -186,9 +258,13 @@ def never_switched_units(netlist, cell="trova_cdacp", pin="B[7]"):
     return count
 
 
-def parameter_text(unit, capacitance, leak_step, leak_gate, leak_tie, sampling, trips, noise, seed, p_fixed):
+def parameter_text(unit, capacitance, leak_step, leak_gate, leak_tie, sampling, trips, noise, seed, p_fixed,
+                   r_source=None, tracking=()):
     """The model's parameter file."""
     lines = [f"unit {unit:.6g}", f"p_fixed {int(p_fixed)}", f"seed {int(seed)}"]
+    if tracking:
+        lines.append(f"source {r_source:.6g}")
+        lines += [f"tracking {volts:.6g} {ohms:.6g} {farads:.6g}" for volts, ohms, farads in tracking]
     for side in ("p", "n"):
         for volts, farads in capacitance[side]:
             lines.append(f"cap_{side} {volts:.6g} {farads:.6g}")
@@ -235,6 +311,100 @@ def sine_inputs(vref, count=4096, cycles=1949, level_dbfs=-0.5, phase=0.3):
     amplitude = 10 ** (level_dbfs / 20) * vref / 2
     k = np.arange(count)
     return vref / 2 + amplitude * np.sin(2 * np.pi * cycles * k / count + phase)
+
+
+CONVERSION_RATE = 2e6
+
+
+def sine_source(vref, count=4096, cycles=1949, level_dbfs=-0.5, phase=0.3, conversions=None):
+    """A coherent sine about VREF/2 that drives the model continuously, as its testbench's arguments.
+
+    Its frequency is cycles/count of the conversion rate, so that count
+    conversions hold exactly cycles periods. The model runs count conversions
+    unless conversions says otherwise.
+    """
+    if math.gcd(cycles, count) != 1:
+        raise ValueError(f"{cycles} cycles in {count} samples is not coherent")
+    if not 0 < cycles < count / 2:
+        raise ValueError(f"{cycles} cycles in {count} conversions is not below half the conversion rate")
+    amplitude = 10 ** (level_dbfs / 20) * vref / 2
+    return [f"+sine_hz={cycles / count * CONVERSION_RATE:.12g}", f"+sine_amplitude={amplitude:.9g}",
+            f"+sine_offset={vref / 2:.9g}", f"+sine_phase={phase:.12g}", f"+conversions={conversions or count}"]
+
+
+def run_model(image, folder, name, vref, parameters, inputs=None, sine=None, samples=False):
+    """Codes of the model in Icarus, on a list of inputs (one a conversion) or a sine source.
+
+    parameters is a parameter file's path, or None for the ideal model. With
+    samples, the testbench also writes the source and the held TOP_P at each
+    sampling instant to NAME_samples.txt.
+    """
+    folder = Path(folder)
+    arguments = ["vvp", "-n", str(Path(image).resolve()), f"+vref={vref:.9g}", f"+codes={name}_codes.txt"]
+    if (inputs is None) == (sine is None):
+        raise ValueError("the model takes either a list of inputs or a sine")
+    if inputs is not None:
+        (folder / f"{name}_inputs.txt").write_text("".join(f"{value:.9g}\n" for value in inputs))
+        arguments.append(f"+inputs={name}_inputs.txt")
+        count = len(inputs)
+    else:
+        arguments += sine
+        count = int(next(word for word in sine if word.startswith("+conversions=")).split("=")[1])
+    if parameters is not None:
+        arguments.append(f"+trova_analog={Path(parameters).resolve()}")
+    if samples:
+        arguments.append(f"+samples={name}_samples.txt")
+    result = subprocess.run(arguments, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0 or "$finish called" not in result.stdout:
+        raise RuntimeError(f"the model run {name} failed: {result.stdout.strip()[-400:]}")
+    return read_codes(folder / f"{name}_codes.txt", count)
+
+
+SAMPLES_HEADER = ["time_ns", "source_v", "tracked_v", "held_v"]
+
+
+def read_samples(path, count=None):
+    """{column: array} of the model's sampling instants, as its testbench writes them with +samples."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    if not lines or lines[0] != SAMPLES_HEADER:
+        raise ValueError(f"{path}: header is not {' '.join(SAMPLES_HEADER)}")
+    try:
+        table = np.array([[float(word) for word in words] for words in lines[1:]], dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: a row is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(SAMPLES_HEADER) or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: rows of {len(SAMPLES_HEADER)} finite numbers expected")
+    if count is not None and len(table) != count:
+        raise ValueError(f"{path}: {len(table)} sampling instants, {count} expected")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: sampling instants do not rise")
+    return {name: table[:, index] for index, name in enumerate(SAMPLES_HEADER)}
+
+
+def plate_at_sampling(time, top, sample, vdd, hold=15e-9):
+    """(instants, tracked, held) of TOP_P on transistors at each falling edge of SAMPLE.
+
+    The instant is SAMPLE's crossing of VDD/2. TOP_P is read there (tracked)
+    and hold seconds later (held), before the first P step, as the model
+    bench's sampling runs read it.
+    """
+    time = np.asarray(time, dtype=float)
+    top = np.asarray(top, dtype=float)
+    instants = adcmeasure.crossings(time, np.asarray(sample, dtype=float), vdd / 2, rising=False)
+    if len(top) != len(time):
+        raise ValueError("time and TOP_P differ in length")
+    if len(instants) == 0:
+        raise ValueError("SAMPLE never falls")
+    if instants[-1] + hold > time[-1]:
+        raise ValueError(f"the record ends before TOP_P is read {hold * 1e9:.0f} ns after the last sampling instant")
+    return instants, np.interp(instants, time, top), np.interp(instants + hold, time, top)
+
+
+def aligned_phase(phase, hz, spice_instant, model_instant):
+    """Phase at the model's time zero that puts the model's sampling instant where the transistors' is."""
+    return phase + 2 * math.pi * hz * (spice_instant - model_instant)
 
 
 def sndr_db(codes, cycles):

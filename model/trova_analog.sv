@@ -1,14 +1,16 @@
 // Real-number model of the TROVA analog core
 `timescale 1ns / 1ps
 
-// We keep the charge of each top plate from the instant it is let go: the sampling
-// gate leaves VIN on TOP_P with its own error, the tie leaves VREF on TOP_N, and
-// after that only the bottom plates and the leakage of the off switches move
-// charge. At each CMPCLK rising edge the plate voltages are solved from their
-// charge with the plates' capacitance against voltage, and the comparator
-// decides on their difference less its trip point at the common mode of the
-// moment, plus Gaussian noise. Every block figure comes from a parameter file
-// that the model bench writes from its own runs at one corner
+// While SAMPLE is high TOP_P follows the source through the source resistance
+// and the sampling gate, with a time constant that depends on its voltage. We
+// keep the charge of each top plate from the instant it is let go: the gate
+// leaves the tracked voltage on TOP_P with its own error, the tie leaves VREF
+// on TOP_N, and after that only the bottom plates and the leakage of the off
+// switches move charge. At each CMPCLK rising edge the plate voltages are
+// solved from their charge with the plates' capacitance against voltage, and
+// the comparator decides on their difference less its trip point at the common
+// mode of the moment, plus Gaussian noise. Every block figure comes from a
+// parameter file that the model bench writes from its own runs at one corner
 // (+trova_analog=FILE). Without one the blocks are ideal. The noise is an
 // estimate: ngspice has no periodic noise analysis, so its sigma comes from
 // .noise of the comparator frozen where its latch lets go.
@@ -33,6 +35,12 @@ module trova_analog (
   // Comparator regeneration and the latch, CMPCLK rising to CMP
   localparam real DECIDE_NS = 5.0;
 
+  // Longest tracking step. Each step is the exact exponential towards a source
+  // held over it, so only the change of tau within the step is neglected. With
+  // tau of 10 ns or more that moves the held TOP_P by under 0.01 LSB against
+  // steps of 0.1 ns, for a fifth of the run time.
+  localparam real TRACK_STEP_NS = 0.5;
+
   // Tables against voltage, or against the input's voltage
   localparam int ROWS = 128;
   localparam int CAP_P = 0;
@@ -42,15 +50,20 @@ module trova_analog (
   localparam int TIE_ERROR = 4;
   localparam int TRIP = 5;
   localparam int NOISE = 6;
-  localparam int CURVES = 7;
+  localparam int GATE_R = 7;
+  localparam int TRACK_C = 8;
+  localparam int CURVES = 9;
   localparam int GRID = 128;
+  localparam int TAU_POINTS = 512;
 
   // Block figures, ideal until a parameter file is read: 256 units on each
-  // plate, no leakage, no sampling error, no trip point and no noise
+  // plate, TOP_P equal to the source, no leakage, no sampling error, no trip
+  // point and no noise
   real unit_f = 1.0;
   int  p_fixed = 128;
+  real r_source = 1000.0;
   int  seed = 1;
-  int  rows [CURVES] = '{0, 0, 0, 0, 0, 0, 0};
+  int  rows [CURVES] = '{0, 0, 0, 0, 0, 0, 0, 0, 0};
   real xs [CURVES][ROWS];
   real ys [CURVES][ROWS];
   real charge [2][ROWS];
@@ -59,9 +72,15 @@ module trova_analog (
   int  leak_pins = 0;
   real leak_pin [GRID];
   real leak_p [GRID][GRID];
+  real tau_ns [TAU_POINTS];
+  real tau_start;
+  real tau_step;
   bit  trace = 1'b0;
 
   real     v_sampled;
+  real     v_track;
+  real     v_source;
+  realtime t_track;
   real     v_p;
   real     v_n;
   real     q_p;
@@ -124,6 +143,28 @@ module trova_analog (
     return v;
   endfunction
 
+  // Time constant of TOP_P in ns, from its table on an even grid of plate voltage
+  function automatic real time_constant(input real v);
+    real x;
+    int  i;
+    x = (v - tau_start) / tau_step;
+    x = x < 0.0 ? 0.0 : (x > TAU_POINTS - 1.001 ? TAU_POINTS - 1.001 : x);
+    i = int'($floor(x));
+    return tau_ns[i] + (x - i) * (tau_ns[i + 1] - tau_ns[i]);
+  endfunction
+
+  // Tracking from t_track to now on the source held since then
+  task automatic track(input realtime now);
+    real span, step;
+    span = now - t_track;
+    while (span > 0.0) begin
+      step = span < TRACK_STEP_NS ? span : TRACK_STEP_NS;
+      v_track = v_source + (v_track - v_source) * $exp(-step / time_constant(v_track)); // dV/dt = (V_S - V)/tau(V)
+      span = span - step;
+    end
+    t_track = now;
+  endtask
+
   // Leakage into TOP_P through the off gate, bilinear in V_IN (a table of
   // rising pin voltages) and V_P (a grid of leak_step)
   function automatic real gate_leakage(input real pin, input real plate);
@@ -165,6 +206,13 @@ module trova_analog (
       case (key)
         "unit":      begin expected = 1; count = $fscanf(file, "%f", unit_f); end
         "seed":      begin expected = 1; count = $fscanf(file, "%d", seed); end
+        "source":    begin expected = 1; count = $fscanf(file, "%f", r_source); end
+        "tracking": begin
+          expected = 3;
+          count = $fscanf(file, "%f %f %f", a, b, c);
+          add_row(GATE_R, a, b);
+          add_row(TRACK_C, a, c);
+        end
         "p_fixed":   begin expected = 1; count = $fscanf(file, "%d", p_fixed); end
         "leak_grid": begin
           expected = 2;
@@ -211,13 +259,44 @@ module trova_analog (
       for (int i = 1; i < rows[side]; i++)
         charge[side][i] = charge[side][i - 1] + (ys[side][i] + ys[side][i - 1]) / 2.0 * (xs[side][i] - xs[side][i - 1]);
     end
+    if (rows[GATE_R] > 0) begin
+      if (rows[GATE_R] < 2) $fatal(1, "trova_analog: one tracking row");
+      if (r_source < 0.0) $fatal(1, "trova_analog: source resistance %g", r_source);
+      for (int i = 0; i < rows[TRACK_C]; i++)
+        if (ys[GATE_R][i] < 0.0 || ys[TRACK_C][i] <= 0.0)
+          $fatal(1, "trova_analog: tracking row at %g V is not a resistance and a capacitance", xs[TRACK_C][i]);
+      tau_start = xs[GATE_R][0];
+      tau_step = (xs[GATE_R][rows[GATE_R] - 1] - tau_start) / (TAU_POINTS - 1);
+      for (int i = 0; i < TAU_POINTS; i++) begin
+        real v;
+        v = tau_start + i * tau_step;
+        tau_ns[i] = (r_source + interpolate(GATE_R, v)) * interpolate(TRACK_C, v) * 1.0e9;   // tau = (R_S + R_gate(V)) C(V)
+      end
+    end
+    q_p = plate_charge(CAP_P, 0.0) - P_SWITCHED_UNITS * unit_f * vref;
     cmp = 1'b0;
   end
 
+  // Tracking from the plate's voltage as its bottom plates return to VREF
+  always @(posedge sample) begin
+    q_p = q_p + gate_leakage(vin, v_p) * ($realtime - t_p) * 1.0e-9;
+    v_track = plate_voltage(CAP_P, q_p + P_SWITCHED_UNITS * unit_f * vref, v_p);
+    v_source = vin;
+    t_track = $realtime;
+  end
+
+  always @(vin) if (sample === 1'b1 && rows[GATE_R] > 0) begin
+    track($realtime);
+    v_source = vin;
+  end
+
   // Sampling: each plate keeps its charge from the instant it is let go, with
-  // every switched bottom plate on VREF
+  // every switched bottom plate on VREF. Without a tracking table TOP_P is the
+  // source itself.
   always @(negedge sample) begin
-    v_sampled = vin + interpolate(SAMPLING_ERROR, vin);                       // V_P = V_IN + e(V_IN)
+    if (rows[GATE_R] > 0) track($realtime);
+    else v_track = vin;
+    v_sampled = v_track + interpolate(SAMPLING_ERROR, v_track);               // V_P = V_track + e(V_track)
     v_p = v_sampled;
     q_p = plate_charge(CAP_P, v_p) - P_SWITCHED_UNITS * unit_f * vref;        // q_P = Q_P(V_P) - C_switched V_REF
     t_p = $realtime;

@@ -1,10 +1,12 @@
 # sweeps outside CI: each block at the crossings, mismatch at tt, and the model's linearity
 
 SWEEP_JOBS ?= 3
+# each model bench runs two ngspice processes
+LINEARITY_JOBS ?= 3
 CROSSING_BENCHES ?=
 MISMATCH_BENCHES ?= cmp_trip_cm adc_levels
 
-.PHONY: crossings mismatch linearity shares decisions
+.PHONY: crossings mismatch linearity dynamic shares decisions
 
 # A run whose row is missed exits non-zero too, so exit codes are only logged.
 # record.py then fails the target for any figure that no run gave.
@@ -25,13 +27,22 @@ mismatch: all
 	done
 	$(PYTHON) sweeps/record.py mismatch sweeps/mismatch.toml build/mismatch doc/crossings.rst
 
-# the model bench at each corner, then the model's ramp, sine and the mismatch trip tables
+# the model bench at each corner, then the model's ramp, sines from 10 kHz to 0.95 MHz and the
+# mismatch trip tables
 linearity: all
 	@mkdir -p build/linearity
-	printf '%s\n' tt ss_cold ff_hot | xargs -P 3 -I{} sh -c 'signoff sim signoff/trova.toml model \
+	printf '%s\n' tt ss_cold ff_hot | xargs -P $(LINEARITY_JOBS) -I{} sh -c 'signoff sim signoff/trova.toml model \
 	  --corner {} -j 1 --out build/linearity/{} > build/linearity/{}.log 2>&1; \
 	  echo "model at {}: exit status $$?"'
 	$(PYTHON) sweeps/linearity.py build/linearity build/mismatch/comparator_trips doc/linearity.rst
+
+# the converter on a 0.95 MHz sine at tt and ss_cold, against the model with make linearity's tables
+dynamic: all
+	@mkdir -p build/dynamic
+	printf '%s\n' tt ss_cold | xargs -P 2 -I{} sh -c 'signoff sim sweeps/dynamic.toml adc_sine \
+	  --corner {} -j 1 --out build/dynamic/{} > build/dynamic/{}.log 2>&1; \
+	  echo "adc_sine at {}: exit status $$?"'
+	$(PYTHON) sweeps/dynamic.py build/dynamic build/linearity doc/linearity.rst
 
 # offset share of each comparator pair at nominal matching, from 1 mV on one gate
 shares: all

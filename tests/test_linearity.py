@@ -79,14 +79,68 @@ def test_corner_supply(tmp_path):
         linearity.corner_supply(header)
 
 
+def sndr_points(values):
+    return [(linearity.frequency(cycles), value) for cycles, value in zip(linearity.FREQUENCY_CYCLES, values)]
+
+
 def test_record_rewrites_between_markers_only():
+    points = sndr_points([48.1, 48.0, 47.5, 47.0, 46.4, 45.2, 44.0])
     results = {"tt": {"vdd": 1.8, "dnl_min": -0.4, "dnl_max": 0.45, "inl_min": -0.01,
-                      "inl_max": 0.65, "missing": 0, "sndr_db": 46.4}}
+                      "inl_max": 0.65, "missing": 0, "sndr_db": 44.0, "frequencies": points,
+                      "holds_to": linearity.holds_to(points),
+                      "tau": [(0.0, 10e-9), (0.9, 20e-9), (1.2, 25e-9), (1.8, 13e-9)]}}
     page = "Intro.\n\n.. begin linearity\nold\n.. end linearity\n\nAfter.\n"
-    out = linearity.record(results, [47.2, 38.6, 46.2], page)
+    out = linearity.record(results, [47.2, 38.6, 46.2], page, "``make linearity`` on commit abc1234")
     assert out.startswith("Intro.") and out.endswith("After.\n")
     assert "old" not in out
-    assert "+0.45" in out and "+0.65" in out and "46.40" in out
+    assert "+0.45" in out and "+0.65" in out and "44.00" in out
+    assert "abc1234" in out
+    # 10.3, 100.1 and 951.7 kHz in the frequency table, and the crossing between 600 and 800 kHz
+    assert "   * - 10.3\n     - 48.10" in out and "   * - 100.1\n     - 48.00" in out
+    assert "   * - 951.7\n     - 44.00" in out
+    assert "   * - 46 dB held up to (kHz)\n     - 661" in out
     assert "38.60 to 47.20 dB, median 46.20 dB" in out
+    # time constants at 0, VDD/2 and VDD, the largest where it is
+    assert "   * - 0\n     - 10.0" in out and "   * - VDD/2\n     - 20.0" in out and "   * - VDD\n     - 13.0" in out
+    assert "   * - 3 VDD/4\n     - 22.0" in out
+    assert "   * - Largest\n     - 25.0 at 1.20 V" in out
     with pytest.raises(ValueError, match="markers"):
         linearity.record(results, [], "no markers here\n")
+
+
+def test_holds_to_interpolates_the_crossing_in_log_frequency():
+    # 46 dB halfway between 47 dB at 100 kHz and 45 dB at 400 kHz: 200 kHz
+    assert linearity.holds_to([(1e4, 48.0), (1e5, 47.0), (4e5, 45.0), (1e6, 40.0)]) == pytest.approx(2e5)
+    # the first point below the line counts, not a later one above it
+    assert linearity.holds_to([(1e4, 48.0), (1e5, 45.0), (4e5, 47.0)]) == pytest.approx(1e5 * 10 ** (-1 / 3))
+    assert linearity.holds_to([(1e4, 45.0), (1e5, 47.0)]) is None
+    assert linearity.holds_to([(1e4, 47.0), (1e5, 46.0)]) == 1e5
+    with pytest.raises(ValueError, match="rising"):
+        linearity.holds_to([(1e5, 47.0), (1e4, 45.0)])
+    with pytest.raises(ValueError, match="no SNDR"):
+        linearity.holds_to([])
+
+
+def test_frequency_table_is_coherent():
+    import math
+    for cycles in linearity.FREQUENCY_CYCLES:
+        assert math.gcd(cycles, linearity.SINE_COUNT) == 1
+    assert set(linearity.TABLE_CYCLES) <= set(linearity.FREQUENCY_CYCLES)
+    assert [round(linearity.frequency(cycles) / 1e3) for cycles in linearity.TABLE_CYCLES] == [10, 100, 952]
+
+
+def test_run_name_names_the_commit():
+    name = linearity.run_name("make linearity")
+    assert name.startswith("``make linearity`` on commit ")
+    assert len(name.split()[4].rstrip(",")) >= 7
+
+
+def test_time_constants_add_the_source_to_the_gate():
+    text = "unit 4e-14\nsource 1000\ntracking 0 20 1e-11\ntracking 1.8 500 1.02e-11\ntrip 0 0\n"
+    assert linearity.time_constants(text) == [(0.0, pytest.approx(10.2e-9)), (1.8, pytest.approx(15.3e-9))]
+    with pytest.raises(ValueError, match="no source"):
+        linearity.time_constants("tracking 0 20 1e-11\ntracking 1.8 500 1.02e-11\n")
+    with pytest.raises(ValueError, match="no source"):
+        linearity.time_constants("source 1000\ntracking 0 20 1e-11\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        linearity.time_constants("source 1000\ntracking 0 20\ntracking 1.8 500 1.02e-11\n")

@@ -1,9 +1,11 @@
 # The real-number model around trova_sar in Icarus, on parameter files with known answers
+import math
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -131,3 +133,95 @@ def test_a_missing_parameter_file_stops_the_model(image, tmp_path):
                              "+trova_analog=none.txt"], cwd=tmp_path, stdout=subprocess.PIPE, text=True)
     assert result.returncode != 0
     assert "cannot open none.txt" in result.stdout
+
+
+def tracked(image, folder, parameters, inputs=None, sine=None):
+    """The held TOP_P at each sampling instant, and the source there."""
+    (folder / "parameters.txt").write_text(parameters)
+    modelmeasure.run_model(image, folder, "run", VREF, folder / "parameters.txt", inputs=inputs, sine=sine,
+                           samples=True)
+    table = modelmeasure.read_samples(folder / "run_samples.txt")
+    return table["time_ns"], table["source_v"], table["held_v"]
+
+
+def tau_rows(points):
+    """Tracking rows of (volts, gate ohms, plate farads)."""
+    return "source 1000\n" + "".join(f"tracking {volts} {ohms} {farads}\n" for volts, ohms, farads in points)
+
+
+TRACK_NS = 4 * 1000.0 / 24.0
+
+
+def test_tracking_with_one_time_constant_leaves_its_exponential(image, tmp_path):
+    # 1 kOhm and 40 pF: tau is 40 ns, so TOP_P closes all but exp(-166.7/40) of each step
+    table = tau_rows([(0, 0, 40e-12), (VREF, 0, 40e-12)])
+    _, source, held = tracked(image, tmp_path, flat(extra=table), inputs=[0.2, 1.6, 0.2, 1.6, 0.2])
+    left = math.exp(-TRACK_NS / 40.0)
+    for k in range(1, 5):
+        assert held[k] == pytest.approx(source[k] + (held[k - 1] - source[k]) * left, abs=1e-6)
+    # 10 ns leaves a residue too small to see
+    table = tau_rows([(0, 0, 10e-12), (VREF, 0, 10e-12)])
+    _, source, held = tracked(image, tmp_path, flat(extra=table), inputs=[0.2, 1.6, 0.2])
+    assert held[1:] == pytest.approx(source[1:], abs=1e-6)
+
+
+def test_tracking_takes_tau_at_the_plate_voltage(image, tmp_path):
+    # the gate is slow below 0.9 V only: a rise from 0.2 V starts slowly and a
+    # fall from 1.6 V ends slowly, which Euler steps of 1 ps reproduce
+    points = [(0.0, 4000.0, 10e-12), (0.9, 4000.0, 10e-12), (0.95, 0.0, 10e-12), (VREF, 0.0, 10e-12)]
+    volts = np.array([row[0] for row in points])
+    taus = np.array([(1000.0 + row[1]) * row[2] * 1e9 for row in points])
+    _, source, held = tracked(image, tmp_path, flat(extra=tau_rows(points)), inputs=[0.2, 1.6, 0.2, 1.6])
+    for k in range(1, 4):
+        v = held[k - 1]
+        for _ in range(int(TRACK_NS * 1000)):
+            v += (source[k] - v) / np.interp(v, volts, taus) * 1e-3
+        assert held[k] == pytest.approx(v, abs=0.05 * LSB)
+    assert abs(held[2] - 0.2) > 10 * abs(held[1] - 1.6)
+
+
+def test_tracking_a_sine_follows_one_pole_from_the_last_sample(image, tmp_path):
+    # tau of 40 ns: the one-pole response to the sine, plus what is left of the
+    # start from the last held value when SAMPLE rose
+    table = tau_rows([(0, 0, 40e-12), (VREF, 0, 40e-12)])
+    sine = modelmeasure.sine_source(VREF, 64, 31)
+    times, source, held = tracked(image, tmp_path, flat(extra=table), sine=sine)
+    omega = 2 * math.pi * 31 / 64 * 2e6
+    tau = 40e-9
+    amplitude = float(sine[1].split("=")[1])
+    assert source == pytest.approx(VREF / 2 + amplitude * np.sin(omega * times * 1e-9 + 0.3), abs=1e-5)
+
+    def steady(ns):
+        return VREF / 2 + amplitude / math.sqrt(1 + (omega * tau) ** 2) * np.sin(
+            omega * ns * 1e-9 + 0.3 - math.atan(omega * tau))
+
+    start = times[1:] - TRACK_NS
+    expected = steady(times[1:]) + (held[:-1] - steady(start)) * math.exp(-TRACK_NS / 40.0)
+    assert held[1:] == pytest.approx(expected, abs=0.05 * LSB)
+    # so TOP_P is held well away from the source
+    assert np.abs(held[1:] - source[1:]).max() > 20 * LSB
+
+
+def test_the_ideal_model_samples_the_sine_itself(image, tmp_path):
+    times, source, held = tracked(image, tmp_path, "", sine=modelmeasure.sine_source(VREF, 64, 31))
+    # the source is held over 1 ns steps at its middle, so within half a step's slope
+    assert np.abs(held - source).max() < 2 * math.pi * 0.95e6 * 0.9 * 0.5e-9 * 1.01
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("tracking 0.5 100\n", "bad numbers"),
+    ("tracking 0.5 100 1e-11\n", "one tracking row"),
+    ("tracking 0 100 1e-11\ntracking 1.8 100 -1e-11\n", "not a resistance and a capacitance"),
+    ("source -5\ntracking 0 100 1e-11\ntracking 1.8 100 1e-11\n", "source resistance"),
+])
+def test_a_garbled_tracking_table_stops_the_model(image, tmp_path, rows, message):
+    with pytest.raises(RuntimeError, match=message):
+        tracked(image, tmp_path, flat(extra=rows), inputs=[0.5])
+
+
+def test_run_model_takes_inputs_or_a_sine(image, tmp_path):
+    with pytest.raises(ValueError, match="either"):
+        modelmeasure.run_model(image, tmp_path, "run", VREF, None)
+    with pytest.raises(ValueError, match="either"):
+        modelmeasure.run_model(image, tmp_path, "run", VREF, None, inputs=[0.5],
+                               sine=modelmeasure.sine_source(VREF, 64, 31))

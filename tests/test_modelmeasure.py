@@ -213,3 +213,123 @@ def test_sine_inputs_must_be_coherent():
     assert sine.max() - 0.9 == pytest.approx(10 ** (-0.5 / 20) * 0.9, rel=1e-4)
     with pytest.raises(ValueError, match="not coherent"):
         modelmeasure.sine_inputs(1.8, cycles=1948)
+
+
+def network(volts, r_gate, farads, frequency=10e6, r_source=1000.0, pin_farads=0.0):
+    """Pin and TOP_P voltages of R_S, then R_gate into C, for a source of 1; an optional C on the pin."""
+    omega = 2 * math.pi * frequency
+    plate = r_gate + 1 / (1j * omega * farads)
+    load = plate if pin_farads == 0 else 1 / (1 / plate + 1j * omega * pin_farads)
+    pin = load / (r_source + load)
+    top = pin / (1 + 1j * omega * r_gate * farads)
+    return volts, pin, top
+
+
+def tracking_lines(rows, sample=1.8, skip=None):
+    lines = ["noise"]
+    for volts, pin, top in rows:
+        lines.append(f"sample {volts:g} {sample if volts != skip else 0.0:g}")
+        lines.append(f"tracking {volts:g} {pin.real:.9e} {pin.imag:.9e} {top.real:.9e} {top.imag:.9e}")
+    return lines
+
+
+def test_gate_and_plate_recovers_a_known_network():
+    rows = [network(0.0, 20.0, 10.1e-12), network(0.9, 1500.0, 10.2e-12), network(1.8, 200.0, 10.3e-12)]
+    parsed = modelmeasure.parse_tracking(tracking_lines(rows), 3, 1.8)
+    table = modelmeasure.gate_and_plate(parsed, 10e6, 1000.0)
+    assert [row[0] for row in table] == [0.0, 0.9, 1.8]
+    assert [row[1] for row in table] == [pytest.approx(20.0, abs=0.01), pytest.approx(1500.0, rel=1e-6),
+                                         pytest.approx(200.0, rel=1e-6)]
+    assert [row[2] for row in table] == [pytest.approx(farads, rel=1e-6) for farads in (10.1e-12, 10.2e-12, 10.3e-12)]
+    # read at the wrong frequency or source resistance, the gate comes out wrong
+    assert modelmeasure.gate_and_plate(parsed, 5e6, 1000.0)[1][2] == pytest.approx(20.4e-12, rel=1e-6)
+    assert modelmeasure.gate_and_plate(parsed, 10e6, 500.0)[1][1] != pytest.approx(1500.0, rel=0.1)
+
+
+def test_gate_and_plate_refuses_a_second_pole():
+    # a pin capacitance of a fifth of the plate's is no single pole
+    rows = [network(0.9, 1500.0, 10e-12, pin_farads=2e-12)]
+    with pytest.raises(ValueError, match="single pole"):
+        modelmeasure.gate_and_plate(rows, 10e6, 1000.0)
+    # TOP_P leading the source, as with swapped nodes, is no gate and plate
+    volts, pin, top = network(0.9, 1500.0, 10e-12)
+    with pytest.raises(ValueError, match="no gate resistance"):
+        modelmeasure.gate_and_plate([(volts, top.conjugate(), pin.conjugate())], 10e6, 1000.0)
+
+
+def test_parse_tracking_fails_on_an_off_gate_missing_and_garbled_rows():
+    rows = [network(0.1 * k, 100.0, 10e-12) for k in range(4)]
+    with pytest.raises(ValueError, match="the gate was off"):
+        modelmeasure.parse_tracking(tracking_lines(rows, skip=0.2), 4, 1.8)
+    with pytest.raises(ValueError, match="3 tracking rows, 4 expected"):
+        modelmeasure.parse_tracking(tracking_lines(rows[:3]), 4, 1.8)
+    lines = tracking_lines(rows)
+    with pytest.raises(ValueError, match="no operating point"):
+        modelmeasure.parse_tracking([line for line in lines if line != "sample 0.3 1.8"], 4, 1.8)
+    with pytest.raises(ValueError, match="not numbers"):
+        modelmeasure.parse_tracking([line.replace("tracking 0.1 ", "tracking 0.1 x") for line in lines], 4, 1.8)
+    with pytest.raises(ValueError, match="out of range"):
+        modelmeasure.parse_tracking(lines + ["tracking 0.5 nan 0 1 0"], 5, 1.8)
+    with pytest.raises(ValueError, match="rising"):
+        modelmeasure.parse_tracking(lines[5:] + lines[1:5], 4, 1.8)
+
+
+def test_sine_source_is_coherent_below_nyquist():
+    arguments = modelmeasure.sine_source(1.8, 4096, 1949)
+    assert arguments[0] == "+sine_hz=951660.15625"
+    assert float(arguments[1].split("=")[1]) == pytest.approx(10 ** (-0.5 / 20) * 0.9)
+    assert arguments[2] == "+sine_offset=0.9"
+    assert arguments[-1] == "+conversions=4096"
+    with pytest.raises(ValueError, match="not coherent"):
+        modelmeasure.sine_source(1.8, 4096, 1948)
+    with pytest.raises(ValueError, match="half"):
+        modelmeasure.sine_source(1.8, 4096, 2049)
+
+
+def test_plate_at_sampling_reads_the_falling_edges_and_15_ns_later():
+    time = np.arange(0, 1000e-9, 0.1e-9)
+    # SAMPLE high from 100 to 300 ns and 600 to 800 ns; TOP_P a ramp of 1 V/us
+    sample = np.where(((time > 100e-9) & (time < 300e-9)) | ((time > 600e-9) & (time < 800e-9)), 1.8, 0.0)
+    top = time * 1e6
+    instants, tracked, held = modelmeasure.plate_at_sampling(time, top, sample, 1.8)
+    assert instants == pytest.approx([300e-9, 800e-9], abs=0.1e-9)
+    assert tracked == pytest.approx([0.3, 0.8], abs=2e-4)
+    assert held == pytest.approx([0.315, 0.815], abs=2e-4)
+
+
+def test_plate_at_sampling_fails_without_an_edge_or_a_held_reading():
+    time = np.arange(0, 1000e-9, 0.1e-9)
+    with pytest.raises(ValueError, match="never falls"):
+        modelmeasure.plate_at_sampling(time, time, np.full(time.size, 1.8), 1.8)
+    sample = np.where(time < 990e-9, 1.8, 0.0)
+    with pytest.raises(ValueError, match="record ends"):
+        modelmeasure.plate_at_sampling(time, time, sample, 1.8)
+    with pytest.raises(ValueError, match="length"):
+        modelmeasure.plate_at_sampling(time, time[1:], sample, 1.8)
+
+
+def test_aligned_phase_moves_the_sine_with_the_instant():
+    # the model samples 100 ns earlier, so its sine starts a tenth of a cycle at 1 MHz later
+    assert modelmeasure.aligned_phase(0.3, 1e6, 400e-9, 300e-9) == pytest.approx(0.3 + 0.2 * math.pi)
+    assert modelmeasure.aligned_phase(0.3, 1e6, 300e-9, 400e-9) == pytest.approx(0.3 - 0.2 * math.pi)
+
+
+def test_read_samples(tmp_path):
+    path = tmp_path / "samples.txt"
+    path.write_text("time_ns source_v tracked_v held_v\n250.0 1.7 1.69 1.68\n750.0 0.1 0.11 0.12\n")
+    table = modelmeasure.read_samples(path, 2)
+    assert table["time_ns"] == pytest.approx([250.0, 750.0])
+    assert table["held_v"] == pytest.approx([1.68, 0.12])
+    with pytest.raises(ValueError, match="2 sampling instants, 3 expected"):
+        modelmeasure.read_samples(path, 3)
+    path.write_text("time_ns source_v held_v\n250.0 1.7 1.68\n")
+    with pytest.raises(ValueError, match="header"):
+        modelmeasure.read_samples(path)
+    path.write_text("time_ns source_v tracked_v held_v\n250.0 1.7 x 1.68\n")
+    with pytest.raises(ValueError, match="not numbers"):
+        modelmeasure.read_samples(path)
+    path.write_text("time_ns source_v tracked_v held_v\n750.0 1.7 1.6 1.68\n250.0 0.1 0.11 0.12\n")
+    with pytest.raises(ValueError, match="do not rise"):
+        modelmeasure.read_samples(path)
+    with pytest.raises(OSError):
+        modelmeasure.read_samples(tmp_path / "none.txt")
