@@ -308,9 +308,9 @@ def main():
     sampling = modelmeasure.parse_sampling(sum((outputs[f"sampling_{level}"] for level in range(8)), []))
     tracking = modelmeasure.gate_and_plate(modelmeasure.parse_tracking(outputs["tracking"], TRACK_POINTS, vdd),
                                            TRACK_HZ, R_SOURCE)
-    for volts, ohms, farads in tracking[::6]:
-        print(f"tracking at {volts:.2f} V: gate {ohms:.0f} Ohm, plate {farads * 1e12:.2f} pF, "
-              f"tau {(R_SOURCE + ohms) * farads * 1e9:.1f} ns with {R_SOURCE:.0f} Ohm", file=sys.stderr)
+    for volts, gate, plate, farads in tracking[::6]:
+        print(f"tracking at {volts:.2f} V: gate {gate:.0f} Ohm, plate {plate:.0f} Ohm and {farads * 1e12:.2f} pF, "
+              f"tau {(R_SOURCE + gate + plate) * farads * 1e9:.1f} ns with {R_SOURCE:.0f} Ohm", file=sys.stderr)
     capacitance = modelmeasure.parse_capacitance(outputs["plates"], CAP_POINTS)
     unit = capacitance["unit"][0][1]
     points = round(math.ceil(vdd / GRID_STEP - 1e-9)) + 1

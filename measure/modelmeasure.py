@@ -166,30 +166,27 @@ def parse_tracking(lines, points, vdd):
 
 
 def gate_and_plate(rows, frequency, r_source):
-    """Rows (volts, R_gate, C) of the gate's on-resistance and TOP_P's capacitance.
+    """Rows (volts, R_gate, R_plate, C) of the tracking network between the pin and TOP_P's charge.
 
     The source of 1 drives the pin through r_source, so the pin current is
-    (1 - V_pin)/R_S. The gate carries it onto TOP_P: R_gate = Re((V_pin -
-    V_top)/I) and C = Im(I/V_top)/w. The plate's time constant is then
-    (R_S + R_gate) C, which must agree with Im(1/V_top)/w, the single pole of
-    the whole network, within 1 %.
+    I = (1 - V_pin)/R_S. The gate carries it onto TOP_P, R_gate = Re((V_pin -
+    V_top)/I). Beyond the top plate node the array looks like R_plate in
+    series with C, V_top/I = R_plate + 1/(jwC): R_plate is mostly the bottom
+    plates' drivers, which carry the same current to VREF.
     """
     omega = 2 * math.pi * frequency
     table = []
     for volts, pin, top in rows:
-        if top == 0:
-            raise ValueError(f"TOP_P does not follow the source at {volts:.3g} V")
         current = (1 - pin) / r_source
-        resistance = ((pin - top) / current).real
-        capacitance = (current / top).imag / omega
-        if capacitance <= 0 or resistance < 0:
-            raise ValueError(f"no gate resistance and plate capacitance at {volts:.3g} V: "
-                             f"{resistance:.3g} Ohm, {capacitance:.3g} F")
-        pole = (1 / top).imag / omega
-        if abs((r_source + resistance) * capacitance - pole) > 0.01 * pole:
-            raise ValueError(f"the network at {volts:.3g} V is not a single pole: "
-                             f"{(r_source + resistance) * capacitance:.4g} s against {pole:.4g} s")
-        table.append((volts, resistance, capacitance))
+        if current == 0 or top == 0:
+            raise ValueError(f"no current into TOP_P at {volts:.3g} V")
+        gate = (pin - top) / current
+        plate = top / current
+        capacitance = -1 / (omega * plate.imag) if plate.imag != 0 else -1.0
+        if gate.real < 0 or plate.real < 0 or capacitance <= 0:
+            raise ValueError(f"no gate and plate at {volts:.3g} V: gate {gate.real:.3g} Ohm, "
+                             f"plate {plate.real:.3g} Ohm and {capacitance:.3g} F")
+        table.append((volts, gate.real, plate.real, capacitance))
     return table
 
 
@@ -264,7 +261,7 @@ def parameter_text(unit, capacitance, leak_step, leak_gate, leak_tie, sampling, 
     lines = [f"unit {unit:.6g}", f"p_fixed {int(p_fixed)}", f"seed {int(seed)}"]
     if tracking:
         lines.append(f"source {r_source:.6g}")
-        lines += [f"tracking {volts:.6g} {ohms:.6g} {farads:.6g}" for volts, ohms, farads in tracking]
+        lines += [f"tracking {volts:.6g} {gate:.6g} {plate:.6g} {farads:.6g}" for volts, gate, plate, farads in tracking]
     for side in ("p", "n"):
         for volts, farads in capacitance[side]:
             lines.append(f"cap_{side} {volts:.6g} {farads:.6g}")

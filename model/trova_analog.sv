@@ -51,8 +51,9 @@ module trova_analog (
   localparam int TRIP = 5;
   localparam int NOISE = 6;
   localparam int GATE_R = 7;
-  localparam int TRACK_C = 8;
-  localparam int CURVES = 9;
+  localparam int PLATE_R = 8;
+  localparam int TRACK_C = 9;
+  localparam int CURVES = 10;
   localparam int GRID = 128;
   localparam int TAU_POINTS = 512;
 
@@ -63,7 +64,7 @@ module trova_analog (
   int  p_fixed = 128;
   real r_source = 1000.0;
   int  seed = 1;
-  int  rows [CURVES] = '{0, 0, 0, 0, 0, 0, 0, 0, 0};
+  int  rows [CURVES] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
   real xs [CURVES][ROWS];
   real ys [CURVES][ROWS];
   real charge [2][ROWS];
@@ -81,6 +82,7 @@ module trova_analog (
   real     v_track;
   real     v_source;
   realtime t_track;
+  bit      plate_held = 1'b0;
   real     v_p;
   real     v_n;
   real     q_p;
@@ -199,7 +201,7 @@ module trova_analog (
     int expected;
     int i, j;
     logic [8*16-1:0] key;
-    real a, b, c;
+    real a, b, c, d;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "trova_analog: cannot open %s", path);
     while ($fscanf(file, "%s", key) == 1) begin
@@ -208,10 +210,11 @@ module trova_analog (
         "seed":      begin expected = 1; count = $fscanf(file, "%d", seed); end
         "source":    begin expected = 1; count = $fscanf(file, "%f", r_source); end
         "tracking": begin
-          expected = 3;
-          count = $fscanf(file, "%f %f %f", a, b, c);
+          expected = 4;
+          count = $fscanf(file, "%f %f %f %f", a, b, c, d);
           add_row(GATE_R, a, b);
-          add_row(TRACK_C, a, c);
+          add_row(PLATE_R, a, c);
+          add_row(TRACK_C, a, d);
         end
         "p_fixed":   begin expected = 1; count = $fscanf(file, "%d", p_fixed); end
         "leak_grid": begin
@@ -263,24 +266,28 @@ module trova_analog (
       if (rows[GATE_R] < 2) $fatal(1, "trova_analog: one tracking row");
       if (r_source < 0.0) $fatal(1, "trova_analog: source resistance %g", r_source);
       for (int i = 0; i < rows[TRACK_C]; i++)
-        if (ys[GATE_R][i] < 0.0 || ys[TRACK_C][i] <= 0.0)
-          $fatal(1, "trova_analog: tracking row at %g V is not a resistance and a capacitance", xs[TRACK_C][i]);
+        if (ys[GATE_R][i] < 0.0 || ys[PLATE_R][i] < 0.0 || ys[TRACK_C][i] <= 0.0)
+          $fatal(1, "trova_analog: tracking row at %g V is not two resistances and a capacitance", xs[TRACK_C][i]);
       tau_start = xs[GATE_R][0];
       tau_step = (xs[GATE_R][rows[GATE_R] - 1] - tau_start) / (TAU_POINTS - 1);
+      // The bottom plates reach VREF through their drivers, so the tracking
+      // current also crosses the array's own series resistance. The charge that
+      // the gate leaves on TOP_P lags the source through all three resistances.
       for (int i = 0; i < TAU_POINTS; i++) begin
-        real v;
+        real v, r;
         v = tau_start + i * tau_step;
-        tau_ns[i] = (r_source + interpolate(GATE_R, v)) * interpolate(TRACK_C, v) * 1.0e9;   // tau = (R_S + R_gate(V)) C(V)
+        r = r_source + interpolate(GATE_R, v) + interpolate(PLATE_R, v);        // R = R_S + R_gate(V) + R_plate(V)
+        tau_ns[i] = r * interpolate(TRACK_C, v) * 1.0e9;                         // tau = R C(V)
       end
     end
-    q_p = plate_charge(CAP_P, 0.0) - P_SWITCHED_UNITS * unit_f * vref;
     cmp = 1'b0;
   end
 
-  // Tracking from the plate's voltage as its bottom plates return to VREF
+  // Tracking from the plate's voltage as its bottom plates return to VREF, or
+  // from VSS the first time
   always @(posedge sample) begin
     q_p = q_p + gate_leakage(vin, v_p) * ($realtime - t_p) * 1.0e-9;
-    v_track = plate_voltage(CAP_P, q_p + P_SWITCHED_UNITS * unit_f * vref, v_p);
+    v_track = plate_held ? plate_voltage(CAP_P, q_p + P_SWITCHED_UNITS * unit_f * vref, v_p) : 0.0;
     v_source = vin;
     t_track = $realtime;
   end
@@ -299,6 +306,7 @@ module trova_analog (
     v_sampled = v_track + interpolate(SAMPLING_ERROR, v_track);               // V_P = V_track + e(V_track)
     v_p = v_sampled;
     q_p = plate_charge(CAP_P, v_p) - P_SWITCHED_UNITS * unit_f * vref;        // q_P = Q_P(V_P) - C_switched V_REF
+    plate_held = 1'b1;
     t_p = $realtime;
   end
 

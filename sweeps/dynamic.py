@@ -45,12 +45,11 @@ def transistor_run(run, vdd):
     codes = [code for _, code in codes_at_done(table["time"], table["v(done)"], [table[name] for name in BITS],
                                                vdd / 2)]
     top = read_wrdata(run / "sine_top.txt", ["v(vinsrc)", "v(xcore.topp)", "v(xcore.sample)"])
-    instants, tracked, held = modelmeasure.plate_at_sampling(top["time"], top["v(xcore.topp)"],
-                                                             top["v(xcore.sample)"], vdd)
+    instants, _, held = modelmeasure.plate_at_sampling(top["time"], top["v(xcore.topp)"], top["v(xcore.sample)"], vdd)
     if len(instants) != len(codes):
         raise ValueError(f"{len(instants)} sampling instants and {len(codes)} codes")
     source = np.interp(instants, top["time"], top["v(vinsrc)"])
-    return {"codes": codes, "instants": instants, "source": source, "tracked": tracked, "held": held}
+    return {"codes": codes, "instants": instants, "source": source, "held": held}
 
 
 def model_run(image, folder, parameters, vdd, count, spice_first):
@@ -64,8 +63,7 @@ def model_run(image, folder, parameters, vdd, count, spice_first):
     sine = modelmeasure.sine_source(vdd, COUNT, CYCLES, phase=aligned, conversions=count)
     codes = modelmeasure.run_model(image, folder, "sine", vdd, parameters, sine=sine, samples=True)
     samples = modelmeasure.read_samples(folder / "sine_samples.txt", count)
-    return {"codes": codes, "source": samples["source_v"], "tracked": samples["tracked_v"],
-            "held": samples["held_v"]}
+    return {"codes": codes, "source": samples["source_v"], "held": samples["held_v"]}
 
 
 def compare(spice, model, vdd):
@@ -79,14 +77,14 @@ def compare(spice, model, vdd):
     rows = []
     for k in range(SKIPPED, len(spice["codes"])):
         rows.append({"conversion": k + 1, "source": float(spice["source"][k]),
-                     "lag_spice": float((spice["source"][k] - spice["tracked"][k]) / lsb),
-                     "lag_model": float((model["source"][k] - model["tracked"][k]) / lsb),
+                     "held_spice": float((spice["held"][k] - spice["source"][k]) / lsb),
+                     "held_model": float((model["held"][k] - model["source"][k]) / lsb),
                      "held_difference": float((model["held"][k] - spice["held"][k]) / lsb),
                      "code_spice": int(spice["codes"][k]), "code_model": int(model["codes"][k])})
     return {"rows": rows, "code_difference": max(abs(row["code_model"] - row["code_spice"]) for row in rows),
             "held_worst": max(abs(row["held_difference"]) for row in rows),
             "held_mean": float(np.mean([row["held_difference"] for row in rows])),
-            "lag_worst": max(abs(row["lag_model"] - row["lag_spice"]) for row in rows)}
+            "lag_largest": max(abs(row["held_spice"]) for row in rows)}
 
 
 def record(results, failures, name, text):
@@ -102,16 +100,17 @@ def record(results, failures, name, text):
         rows = result["rows"]
         lines += [f"At {corner} ({name}, schematic with the extracted comparator against the model), over "
                   f"conversions {rows[0]['conversion']} to {rows[-1]['conversion']}, the largest code difference "
-                  f"is {result['code_difference']} LSB. The model's held TOP_P differs from the transistors' by "
-                  f"at most {result['held_worst']:.2f} LSB ({result['held_mean']:+.2f} LSB on average), and its "
-                  f"lag behind the source at the sampling instant by at most {result['lag_worst']:.2f} LSB.", "",
+                  f"is {result['code_difference']} LSB. On transistors the held TOP_P is up to "
+                  f"{result['lag_largest']:.1f} LSB off the source at the sampling instant, and the model's held "
+                  f"TOP_P differs from the transistors' by at most {result['held_worst']:.2f} LSB "
+                  f"({result['held_mean']:+.2f} LSB on average).", "",
                   f".. list-table:: Sine at {corner}, model against transistors ({name})", "   :header-rows: 1", "",
-                  "   * - Conversion", "     - Source (V)", "     - Lag, transistors (LSB)",
-                  "     - Lag, model (LSB)", "     - Held TOP_P, model - transistors (LSB)",
+                  "   * - Conversion", "     - Source (V)", "     - Held TOP_P - source, transistors (LSB)",
+                  "     - Held TOP_P - source, model (LSB)", "     - Model - transistors (LSB)",
                   "     - Code, transistors", "     - Code, model"]
         for row in rows:
-            lines += [f"   * - {row['conversion']}", f"     - {row['source']:.4f}", f"     - {row['lag_spice']:+.2f}",
-                      f"     - {row['lag_model']:+.2f}", f"     - {row['held_difference']:+.2f}",
+            lines += [f"   * - {row['conversion']}", f"     - {row['source']:.4f}", f"     - {row['held_spice']:+.2f}",
+                      f"     - {row['held_model']:+.2f}", f"     - {row['held_difference']:+.2f}",
                       f"     - {row['code_spice']}", f"     - {row['code_model']}"]
         lines.append("")
     head = text[:text.index(BEGIN) + len(BEGIN)]
@@ -140,7 +139,9 @@ def main():
         try:
             if not parameters.is_file():
                 raise ValueError(f"{parameters} is missing: run make linearity first")
-            vdd = corner_supply(parameters.parent / "header.spice")
+            vdd = corner_supply(run / "run.sp")
+            if vdd != corner_supply(parameters.parent / "header.spice"):
+                raise ValueError(f"the model bench at {corner} ran at another supply")
             spice = transistor_run(run, vdd)
             folder = args.runs / corner
             model = model_run(image, folder, parameters, vdd, len(spice["codes"]), spice["instants"][0])
@@ -150,7 +151,7 @@ def main():
             print(f"{corner}: {error}", file=sys.stderr)
             continue
         print(f"{corner}: code difference {results[corner]['code_difference']} LSB, held TOP_P within "
-              f"{results[corner]['held_worst']:.2f} LSB, lag within {results[corner]['lag_worst']:.2f} LSB")
+              f"{results[corner]['held_worst']:.2f} LSB of the transistors'")
 
     (args.runs / "dynamic.json").write_text(json.dumps({"results": results, "failures": failures}))
     args.page.write_text(record(results, failures, run_name("make dynamic"), args.page.read_text()))

@@ -104,7 +104,7 @@ def holds_to(points, line=SNDR_LINE):
 
 
 def time_constants(parameters):
-    """(volts, tau in s) of TOP_P from a parameter file's source resistance and tracking rows."""
+    """(volts, tau in s) of TOP_P from a parameter file's source resistance and tracking rows, (R_S + R_gate + R_plate) C."""
     source = None
     rows = []
     for line in parameters.splitlines():
@@ -112,10 +112,10 @@ def time_constants(parameters):
         if words[:1] == ["source"] and len(words) == 2:
             source = float(words[1])
         elif words[:1] == ["tracking"]:
-            if len(words) != 4:
+            if len(words) != 5:
                 raise ValueError(f"cannot read {line!r}")
-            volts, ohms, farads = (float(word) for word in words[1:])
-            rows.append((volts, ohms, farads))
+            volts, gate, plate, farads = (float(word) for word in words[1:])
+            rows.append((volts, gate + plate, farads))
     if source is None or len(rows) < 2:
         raise ValueError("the parameter file has no source resistance or tracking table")
     return [(volts, (source + ohms) * farads) for volts, ohms, farads in rows]

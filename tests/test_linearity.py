@@ -136,11 +136,11 @@ def test_run_name_names_the_commit():
 
 
 def test_time_constants_add_the_source_to_the_gate():
-    text = "unit 4e-14\nsource 1000\ntracking 0 20 1e-11\ntracking 1.8 500 1.02e-11\ntrip 0 0\n"
-    assert linearity.time_constants(text) == [(0.0, pytest.approx(10.2e-9)), (1.8, pytest.approx(15.3e-9))]
+    text = "unit 4e-14\nsource 1000\ntracking 0 20 100 1e-11\ntracking 1.8 500 0 1.02e-11\ntrip 0 0\n"
+    assert linearity.time_constants(text) == [(0.0, pytest.approx(11.2e-9)), (1.8, pytest.approx(15.3e-9))]
     with pytest.raises(ValueError, match="no source"):
-        linearity.time_constants("tracking 0 20 1e-11\ntracking 1.8 500 1.02e-11\n")
+        linearity.time_constants("tracking 0 20 0 1e-11\ntracking 1.8 500 0 1.02e-11\n")
     with pytest.raises(ValueError, match="no source"):
-        linearity.time_constants("source 1000\ntracking 0 20 1e-11\n")
+        linearity.time_constants("source 1000\ntracking 0 20 0 1e-11\n")
     with pytest.raises(ValueError, match="cannot read"):
-        linearity.time_constants("source 1000\ntracking 0 20\ntracking 1.8 500 1.02e-11\n")
+        linearity.time_constants("source 1000\ntracking 0 20 1e-11\ntracking 1.8 500 0 1.02e-11\n")

@@ -144,9 +144,9 @@ def tracked(image, folder, parameters, inputs=None, sine=None):
     return table["time_ns"], table["source_v"], table["held_v"]
 
 
-def tau_rows(points):
-    """Tracking rows of (volts, gate ohms, plate farads)."""
-    return "source 1000\n" + "".join(f"tracking {volts} {ohms} {farads}\n" for volts, ohms, farads in points)
+def tau_rows(points, plate=0.0):
+    """Tracking rows of (volts, gate ohms, plate farads), with the plate's series resistance."""
+    return "source 1000\n" + "".join(f"tracking {volts} {ohms} {plate} {farads}\n" for volts, ohms, farads in points)
 
 
 TRACK_NS = 4 * 1000.0 / 24.0
@@ -159,6 +159,12 @@ def test_tracking_with_one_time_constant_leaves_its_exponential(image, tmp_path)
     left = math.exp(-TRACK_NS / 40.0)
     for k in range(1, 5):
         assert held[k] == pytest.approx(source[k] + (held[k - 1] - source[k]) * left, abs=1e-6)
+    # the plate's own series resistance adds to the source's: 500 Ohm with
+    # 40 pF and 1 kOhm make 60 ns
+    table = tau_rows([(0, 0, 40e-12), (VREF, 0, 40e-12)], plate=500.0)
+    _, source, held = tracked(image, tmp_path, flat(extra=table), inputs=[0.2, 1.6, 0.2])
+    left = math.exp(-TRACK_NS / 60.0)
+    assert held[2] == pytest.approx(source[2] + (held[1] - source[2]) * left, abs=1e-6)
     # 10 ns leaves a residue too small to see
     table = tau_rows([(0, 0, 10e-12), (VREF, 0, 10e-12)])
     _, source, held = tracked(image, tmp_path, flat(extra=table), inputs=[0.2, 1.6, 0.2])
@@ -209,10 +215,11 @@ def test_the_ideal_model_samples_the_sine_itself(image, tmp_path):
 
 
 @pytest.mark.parametrize("rows, message", [
-    ("tracking 0.5 100\n", "bad numbers"),
-    ("tracking 0.5 100 1e-11\n", "one tracking row"),
-    ("tracking 0 100 1e-11\ntracking 1.8 100 -1e-11\n", "not a resistance and a capacitance"),
-    ("source -5\ntracking 0 100 1e-11\ntracking 1.8 100 1e-11\n", "source resistance"),
+    ("tracking 0.5 100 1e-11\n", "bad numbers"),
+    ("tracking 0.5 100 100 1e-11\n", "one tracking row"),
+    ("tracking 0 100 100 1e-11\ntracking 1.8 100 100 -1e-11\n", "not two resistances and a capacitance"),
+    ("tracking 0 100 -100 1e-11\ntracking 1.8 100 100 1e-11\n", "not two resistances and a capacitance"),
+    ("source -5\ntracking 0 100 100 1e-11\ntracking 1.8 100 100 1e-11\n", "source resistance"),
 ])
 def test_a_garbled_tracking_table_stops_the_model(image, tmp_path, rows, message):
     with pytest.raises(RuntimeError, match=message):

@@ -82,6 +82,12 @@ def test_parameter_text_keeps_tables_in_rising_order():
     assert lines[14] == "sampling 0.1 0.001 0.0003"
     assert lines[15:17] == ["trip 0.03 0.0002", "trip 0.9 -0.0001"]
     assert lines[17] == "noise 0.4 0.0005"
+    assert len(lines) == 18
+    text = modelmeasure.parameter_text(3.9e-14, capacitance, 0.9, [(0.0, [0.0, -1e-9]), (1.8, [2e-9, 0.0])],
+                                       [1e-12, 3e-12], [(0.1, 1e-3, 3e-4)], {}, {}, 7, 125, 1000.0,
+                                       [(0.0, 14.2, 110.3, 1.0184e-11), (1.8, 216.7, 105.7, 1.0283e-11)])
+    assert text.splitlines()[3:6] == ["source 1000", "tracking 0 14.2 110.3 1.0184e-11",
+                                      "tracking 1.8 216.7 105.7 1.0283e-11"]
 
 
 def cdacp_netlist(path, fixed=3, switched=(1, 2), size="W=4.3 L=4.3", multiplier="MF=1 m=1"):
@@ -215,13 +221,12 @@ def test_sine_inputs_must_be_coherent():
         modelmeasure.sine_inputs(1.8, cycles=1948)
 
 
-def network(volts, r_gate, farads, frequency=10e6, r_source=1000.0, pin_farads=0.0):
-    """Pin and TOP_P voltages of R_S, then R_gate into C, for a source of 1; an optional C on the pin."""
+def network(volts, r_gate, farads, r_plate=0.0, frequency=10e6, r_source=1000.0):
+    """Pin and TOP_P voltages of R_S, then R_gate into R_plate and C, for a source of 1."""
     omega = 2 * math.pi * frequency
-    plate = r_gate + 1 / (1j * omega * farads)
-    load = plate if pin_farads == 0 else 1 / (1 / plate + 1j * omega * pin_farads)
-    pin = load / (r_source + load)
-    top = pin / (1 + 1j * omega * r_gate * farads)
+    plate = r_plate + 1 / (1j * omega * farads)
+    pin = (r_gate + plate) / (r_source + r_gate + plate)
+    top = pin * plate / (r_gate + plate)
     return volts, pin, top
 
 
@@ -234,31 +239,35 @@ def tracking_lines(rows, sample=1.8, skip=None):
 
 
 def test_gate_and_plate_recovers_a_known_network():
-    rows = [network(0.0, 20.0, 10.1e-12), network(0.9, 1500.0, 10.2e-12), network(1.8, 200.0, 10.3e-12)]
+    rows = [network(0.0, 20.0, 10.1e-12, 110.0), network(0.9, 1500.0, 10.2e-12, 105.0),
+            network(1.8, 200.0, 10.3e-12, 0.0)]
     parsed = modelmeasure.parse_tracking(tracking_lines(rows), 3, 1.8)
     table = modelmeasure.gate_and_plate(parsed, 10e6, 1000.0)
     assert [row[0] for row in table] == [0.0, 0.9, 1.8]
-    assert [row[1] for row in table] == [pytest.approx(20.0, abs=0.01), pytest.approx(1500.0, rel=1e-6),
+    assert [row[1] for row in table] == [pytest.approx(20.0, rel=1e-6), pytest.approx(1500.0, rel=1e-6),
                                          pytest.approx(200.0, rel=1e-6)]
-    assert [row[2] for row in table] == [pytest.approx(farads, rel=1e-6) for farads in (10.1e-12, 10.2e-12, 10.3e-12)]
-    # read at the wrong frequency or source resistance, the gate comes out wrong
-    assert modelmeasure.gate_and_plate(parsed, 5e6, 1000.0)[1][2] == pytest.approx(20.4e-12, rel=1e-6)
-    assert modelmeasure.gate_and_plate(parsed, 10e6, 500.0)[1][1] != pytest.approx(1500.0, rel=0.1)
+    assert [row[2] for row in table] == [pytest.approx(110.0, rel=1e-6), pytest.approx(105.0, rel=1e-6),
+                                         pytest.approx(0.0, abs=1e-6)]
+    assert [row[3] for row in table] == [pytest.approx(farads, rel=1e-6) for farads in (10.1e-12, 10.2e-12, 10.3e-12)]
+    # read at the wrong frequency or source resistance, the network comes out wrong
+    assert modelmeasure.gate_and_plate(parsed, 5e6, 1000.0)[1][3] == pytest.approx(20.4e-12, rel=1e-6)
+    assert modelmeasure.gate_and_plate(parsed, 10e6, 500.0)[1][1] == pytest.approx(750.0, rel=1e-6)
 
 
-def test_gate_and_plate_refuses_a_second_pole():
-    # a pin capacitance of a fifth of the plate's is no single pole
-    rows = [network(0.9, 1500.0, 10e-12, pin_farads=2e-12)]
-    with pytest.raises(ValueError, match="single pole"):
-        modelmeasure.gate_and_plate(rows, 10e6, 1000.0)
-    # TOP_P leading the source, as with swapped nodes, is no gate and plate
-    volts, pin, top = network(0.9, 1500.0, 10e-12)
-    with pytest.raises(ValueError, match="no gate resistance"):
-        modelmeasure.gate_and_plate([(volts, top.conjugate(), pin.conjugate())], 10e6, 1000.0)
+def test_gate_and_plate_refuses_swapped_nodes():
+    # TOP_P and the pin swapped leave a negative gate
+    volts, pin, top = network(0.9, 1500.0, 10e-12, 100.0)
+    with pytest.raises(ValueError, match="no gate and plate"):
+        modelmeasure.gate_and_plate([(volts, top, pin)], 10e6, 1000.0)
+    # a plate that leads, as with a sign slip in the imaginary part, has no capacitance
+    with pytest.raises(ValueError, match="no gate and plate"):
+        modelmeasure.gate_and_plate([(volts, pin.conjugate(), top.conjugate())], 10e6, 1000.0)
+    with pytest.raises(ValueError, match="no current"):
+        modelmeasure.gate_and_plate([(volts, 1 + 0j, top)], 10e6, 1000.0)
 
 
 def test_parse_tracking_fails_on_an_off_gate_missing_and_garbled_rows():
-    rows = [network(0.1 * k, 100.0, 10e-12) for k in range(4)]
+    rows = [network(0.1 * k, 100.0, 10e-12, 100.0) for k in range(4)]
     with pytest.raises(ValueError, match="the gate was off"):
         modelmeasure.parse_tracking(tracking_lines(rows, skip=0.2), 4, 1.8)
     with pytest.raises(ValueError, match="3 tracking rows, 4 expected"):

@@ -87,7 +87,7 @@ The comparator holds its offset where the conversion takes its threshold-setting
 
 ## Behavioural model, logic and flow
 
-`model/trova_analog.sv` is a real-number model of the analog core with the logic side's ports, and with `rtl/trova_sar.sv` around it converts as the macro does. It keeps each top plate's charge from the instant the plate is let go, solves the plate voltages from their capacitance against voltage, adds the leakage of the off gate and tie, and decides on the plates' difference less the comparator's trip point at the common mode of the moment, plus Gaussian noise. The model bench measures every one of those figures on transistors at its own corner (the comparator's trip points where the eight levels take their decisions and at the span's ends, its noise, the sampling gate's error at the eight levels, and the plates' capacitance and leakage), reruns the eight levels on transistors, and compares the model's codes with them. It also gives the model's SNDR for a 0.95 MHz sine at -0.5 dBFS over 4096 conversions. The comparator's noise is an estimate, since ngspice has no periodic noise analysis: `.noise` of the comparator frozen where its latch lets go, with each preamplifier stage's current noise weighted by its own integration window.
+`model/trova_analog.sv` is a real-number model of the analog core with the logic side's ports, and with `rtl/trova_sar.sv` around it converts as the macro does. While SAMPLE is high TOP_P follows the source through the 1 kOhm source resistance and the sampling gate, with a time constant that depends on the plate's voltage, so the model has the input bandwidth of the real gate. It keeps each top plate's charge from the instant the plate is let go, solves the plate voltages from their capacitance against voltage, adds the leakage of the off gate and tie, and decides on the plates' difference less the comparator's trip point at the common mode of the moment, plus Gaussian noise. The model bench measures every one of those figures on transistors at its own corner (the comparator's trip points where the eight levels take their decisions and at the span's ends, its noise, the sampling gate's on-resistance and its error at the eight levels, and the plates' capacitance and leakage), reruns the eight levels on transistors, and compares the model's codes with them. It also gives the model's SNDR for a 0.95 MHz sine at -0.5 dBFS over 4096 conversions, driven continuously through the tracking state. `make linearity` adds the SNDR from 10 kHz to 0.95 MHz at each corner, and `make dynamic` compares the model with the converter on transistors, code for code and plate for plate, on the 0.95 MHz sine (`doc/linearity.rst`). The comparator's noise is an estimate, since ngspice has no periodic noise analysis: `.noise` of the comparator frozen where its latch lets go, with each preamplifier stage's current noise weighted by its own integration window.
 
 The logic bench runs trova_sar with the model in Icarus and checks every code against an ideal quantiser of the voltage the model held at its sampling instant, for a ramp over every code and 400 random inputs. Beside the codes it checks the order and side of the DAC switching, the frame's timing, and that DONE comes once for each completed frame and never for one that EN cuts. The reset test checks every output bit of trova_sar for x and z at each CLK edge while EN is low and for 40 cycles after it rises, once from power-up and once after EN is dropped inside a frame and raised mid-cycle.
 
@@ -110,7 +110,8 @@ The logic bench runs trova_sar with the model in Icarus and checks every code ag
 | cmp_trip_cm | comparator trip point at six common modes, 0.03 V to VDD - 0.03 V, 30 fixed-seed mismatch samples; also in `make mismatch` | extracted | tt | 0.3 min a sample |
 | cmp_cin | each comparator input's capacitance in reset, stepped from VDD to VDD/2, in array units | extracted | all | under 0.1 min |
 | cmp_shares | each device pair's share of the comparator's offset at 0.03, 0.45 V and VDD/2, from 1 mV in series with one gate (`make shares` only) | extracted | tt | about 2 min |
-| model | the comparator's trip points and noise, the sampling gate, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 9.2 min |
+| model | the comparator's trip points and noise, the sampling gate's error and on-resistance, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 9.2 min |
+| adc_sine | the converter on a 0.95 MHz sine through 1 kOhm for 17 conversions, logic in Icarus (`make dynamic` only) | schematic, extracted comparator | tt, ss_cold | ADC_SINE_TIME |
 | logic | self-checking testbench of trova_sar around the model (ramp, 400 random inputs, four EN cuts), and the reset test | RTL with the ideal model | none (Icarus) | 0.1 min |
 | flow | reports of the OpenROAD flow of trova_sar: routing, antenna and DRC violations, and setup and hold slack at the slow and fast corners | routed layout | none | under 0.1 min (the flow itself runs in `make all`) |
 
@@ -123,14 +124,14 @@ Times are the longest run of each bench in the CI run of commit 6381709 (27 min 
 | xschem/ | leaf cells: trova_tgate, trova_tie, trova_cdac, trova_cdacp (the P array), trova_dacdrv (with its generator), trova_comparator, trova_srlatch |
 | spice/ | trova_core (hand-written, joins the leaves), trova_aon (always-on kit cells and header), trova_sar_cosim (the logic through d_cosim) |
 | rtl/ | trova_sar control logic and its d_cosim wrapper |
-| model/ | the real-number model of the analog core and the testbench that converts a list of inputs with it |
+| model/ | the real-number model of the analog core and the testbench that converts a list of inputs or a sine with it |
 | flow/ | the OpenROAD flow's design configuration, constraints and hooks for trova_sar, and its make fragment |
 | logic/ | the generator of the logic's SPICE netlist from the flow's routed netlist and extracted capacitance |
 | benches/ | ngspice testbenches, the post scripts that read them, and the command benches that write and run their own decks |
 | measure/ | the measurement libraries that the benches, sweeps and datasheet share: reading ngspice output, codes and errors, trip-point searches, the model's tables and SNDR |
 | layout/ | the comparator's Magic Tcl layout script (`make layout`) and its make fragment; `make layout_png` renders doc/trova_comparator.png |
 | signoff/ | sign-off configurations of the converter and of the drawn comparator, the copies of the specification's limits, and the list of open items |
-| sweeps/ | crossing corners, mismatch runs, the comparator's offset shares and the decision common modes, all outside CI (`make crossings`, `make mismatch`, `make shares`, `make decisions`), and the script that records the first two in doc/crossings.rst |
+| sweeps/ | crossing corners, mismatch runs, the model's linearity and its comparison with the converter on a sine, the comparator's offset shares and the decision common modes, all outside CI (`make crossings`, `make mismatch`, `make linearity`, `make dynamic`, `make shares`, `make decisions`), and the scripts that record them in doc/crossings.rst and doc/linearity.rst |
 | tests/ | pytest tests of the logic, the model and every measurement script; the logic testbench and reset test under tests/logic/; planted faults under tests/faults/ |
 | doc/ | the datasheet with its plots and their generator, the comparator's design notes (where it decides, its offset shares and its input-capacitance budget), design review, the log of design failures, the crossing and mismatch record, the model's linearity record, and the comparator's layout picture |
 
@@ -151,7 +152,8 @@ Other targets, none of them part of CI:
     make levels_gates   # the eight levels with the logic as kit gates, at ff_hot
     make crossings      # each block's shortest bench at the crossing corners, into doc/crossings.rst
     make mismatch       # the converter (10 samples) and the comparator's trip against common mode (30)
-    make linearity      # the model bench at each corner, then the model's DNL, INL and SNDR, into doc/linearity.rst
+    make linearity      # the model bench at each corner, then the model's DNL, INL and SNDR against frequency, into doc/linearity.rst
+    make dynamic        # the converter and the model on one 0.95 MHz sine at tt and ss_cold, after make linearity
     make shares         # each comparator pair's share of the offset at three common modes
     make decisions      # common mode and residue at every decision of the eight levels at tt
     make datasheet      # the datasheet's results table and plots, from the last sign-off run and the two above

@@ -141,6 +141,10 @@ The model's static linearity and spectrum, from `make linearity` (model, paramet
 
 ![Model spectrum](model_spectrum.png)
 
+The model's SNDR against input frequency at each corner, with TOP_P tracking the source through 1 kOhm and the sampling gate (model, `make linearity`; the figures are in doc/linearity.rst):
+
+![Model SNDR against input frequency](model_sndr_frequency.png)
+
 ## Comparator
 
 The comparator's trip point against common mode, nominal at each corner from the model bench (extracted comparator) and the 30 mismatch samples at tt from `make mismatch`:
