@@ -13,7 +13,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
 
 .. begin linearity
 
-.. list-table:: Model linearity and SNDR (model, make linearity)
+.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit a996da4)
    :header-rows: 1
 
    * - Corner
@@ -24,24 +24,82 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - SNDR (dB)
    * - tt
      - 1.80
-     - -0.44 / +0.44
-     - -0.08 / +0.36
+     - -0.09 / +0.10
+     - -0.03 / +0.47
      - 0
-     - 47.61
+     - 40.94
    * - ss_cold
      - 1.62
-     - -0.50 / +0.50
-     - -0.26 / +0.35
+     - -0.03 / +0.03
+     - -0.01 / +0.35
      - 0
-     - 48.47
+     - 33.60
    * - ff_hot
      - 1.98
-     - -0.37 / +0.36
-     - +0.00 / +0.74
+     - -0.21 / +0.14
+     - +0.00 / +0.86
      - 0
-     - 46.13
+     - 43.67
 
-With the trip tables of the 30 comparator mismatch samples of ``make mismatch`` (typical corner, noise as at tt), the model's SNDR spans 43.28 to 48.49 dB, median 47.88 dB.
+.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit a996da4)
+   :header-rows: 1
+
+   * - Source voltage
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - 11.5
+     - 13.5
+     - 9.7
+   * - VDD/4
+     - 11.5
+     - 13.6
+     - 9.7
+   * - VDD/2
+     - 11.9
+     - 15.6
+     - 10.0
+   * - 3 VDD/4
+     - 14.7
+     - 18.6
+     - 12.1
+   * - VDD
+     - 13.6
+     - 16.3
+     - 11.5
+   * - Largest
+     - 15.4 at 1.20 V
+     - 26.9 at 0.94 V
+     - 12.1 at 1.49 V
+
+.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit a996da4)
+   :header-rows: 1
+
+   * - Input (kHz)
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - 10.3
+     - 47.74
+     - 48.62
+     - 46.65
+   * - 100.1
+     - 47.51
+     - 46.97
+     - 46.68
+   * - 951.7
+     - 40.94
+     - 33.60
+     - 43.67
+   * - 46 dB held up to (kHz)
+     - 306
+     - 128
+     - 433
+
+The crossing of 46 dB is interpolated in log frequency between the sines of 10, 100, 201, 400, 600, 800, 952 kHz.
+
+No mismatch trip tables were found, so the SNDR spread over mismatch was not run.
 
 .. end linearity
 
