@@ -110,4 +110,254 @@ Model against transistors on a sine
 
 .. begin dynamic
 
+At tt (``make dynamic`` on commit 493dbf4, schematic with the extracted comparator against the model), over conversions 2 to 17, the largest code difference is 1 LSB. On transistors the held TOP_P is up to 10.7 LSB off the source at the sampling instant, and the model's held TOP_P differs from the transistors' by at most 0.23 LSB (-0.04 LSB on average).
+
+.. list-table:: Sine at tt, model against transistors (``make dynamic`` on commit 493dbf4)
+   :header-rows: 1
+
+   * - Conversion
+     - Source (V)
+     - Held TOP_P - source, transistors (LSB)
+     - Held TOP_P - source, model (LSB)
+     - Model - transistors (LSB)
+     - Code, transistors
+     - Code, model
+   * - 2
+     - 0.0796
+     - -1.72
+     - -1.72
+     - -0.02
+     - 9
+     - 9
+   * - 3
+     - 1.7444
+     - +2.07
+     - +2.10
+     - +0.03
+     - 249
+     - 249
+   * - 4
+     - 0.0510
+     - +0.79
+     - +0.77
+     - -0.02
+     - 7
+     - 7
+   * - 5
+     - 1.7339
+     - -0.84
+     - -0.95
+     - -0.11
+     - 245
+     - 245
+   * - 6
+     - 0.1002
+     - +3.25
+     - +3.20
+     - -0.03
+     - 17
+     - 17
+   * - 7
+     - 1.6470
+     - -3.82
+     - -4.02
+     - -0.20
+     - 230
+     - 229
+   * - 8
+     - 0.2226
+     - +5.43
+     - +5.35
+     - -0.05
+     - 37
+     - 37
+   * - 9
+     - 1.4918
+     - -6.79
+     - -7.01
+     - -0.23
+     - 205
+     - 204
+   * - 10
+     - 0.4071
+     - +7.18
+     - +7.05
+     - -0.09
+     - 65
+     - 64
+   * - 11
+     - 1.2823
+     - -9.10
+     - -9.16
+     - -0.06
+     - 173
+     - 173
+   * - 12
+     - 0.6367
+     - +8.41
+     - +8.27
+     - -0.11
+     - 98
+     - 98
+   * - 13
+     - 1.0380
+     - -8.38
+     - -8.30
+     - +0.06
+     - 139
+     - 139
+   * - 14
+     - 0.8904
+     - +9.52
+     - +9.60
+     - +0.09
+     - 136
+     - 136
+   * - 15
+     - 0.7810
+     - -8.12
+     - -8.02
+     - +0.07
+     - 102
+     - 103
+   * - 16
+     - 1.1450
+     - +10.68
+     - +10.76
+     - +0.09
+     - 173
+     - 173
+   * - 17
+     - 0.5349
+     - -7.25
+     - -7.21
+     - -0.00
+     - 68
+     - 68
+
+At ss_cold (``make dynamic`` on commit 493dbf4, schematic with the extracted comparator against the model), over conversions 2 to 17, the largest code difference is 1 LSB. On transistors the held TOP_P is up to 17.0 LSB off the source at the sampling instant, and the model's held TOP_P differs from the transistors' by at most 0.52 LSB (-0.05 LSB on average).
+
+.. list-table:: Sine at ss_cold, model against transistors (``make dynamic`` on commit 493dbf4)
+   :header-rows: 1
+
+   * - Conversion
+     - Source (V)
+     - Held TOP_P - source, transistors (LSB)
+     - Held TOP_P - source, model (LSB)
+     - Model - transistors (LSB)
+     - Code, transistors
+     - Code, model
+   * - 2
+     - 0.0721
+     - -1.90
+     - -1.89
+     - -0.00
+     - 9
+     - 9
+   * - 3
+     - 1.5698
+     - +1.27
+     - +1.31
+     - +0.04
+     - 248
+     - 248
+   * - 4
+     - 0.0459
+     - +1.09
+     - +1.06
+     - -0.03
+     - 8
+     - 8
+   * - 5
+     - 1.5608
+     - -2.22
+     - -2.35
+     - -0.13
+     - 243
+     - 243
+   * - 6
+     - 0.0896
+     - +4.00
+     - +3.91
+     - -0.07
+     - 18
+     - 18
+   * - 7
+     - 1.4832
+     - -5.87
+     - -6.11
+     - -0.25
+     - 228
+     - 227
+   * - 8
+     - 0.1993
+     - +6.59
+     - +6.42
+     - -0.14
+     - 38
+     - 38
+   * - 9
+     - 1.3438
+     - -9.94
+     - -10.31
+     - -0.37
+     - 202
+     - 201
+   * - 10
+     - 0.3649
+     - +8.66
+     - +8.43
+     - -0.19
+     - 66
+     - 66
+   * - 11
+     - 1.1557
+     - -14.94
+     - -15.46
+     - -0.52
+     - 167
+     - 167
+   * - 12
+     - 0.5713
+     - +10.51
+     - +10.46
+     - -0.03
+     - 100
+     - 100
+   * - 13
+     - 0.9359
+     - -11.93
+     - -11.46
+     - +0.46
+     - 135
+     - 136
+   * - 14
+     - 0.7997
+     - +17.00
+     - +17.27
+     - +0.28
+     - 143
+     - 143
+   * - 15
+     - 0.7047
+     - -9.75
+     - -9.52
+     - +0.19
+     - 101
+     - 101
+   * - 16
+     - 1.0288
+     - +13.14
+     - +12.98
+     - -0.15
+     - 175
+     - 175
+   * - 17
+     - 0.4831
+     - -8.59
+     - -8.45
+     - +0.09
+     - 67
+     - 67
+
 .. end dynamic
