@@ -15,6 +15,7 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
+import matplotlib.ticker  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -140,6 +141,8 @@ def model_sndr_frequency(linearity, out):
             label = f"{corner}, 46 dB up to {top / 1e3:.0f} kHz"
         axes.semilogx(points[:, 0] / 1e3, points[:, 1], "o-", ms=3, color=COLOURS[corner], label=label)
     axes.axhline(46.0, color="k", lw=0.8, ls="--", label="stretch line")
+    axes.set_xticks([10, 30, 100, 300, 1000])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.set_xlabel("input frequency (kHz) at 2 MS/s")
     axes.set_ylabel("SNDR (dB)")
     axes.legend(fontsize=7)

@@ -166,7 +166,7 @@ The third piece of work built the behavioural model, the logic's testbench and r
 The specification built
 -----------------------
 
-A review of the built design read its schematics, core, logic, model, benches and records, and the waveforms of a CI run, and reran the converter with inputs that the project's benches do not use at all three corners. Every binding row holds at nominal matching, so these findings concern yield, a user's conditions and the honesty of a figure. Only the first is covered so far.
+A review of the built design read its schematics, core, logic, model, benches and records, and the waveforms of a CI run, and reran the converter with inputs that the project's benches do not use at all three corners. Every binding row holds at nominal matching, so these findings concern yield, a user's conditions and the honesty of a figure. Findings 25 and 28 are covered so far.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +195,8 @@ A review of the built design read its schematics, core, logic, model, benches an
    * - 28
      - The model samples the ideal source plus a static error table, so it has no input bandwidth. The tracking time constants of the gate and source give a third harmonic near 3 LSB for the 0.95 MHz sine at ss_cold, about 33 dB SNDR, against the 48.1 dB that the model reports.
      - serious
-     - Planned: a tracking state in the model with a time constant against voltage measured at its corner, the sine driven through the source resistance, and SNDR against input frequency in the datasheet.
-     - Not covered yet.
+     - While SAMPLE is high the model's TOP_P follows the source with a time constant of (1 kOhm + R_gate(V) + R_plate(V)) C(V), where R_plate is the series resistance of the array itself, which we put down to its bottom-plate drivers. The model bench measures the three on transistors at its corner (one AC point of the tracking network at each of 37 source voltages), and the gate's static error is applied to the tracked voltage. The model's testbench drives the sine continuously. The model's SNDR at 0.95 MHz is now 40.9, 33.6 and 43.7 dB at tt, ss_cold and ff_hot, under the stretch line, and 46 dB holds up to 306, 128 and 433 kHz (``make linearity`` on commit a996da4; doc/linearity.rst, doc/failures.rst).
+     - model at every corner (rows model_sndr, stretch, and model_agreement). ``make linearity`` (SNDR from 10 kHz to 0.95 MHz at each corner, and the datasheet's plot of it). ``make dynamic``: the converter on transistors on the 0.95 MHz sine at tt and ss_cold against the model, code for code and by the held TOP_P, where the codes agree within 1 LSB and the held TOP_P within 0.23 LSB at tt and 0.52 LSB at ss_cold (``make dynamic`` on commit 493dbf4) (doc/linearity.rst).
    * - 29
      - The never-switched P capacitor's bottom plate sits on VREF, so a VREF change between the sampling instant and a decision moves threshold T by d (256 - T)/256, one code for 7 mV at the bottom of the range.
      - moderate

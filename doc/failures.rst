@@ -159,6 +159,16 @@ Model SNDR at ff_hot below its stretch line
 
 The model's SNDR (row model_sndr, a stretch line of 46 dB; model bench, model parameterised by the transistor runs of its corner) is 46.97 dB at tt and 48.08 dB at ss_cold but 45.27 dB at ff_hot, in the CI run of commit 4f0f67c and in ``make linearity`` on the same build. At ff_hot the model's end-point INL from a fine ramp bows to +0.82 LSB near mid-range (codes 110 to 130), against +0.40 LSB at tt and +0.35 LSB at ss_cold, and the tt spectrum's largest spur is the second harmonic (aliased to 0.1 MHz), which such a one-sided bow gives. The comparator's noise estimate is also larger at 110 C. The model takes both from the transistor runs of its corner (plate capacitance against voltage, the gate's leakage, the trip table and the noise), and which of them sets the bow, and how the SNDR splits between the bow and the noise, has not been separated by a run. No fix has been tried; the row is a stretch line, which sign-off prints as a note. With the comparator resized for its offset near ground (commit 5447949) the model's SNDR at ff_hot is 46.13 dB in ``make linearity`` and 46.1 dB in CI, over the line, and its INL bow at ff_hot is +0.74 LSB. Which of the comparator's changes moved it has not been separated either. With the same comparator the model is one code off the transistors at tt, at level 6 (216 against 215, in the model bench of that CI run and in ``make linearity``), whose input lies 0.23 LSB below the threshold of code 216; the agreement rows allow 1 LSB, and the cause has not been traced.
 
+Model without input bandwidth
+-----------------------------
+
+Up to commit dce2618 the model sampled the ideal source plus a static error table measured at DC, and its testbench held each value of the sine for a whole frame. Its SNDR for the 0.95 MHz sine at -0.5 dBFS was 47.66 dB at tt (model bench on commit dce2618). Run by hand on the tables of ``make linearity`` on commit a996da4, with the tracking rows left out and the sine held for each frame, it reads 48.63 dB at ss_cold and 45.89 dB at ff_hot. With the tracking state (design review finding 28) the same runs give 40.94, 33.60 and 43.67 dB at tt, ss_cold and ff_hot, below the 46 dB stretch line of row model_sndr at every corner, while the eight levels still agree with the transistors to the code. TOP_P's time constant peaks where neither device of the gate has much overdrive, at 15.4 ns near 1.2 V at tt and 26.9 ns near 0.94 V at ss_cold, against 11.5 and 13.5 ns near ground. TOP_P therefore lags a fast sine by an amount that depends on where the sine is, and the largest spur of the 0.95 MHz spectrum is the second harmonic at every corner (-43.6, -38.1 and -47.6 dBFS at tt, ss_cold and ff_hot), since each peak sits to one side of mid-supply. The 46 dB line holds up to 306, 128 and 433 kHz of input at tt, ss_cold and ff_hot (doc/linearity.rst). The converter on transistors lags in the same way (on the 0.95 MHz sine its held TOP_P trails the source by up to 10.7 LSB at tt and 17.0 LSB at ss_cold, and the model's is within 0.23 and 0.52 LSB of it, ``make dynamic`` on commit 493dbf4). The row is a stretch line, which sign-off prints as a note. The sampling gate has not been changed for it.
+
+Tracking time constant without the array's series resistance
+------------------------------------------------------------
+
+The first tracking state took its time constant from the gate's on-resistance and the plate's capacitance alone, (1 kOhm + R_gate) C. On the 0.95 MHz sine at tt (``signoff sim sweeps/dynamic.toml adc_sine`` on commit d3c304d, against the model bench of the same commit) the model's TOP_P came within 0.1 LSB of the transistors' half a nanosecond before SAMPLE fell, at the three conversions read that way (12 to 14). The held TOP_P differed by up to 0.95 LSB, always towards less lag in the model, and seven codes differed by one. After the gate opened, the transistors' TOP_P moved by 4.6 and 5.4 mV over the next 15 ns at conversions 12 and 14, where the source was falling, and by -0.7 mV at conversion 13, where it was rising. The same AC points give TOP_P's own impedance a real part of about 105 Ohm at tt, which we put down to the bottom plates' path to VREF through their drivers, since the kit's MIM model is a pure capacitance. While the tracking current flows, the top plate node sits that drop away from the voltage that its charge gives, and once the gate opens the bottom plates settle back to VREF and TOP_P goes to its charge. The model now tracks the charge, with a time constant of (1 kOhm + R_gate + R_plate) C, and on the same transistor run its held TOP_P agrees within 0.23 LSB.
+
 Time-outs of the converter benches in CI
 ----------------------------------------
 

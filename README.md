@@ -87,7 +87,7 @@ The comparator holds its offset where the conversion takes its threshold-setting
 
 ## Behavioural model, logic and flow
 
-`model/trova_analog.sv` is a real-number model of the analog core with the logic side's ports, and with `rtl/trova_sar.sv` around it converts as the macro does. While SAMPLE is high TOP_P follows the source through the 1 kOhm source resistance and the sampling gate, with a time constant that depends on the plate's voltage, so the model has the input bandwidth of the real gate. It keeps each top plate's charge from the instant the plate is let go, solves the plate voltages from their capacitance against voltage, adds the leakage of the off gate and tie, and decides on the plates' difference less the comparator's trip point at the common mode of the moment, plus Gaussian noise. The model bench measures every one of those figures on transistors at its own corner (the comparator's trip points where the eight levels take their decisions and at the span's ends, its noise, the sampling gate's on-resistance and its error at the eight levels, and the plates' capacitance and leakage), reruns the eight levels on transistors, and compares the model's codes with them. It also gives the model's SNDR for a 0.95 MHz sine at -0.5 dBFS over 4096 conversions, driven continuously through the tracking state. `make linearity` adds the SNDR from 10 kHz to 0.95 MHz at each corner, and `make dynamic` compares the model with the converter on transistors, code for code and plate for plate, on the 0.95 MHz sine (`doc/linearity.rst`). The comparator's noise is an estimate, since ngspice has no periodic noise analysis: `.noise` of the comparator frozen where its latch lets go, with each preamplifier stage's current noise weighted by its own integration window.
+`model/trova_analog.sv` is a real-number model of the analog core with the logic side's ports, and with `rtl/trova_sar.sv` around it converts as the macro does. While SAMPLE is high TOP_P follows the source through the 1 kOhm source resistance and the sampling gate, with a time constant that depends on the plate's voltage, so the model has the input bandwidth of the real gate. It keeps each top plate's charge from the instant the plate is let go, solves the plate voltages from their capacitance against voltage, adds the leakage of the off gate and tie, and decides on the plates' difference less the comparator's trip point at the common mode of the moment, plus Gaussian noise. The model bench measures every one of those figures on transistors at its own corner (the comparator's trip points where the eight levels take their decisions and at the span's ends, its noise, the sampling gate's on-resistance and its error at the eight levels, and the plates' capacitance and leakage), reruns the eight levels on transistors, and compares the model's codes with them. It also gives the model's SNDR for a 0.95 MHz sine at -0.5 dBFS over 4096 conversions, driven continuously through the tracking state. `make linearity` adds the SNDR from 10 kHz to 0.95 MHz at each corner, and `make dynamic` compares the model with the converter on transistors, code for code and plate for plate, on the 0.95 MHz sine (`doc/linearity.rst`). The results table above is from a CI run before the tracking state. With it, `make linearity` on commit a996da4 gives 40.9, 33.6 and 43.7 dB at tt, ss_cold and ff_hot for the 0.95 MHz sine, under the stretch line, and the model still agrees with the eight levels on transistors to the code. The comparator's noise is an estimate, since ngspice has no periodic noise analysis: `.noise` of the comparator frozen where its latch lets go, with each preamplifier stage's current noise weighted by its own integration window.
 
 The logic bench runs trova_sar with the model in Icarus and checks every code against an ideal quantiser of the voltage the model held at its sampling instant, for a ramp over every code and 400 random inputs. Beside the codes it checks the order and side of the DAC switching, the frame's timing, and that DONE comes once for each completed frame and never for one that EN cuts. The reset test checks every output bit of trova_sar for x and z at each CLK edge while EN is low and for 40 cycles after it rises, once from power-up and once after EN is dropped inside a frame and raised mid-cycle.
 
@@ -111,7 +111,7 @@ The logic bench runs trova_sar with the model in Icarus and checks every code ag
 | cmp_cin | each comparator input's capacitance in reset, stepped from VDD to VDD/2, in array units | extracted | all | under 0.1 min |
 | cmp_shares | each device pair's share of the comparator's offset at 0.03, 0.45 V and VDD/2, from 1 mV in series with one gate (`make shares` only) | extracted | tt | about 2 min |
 | model | the comparator's trip points and noise, the sampling gate's error and on-resistance, the plates' capacitance and leakage, and the eight levels on transistors, then the model in Icarus on the same levels and on a sine | extracted comparator, schematic, model | all | 9.2 min |
-| adc_sine | the converter on a 0.95 MHz sine through 1 kOhm for 17 conversions, logic in Icarus (`make dynamic` only) | schematic, extracted comparator | tt, ss_cold | ADC_SINE_TIME |
+| adc_sine | the converter on a 0.95 MHz sine through 1 kOhm for 17 conversions, logic in Icarus (`make dynamic` only) | schematic, extracted comparator | tt, ss_cold | 27.5 min (tt and ss_cold side by side) |
 | logic | self-checking testbench of trova_sar around the model (ramp, 400 random inputs, four EN cuts), and the reset test | RTL with the ideal model | none (Icarus) | 0.1 min |
 | flow | reports of the OpenROAD flow of trova_sar: routing, antenna and DRC violations, and setup and hold slack at the slow and fast corners | routed layout | none | under 0.1 min (the flow itself runs in `make all`) |
 

@@ -153,7 +153,7 @@ The comparator's trip point against common mode, nominal at each corner from the
 
 ## Behavioural model
 
-`model/trova_analog.sv` is a real-number model of the analog core with the logic side's ports (vin and vref as `real`, sample, tie, cmp_clk, p_dn[6:0], n_dn[7:0] in, cmp out). Around `rtl/trova_sar.sv` it converts as the macro does. It keeps each top plate's charge from its sampling instant, solves the plate voltages from their capacitance against voltage, adds the off switches' leakage, and decides on the difference less the comparator's trip point at the moment's common mode, plus Gaussian noise. Without a parameter file its blocks are ideal. The model bench (`benches/model.py`) writes a parameter file from transistor runs at one corner, and the model is given it with `+trova_analog=FILE`.
+`model/trova_analog.sv` is a real-number model of the analog core with the logic side's ports (vin and vref as `real`, sample, tie, cmp_clk, p_dn[6:0], n_dn[7:0] in, cmp out). Around `rtl/trova_sar.sv` it converts as the macro does. It keeps each top plate's charge from its sampling instant, solves the plate voltages from their capacitance against voltage, adds the off switches' leakage, and decides on the difference less the comparator's trip point at the moment's common mode, plus Gaussian noise. While SAMPLE is high TOP_P tracks the source through the 1 kOhm source, the gate and the array's own series resistance, with a time constant against voltage from the model bench. Without a parameter file its blocks are ideal. The model bench (`benches/model.py`) writes a parameter file from transistor runs at one corner, and the model is given it with `+trova_analog=FILE`.
 
 ## Limits not met
 
@@ -166,4 +166,4 @@ Four design limits of the project's own budget are not met, and stay open in `si
 | Fixed part of TOP_P | 0.7 to 1.3 u | -1.24 to -0.21 u | the P array's never-switched capacitor is cut to 123 units on purpose, to take up that injection |
 | Comparator trip-point sigma at 0.45 V | 4 mV | 6.06 mV (extracted; 5.13 mV on the schematic with a larger sub pair) | the LVT sub pair decides alone at 0.45 V, and 4 mV needs about twice the area that the input capacitance allows (doc/comparator.rst) |
 
-The specification's own limits are all met at every corner they name, and so is its one stretch line, the model's SNDR of at least 46 dB (47.6, 48.5 and 46.1 dB at tt, ss_cold and ff_hot; model, CI run of commit 6381709).
+The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB, was met in the CI run of commit 6381709 (47.6, 48.5 and 46.1 dB at tt, ss_cold and ff_hot; model), when the model had no input bandwidth. With the model's tracking state it is not met: 40.9, 33.6 and 43.7 dB (model, `make linearity` on commit a996da4), and 46 dB holds up to 306, 128 and 433 kHz of input.
