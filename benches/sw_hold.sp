@@ -3,17 +3,20 @@ TROVA sampling switches, injection and hold droop
 .include $ROOT/spice/trova_aon.spice
 
 * level under test and the final DAC state of its ideal code
-.param frac=0.02
+.param frac=0.02 target=0.98
 .param pd6=0 pd5=0 pd4=0 pd3=0 pd2=0 pd1=0 pd0=0
 .param nd6=0 nd5=0 nd4=0 nd3=0 nd2=0 nd1=0 nd0=0
+.param rsource=1k
 * tie opens at c3 rising, the gate and the N array's first step at c3 falling, the rest at c4 falling
 .param ttie=146n tsample={146n + 20.8n} tswitch={146n + 20.8n + 41.7n}
+* pin step to the opposite rail; the still-pin run puts it past the end
+.param tmove=1u
 
 vsupply supply 0 {vdd}
 rvdd supply vdd 10
 rvref supply vref 10
-vin vinsrc 0 {frac*vdd}
-rin vinsrc vin 1k
+vin vinsrc 0 pwl(0 {frac*vdd} {tmove} {frac*vdd} {tmove + 1n} {target*vdd})
+rin vinsrc vin {rsource}
 
 * clock and enable: two clock edges release the logic reset, then CLK rests low
 vclk clksrc 0 pwl(0 0 5n 0 5.5n {vdd} 10n {vdd} 10.5n 0 15n 0 15.5n {vdd} 20n {vdd} 20.5n 0)
@@ -66,11 +69,15 @@ xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
 .control
 save v(xcore.topp) v(xcore.topn) v(vdd)
 let worst_inj = 0
+let worst_still = 0
 let worst_droop = 0
-* level, then P and N pull-downs of its ideal code (5, 110, 145, 250)
+* made here, before any analysis, so that a later run can read it
+let held = 0
+* level, the pin's opposite rail, then P and N pull-downs of its ideal code (5, 110, 145, 250)
 foreach level 0 3 4 7
   if $level = 0
     alterparam frac=0.02
+    alterparam target=0.98
     alterparam pd6=0
     alterparam pd5=0
     alterparam pd4=0
@@ -88,6 +95,7 @@ foreach level 0 3 4 7
   end
   if $level = 3
     alterparam frac=0.431428571
+    alterparam target=0.98
     alterparam pd6=0
     alterparam pd5=1
     alterparam pd4=1
@@ -105,6 +113,7 @@ foreach level 0 3 4 7
   end
   if $level = 4
     alterparam frac=0.568571429
+    alterparam target=0.02
     alterparam pd6=1
     alterparam pd5=0
     alterparam pd4=0
@@ -122,6 +131,7 @@ foreach level 0 3 4 7
   end
   if $level = 7
     alterparam frac=0.98
+    alterparam target=0.02
     alterparam pd6=1
     alterparam pd5=1
     alterparam pd4=1
@@ -137,6 +147,10 @@ foreach level 0 3 4 7
     alterparam nd1=1
     alterparam nd0=0
   end
+
+  * still pin: the DAC takes its final state at c4 falling
+  alterparam tswitch=208.5n
+  alterparam tmove=1u
   reset
   tran 0.1n 520n
   meas tran vp_before find v(xcore.topp) at=165.8n
@@ -149,17 +163,47 @@ foreach level 0 3 4 7
   meas tran vref_mean avg v(vdd) from=100n to=140n
   let lsb = vref_mean/256
   let inj = ((vp_held - vp_before) - (vn_held - vn_before))/lsb
-  let droop = (vd_end - vd_start)/lsb
+  let still = (vd_end - vd_start)/lsb
   echo "injection_level$level = $&inj"
-  echo "droop_level$level = $&droop"
+  echo "droop_still_level$level = $&still"
   if abs(inj) > worst_inj
     let worst_inj = abs(inj)
   end
+  if abs(still) > worst_still
+    let worst_still = abs(still)
+  end
+
+  * Moving pin, against a still twin. Both take the final DAC state 1.5 ns after the
+  * sampling instant, once the gate is off, so that the plates sit where the last
+  * decisions find them. The DAC needs about 10 ns to settle, longer than the pin
+  * waits (5 ns), so the held difference is read from the twin at 30 ns and carried
+  * back to the sampling instant along the twin's own drift
+  alterparam tswitch=168.3n
+  alterparam tmove=1u
+  reset
+  tran 0.1n 520n
+  let vdiff = v(xcore.topp) - v(xcore.topn)
+  meas tran vs_start find vdiff at=196.8n
+  meas tran vs_end find vdiff at=479.3n
+  let held = vs_start - (vs_end - vs_start)*30/282.5
+
+  * moving pin: the pin steps 5 ns after the sampling instant, the difference is
+  * read at the last decision (c11 rising)
+  alterparam tmove=171.8n
+  reset
+  tran 0.1n 520n
+  let vdiff = v(xcore.topp) - v(xcore.topn)
+  meas tran vm_end find vdiff at=479.3n
+  meas tran vref_mean avg v(vdd) from=100n to=140n
+  let lsb = vref_mean/256
+  let droop = (vm_end - held)/lsb
+  echo "droop_level$level = $&droop"
   if abs(droop) > worst_droop
     let worst_droop = abs(droop)
   end
 end
 echo "inj_lsb = $&worst_inj"
+echo "droop_still_lsb = $&worst_still"
 echo "droop_lsb = $&worst_droop"
 .endc
 .end

@@ -47,8 +47,14 @@ Crossings
      - 27
      - typical
      - NMOS and PMOS skewed, which moves the common mode where the comparator's NMOS main pair hands over to its PMOS sub pair
+   * - tt, ff_hot
+     - tt, ff
+     - 1.8, 1.98
+     - 27, 110
+     - typical, low
+     - the sign-off corners, for the runs with a stiffer source and the inputs at the carries only
 
-The blocks and their benches are listed below. The first four crossings are run on every block, and sf and fs on the comparator and the whole converter.
+The blocks and their benches are listed below. The first four crossings are run on every block, and sf and fs on the comparator and the whole converter. The benches whose names end in ``_source`` run the same deck as the bench without it, with a source of 1 Ohm or 300 Ohm in place of 1 kOhm, at tt and ff_hot (sw_hold_source also at ff_hot_1v62). They are entries of their own because a run at a corner takes every row of its bench.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +64,10 @@ The blocks and their benches are listed below. The first four crossings are run 
      - What it shows
    * - sampling gate and tie
      - sw_hold, tracking
-     - droop of the held top plates and charge injection at levels 0, 3, 4 and 7, and the tracking lag after a step from either rail
+     - droop of the held top plates with the pin stepped to the opposite rail and charge injection at levels 0, 3, 4 and 7, and the tracking lag after a step from either rail
+   * - sampling gate and tie
+     - sw_hold_source
+     - the same droop and injection from a 1 Ohm source
    * - arrays
      - top_cap
      - fixed capacitance of each top plate in unit capacitors
@@ -71,6 +80,15 @@ The blocks and their benches are listed below. The first four crossings are run 
    * - whole converter
      - adc_levels
      - worst error of the eight levels, logic through d_cosim
+   * - whole converter
+     - adc_ends
+     - worst error of inputs a quarter LSB inside codes 0 to 2 and 253 to 255, each held while the pin is stepped to the opposite rail
+   * - whole converter
+     - adc_levels_source, adc_ends_source
+     - the same two benches from 1 Ohm and 300 Ohm sources
+   * - whole converter
+     - adc_carries
+     - the codes of inputs a quarter LSB either side of the centres of codes 127 and 251, next to the carries into 128 and 252 (stretch row, no limit of the specification)
 
 The configuration is ``sweeps/crossings.toml``. It does not include the locked limits file, because that would bring the sign-off corners and every row of the converter with it. Its rows copy the limits of ``signoff/trova.toml`` and the specification's limits for the figures that these benches print. A row that sign-off holds at one corner because its figure is worst there (hold droop at ff_hot, header droop at ss_cold) is judged at every crossing. A row stated at the typical corner only (injection, offset shift and the nominal trip points) is a stretch row, so its figure is recorded at the crossings but judged nowhere.
 
@@ -543,7 +561,7 @@ Missed at the crossings:
 
 .. end crossings summary
 
-The codes of the eight levels at each crossing of adc_levels were as follows (VIN = (0.02 + 0.96 k/7) VREF).
+The codes of the eight levels at each crossing of adc_levels and adc_levels_source were as follows (VIN = (0.02 + 0.96 k/7) VREF).
 
 .. begin crossings codes
 
@@ -624,6 +642,16 @@ The codes of the eight levels at each crossing of adc_levels were as follows (VI
      - 251
 
 .. end crossings codes
+
+The inputs near the ends of the range read these codes in adc_ends and adc_ends_source. Each input is a quarter LSB inside its code on the side away from the error it guards against, so a code one off gives 1.25 LSB and two off 2.25 LSB.
+
+.. begin crossings ends codes
+.. end crossings ends codes
+
+The inputs either side of the centres of codes 127 and 251 read these codes in adc_carries. An input reads the code it lies in unless the nearer edge of that code has moved more than a quarter LSB toward its centre, so 127.75 reading 128, for example, means that code 127 ends early.
+
+.. begin crossings carry codes
+.. end crossings carry codes
 
 The crossings found one block that needed mending. The logic supply's droop was held at ss_cold only, where the header is weakest, but vsw_droop gave 52.1 mV at ff_hot (1.98 V, 110 C), where the logic's edges are sharpest, against the 30 mV design limit. The header was widened from 60 to 200 um and the decoupling doubled to 64 decap_12 (doc/failures.rst), and row header_droop of ``signoff/trova.toml`` now holds at ff_hot as well as ss_cold. The other misses above are on rows that stay open in ``signoff/pending``: the hold droop of the sampling PMOS, and the P side's capacitance, which is short of 256 units on purpose to take up the gate's injection.
 

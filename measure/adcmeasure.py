@@ -185,3 +185,93 @@ def crossings(time, signal, threshold, rising=True):
     if len(time) != len(signal) or len(time) < 2:
         raise ValueError("time and signal differ in length or are too short")
     return _crossings(time, signal, threshold, rising)
+
+
+DATA_BITS = [f"v(data{bit})" for bit in range(7, -1, -1)]
+
+
+def run_codes(path, vdd):
+    """(t, code) of every DONE pulse in a converter bench's wrdata file of DONE and DATA."""
+    table = read_wrdata(path, ["v(done)"] + DATA_BITS)
+    return codes_at_done(table["time"], table["v(done)"], [table[name] for name in DATA_BITS], vdd / 2)
+
+
+def input_errors(inputs_lsb, conversions):
+    """(code, error) of each conversion against its input in LSB, in conversion order."""
+    if len(conversions) != len(inputs_lsb):
+        raise ValueError(f"{len(conversions)} DONE pulses, {len(inputs_lsb)} conversions expected")
+    return [(code, abs(value - (code + 0.5))) for value, (_, code) in zip(inputs_lsb, conversions)]
+
+
+def pin_step_delays(time, pin, sample, supply, settle=1e-9):
+    """Delay from each sampling instant (SAMPLE falling) to the pin leaving the value it had.
+
+    The sampled value is the pin's 1 ns before the instant, and the pin has left
+    it once it is 5 % of the supply away. Moves within settle of the instant are
+    ignored, because the gate's channel charge kicks the pin there. A frame whose
+    pin stays until the next instant or the end of the record gives None.
+    """
+    time = np.asarray(time, dtype=float)
+    pin = np.asarray(pin, dtype=float)
+    sample = np.asarray(sample, dtype=float)
+    if len(pin) != len(time) or len(sample) != len(time) or len(time) < 2:
+        raise ValueError("time, pin and sample differ in length or are too short")
+    instants = _crossings(time, sample, supply / 2, rising=False)
+    if not len(instants):
+        raise ValueError("SAMPLE never falls")
+    delays = []
+    for index, instant in enumerate(instants):
+        if instant - 1e-9 < time[0]:
+            raise ValueError(f"sampling instant {instant:.4e} s is too close to the start of the record")
+        held = float(np.interp(instant - 1e-9, time, pin))
+        stop = instants[index + 1] if index + 1 < len(instants) else time[-1]
+        window = (time >= instant + settle) & (time <= stop)
+        away = np.nonzero(window & (np.abs(pin - held) > 0.05 * supply))[0]
+        delays.append(float(time[away[0]] - instant) if len(away) else None)
+    return instants, delays
+
+
+def frame_decisions(time, topp, topn, cmpclk, sample, supply, before=0.2e-9):
+    """TOP_P - TOP_N just before each CMPCLK rise, eight for each frame.
+
+    A frame starts where SAMPLE falls and must hold eight CMPCLK rises, b7 first,
+    before the next frame starts or the record ends.
+    """
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(array, dtype=float) for array in (topp, topn, cmpclk, sample)]
+    if any(len(array) != len(time) for array in arrays) or len(time) < 2:
+        raise ValueError("time and the signals differ in length or are too short")
+    topp, topn, cmpclk, sample = arrays
+    rises = _crossings(time, cmpclk, supply / 2, rising=True)
+    starts = _crossings(time, sample, supply / 2, rising=False)
+    if not len(starts):
+        raise ValueError("SAMPLE never falls")
+    frames = []
+    for index, start in enumerate(starts):
+        stop = starts[index + 1] if index + 1 < len(starts) else np.inf
+        edges = rises[(rises > start) & (rises < stop)]
+        if len(edges) != 8:
+            raise ValueError(f"frame {index} at {start:.4e} s has {len(edges)} decisions, 8 expected")
+        instants = edges - before
+        frames.append(np.interp(instants, time, topp) - np.interp(instants, time, topn))
+    return frames
+
+
+def first_differing_bit(code_a, code_b):
+    """Position of the first bit, b7 being 0, in which two codes differ; 8 if they are equal."""
+    for position in range(8):
+        if (code_a ^ code_b) >> (7 - position) & 1:
+            return position
+    return 8
+
+
+def decision_shift(code_a, residues_a, code_b, residues_b):
+    """Largest change of the top-plate difference between two conversions of one input.
+
+    Only the decisions up to and including the first bit that differs are
+    compared, because until then both conversions hold the same DAC state.
+    """
+    if len(residues_a) != 8 or len(residues_b) != 8:
+        raise ValueError("eight decisions a conversion are needed")
+    last = min(first_differing_bit(code_a, code_b), 7)
+    return max(abs(float(residues_b[k]) - float(residues_a[k])) for k in range(last + 1))

@@ -12,15 +12,28 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import ends  # noqa: E402
+
 BLOCKS = {
     "sw_hold": "sampling gate and tie",
+    "sw_hold_source": "sampling gate and tie",
     "tracking": "sampling gate and tie",
     "top_cap": "arrays",
     "cmp_cm": "comparator and latch",
     "vsw_droop": "header and logic",
     "adc_levels": "whole converter",
+    "adc_levels_source": "whole converter",
+    "adc_ends": "whole converter",
+    "adc_ends_source": "whole converter",
+    "adc_carries": "whole converter",
 }
 LEVELS = range(8)
+LEVEL_BENCHES = ["adc_levels", "adc_levels_source"]
+ENDS_BENCHES = ["adc_ends", "adc_ends_source"]
+CARRY_BENCHES = ["adc_carries"]
+# words and unit for a row's changed condition
+CONDITIONS = {"rsource": ("source", "Ohm")}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -44,6 +57,40 @@ def row_bench(row):
 
 def row_corners(config, row):
     return row.get("corners") or [corner["name"] for corner in config["corner"]]
+
+
+def row_conditions(row):
+    """The row's changed conditions (at), one value each, as sorted (name, value) pairs."""
+    pairs = []
+    for name, value in sorted((name.lower(), value) for name, value in row.get("at", {}).items()):
+        if isinstance(value, list):
+            if len(value) != 1:
+                raise ValueError(f"row {row['name']}: at.{name} has {len(value)} values; "
+                                 "write one row for each, so that each gets its own status")
+            value = value[0]
+        pairs.append((name, value))
+    return tuple(pairs)
+
+
+def run_where(corner, conditions):
+    """signoff's name of a run at a corner with some conditions changed."""
+    return " ".join([corner] + [f"{name}={value}" for name, value in conditions])
+
+
+def run_folder(where):
+    """The folder that signoff gives a run of that name."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def conditions_label(conditions):
+    words = []
+    for name, value in conditions:
+        if name in CONDITIONS:
+            word, unit = CONDITIONS[name]
+            words.append(f"{word} {value:g} {unit}")
+        else:
+            words.append(f"{name} = {value}")
+    return ", ".join(words)
 
 
 def crossing_pairs(config, benches=None):
@@ -183,9 +230,13 @@ def crossing_results(config, config_path, folder):
         for row in rows_of[bench]:
             if corner not in row_corners(config, row):
                 continue
+            conditions = row_conditions(row)
+            crossing = corner_label(corners[corner])
+            if conditions:
+                crossing += f"; {conditions_label(conditions)}"
             entry = {
                 "block": BLOCKS[bench], "bench": bench, "corner": corner,
-                "crossing": corner_label(corners[corner]), "row": row["name"],
+                "crossing": crossing, "row": row["name"],
                 "unit": row.get("unit", ""), "limit": limit_text(row),
                 "command": sim_command(config_path, bench, corner),
                 "value": None, "view": None, "status": "not run",
@@ -200,7 +251,7 @@ def crossing_results(config, config_path, folder):
                     entry["status"] = "not in the run's table"
                 else:
                     entry["status"] = status["status"]
-                if len(mine) == 1 and mine[0]["where"] == corner:
+                if len(mine) == 1 and mine[0]["where"] == run_where(corner, conditions):
                     entry["value"] = mine[0]["value"]
                     entry["view"] = view
                 elif len(mine) > 1:
@@ -291,9 +342,39 @@ def crossing_summary(results):
     return lines
 
 
+def code_runs(config, benches):
+    """(bench, corner, conditions) of each run of these benches, in the configuration's order.
+
+    A run of a bench at a corner takes every row of that bench, so each set of
+    conditions among the bench's rows is run at each of its corners.
+    """
+    runs = []
+    for bench, corner in crossing_pairs(config):
+        if bench in benches:
+            rows = [row for row in config["spec"] if row_bench(row) == bench]
+            for conditions in dict.fromkeys(row_conditions(row) for row in rows):
+                runs.append((bench, corner, conditions))
+    return runs
+
+
+def code_cells(config, folder, benches, names):
+    """(label, cells) for each run of the benches: the codes of the named figures, or no value."""
+    found = []
+    for bench, corner, conditions in code_runs(config, benches):
+        where = run_where(corner, conditions)
+        run = Path(folder) / bench / corner / "spec" / bench / run_folder(where) / "post.log"
+        try:
+            codes = input_codes(read_figures(run), names)
+            cells = [str(codes[name]) for name in names]
+        except ValueError:
+            cells = ["no value"] * len(names)
+        label = ", ".join([corner] + ([conditions_label(conditions)] if conditions else []))
+        found.append((label, cells))
+    return found
+
+
 def crossing_codes(config, folder):
-    """Lines of a table of the eight codes at each crossing of adc_levels."""
-    corners = [corner for bench, corner in crossing_pairs(config) if bench == "adc_levels"]
+    """Lines of a table of the eight codes at each crossing of adc_levels and its source runs."""
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -301,14 +382,24 @@ def crossing_codes(config, folder):
         "   * - Level k",
     ] + [f"     - {level}" for level in LEVELS]
     lines += ["   * - VIN / LSB"] + [f"     - {level_input_lsb(level):.2f}" for level in LEVELS]
-    for corner in corners:
-        run = Path(folder) / "adc_levels" / corner / "spec" / "adc_levels" / corner / "post.log"
-        try:
-            codes = level_codes(read_figures(run))
-            cells = [str(codes[level]) for level in LEVELS]
-        except ValueError:
-            cells = ["no value"] * len(LEVELS)
-        lines += [f"   * - {corner}"] + [f"     - {cell}" for cell in cells]
+    names = [f"code_level{level}" for level in LEVELS]
+    for label, cells in code_cells(config, folder, LEVEL_BENCHES, names):
+        lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
+    return lines
+
+
+def input_code_table(config, folder, benches, inputs):
+    """Lines of a table of the code of each input in LSB, one row for each run of the benches."""
+    ordered = sorted(inputs)
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - VIN / LSB",
+    ] + [f"     - {value:g}" for value in ordered]
+    names = [f"code_{ends.figure_name(value)}" for value in ordered]
+    for label, cells in code_cells(config, folder, benches, names):
+        lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
     return lines
 
 
@@ -323,18 +414,23 @@ def sample_folders(folder, corner, count):
     return folders
 
 
-def level_codes(figures):
-    """Codes of the eight levels from one run's figures."""
+def input_codes(figures, names):
+    """The named codes from one run's figures, each an 8-bit code."""
     codes = {}
-    for level in LEVELS:
-        name = f"code_level{level}"
+    for name in names:
         if name not in figures:
             raise ValueError(f"no {name} in the run's figures")
         value = figures[name]
         if value != int(value) or not 0 <= value <= 255:
             raise ValueError(f"{name} = {value} is not an 8-bit code")
-        codes[level] = int(value)
+        codes[name] = int(value)
     return codes
+
+
+def level_codes(figures):
+    """Codes of the eight levels from one run's figures."""
+    codes = input_codes(figures, [f"code_level{level}" for level in LEVELS])
+    return {level: codes[f"code_level{level}"] for level in LEVELS}
 
 
 def level_input_lsb(level):
@@ -499,6 +595,9 @@ def command_crossings(arguments):
         "crossings": crossing_table(results),
         "crossings summary": crossing_summary(results),
         "crossings codes": crossing_codes(config, arguments.folder),
+        "crossings ends codes": input_code_table(config, arguments.folder, ENDS_BENCHES, ends.INPUTS["ends"]),
+        "crossings carry codes": input_code_table(config, arguments.folder, CARRY_BENCHES,
+                                                  ends.INPUTS["carries"]),
     })
     for line in crossing_summary(results):
         print(line)

@@ -153,3 +153,113 @@ def test_mean_current_bad_window(start, stop):
     current = np.ones(4)
     with pytest.raises(ValueError):
         adcmeasure.mean_current(time, current, start, stop)
+
+
+# pin steps after the sampling instants
+
+def sample_and_pin(instants, moves, levels, stop=None):
+    """SAMPLE falling at each instant and rising 100 ns later; the pin steps to levels[i + 1] at moves[i]."""
+    stop = stop or instants[-1] + 200e-9
+    time = np.arange(0, stop, 0.1e-9)
+    edges = sorted([t - 100e-9 for t in instants] + list(instants))
+    sample = ramp(time, edges, [0] + [VDD, 0] * len(instants))
+    pin = ramp(time, moves, levels)
+    return time, pin, sample
+
+
+def test_pin_step_delays_known():
+    instants = [300e-9, 800e-9, 1300e-9]
+    time, pin, sample = sample_and_pin(instants, [304.5e-9, 825e-9], [0.1, 1.7, 0.5])
+    found, delays = adcmeasure.pin_step_delays(time, pin, sample, VDD)
+    assert found == pytest.approx([t + 0.25e-9 for t in instants], abs=0.05e-9)
+    assert delays[0] == pytest.approx(4.5e-9, abs=0.3e-9)
+    assert delays[1] == pytest.approx(25e-9, abs=0.3e-9)
+    assert delays[2] is None
+
+
+def test_pin_step_before_instant_is_not_a_move():
+    time, pin, sample = sample_and_pin([300e-9], [290e-9], [0.1, 1.7])
+    assert adcmeasure.pin_step_delays(time, pin, sample, VDD)[1] == [None]
+
+
+def test_pin_kick_at_the_instant_is_ignored():
+    time, pin, sample = sample_and_pin([300e-9], [300.2e-9, 300.4e-9], [0.1, 0.6, 0.1])
+    assert adcmeasure.pin_step_delays(time, pin, sample, VDD)[1] == [None]
+
+
+def test_pin_step_delays_reject():
+    time, pin, sample = sample_and_pin([300e-9], [304.5e-9], [0.1, 1.7])
+    with pytest.raises(ValueError):
+        adcmeasure.pin_step_delays(time, pin, np.zeros_like(time), VDD)
+    with pytest.raises(ValueError):
+        adcmeasure.pin_step_delays(time, pin[:-1], sample, VDD)
+
+
+# conversions against inputs
+
+def test_input_errors():
+    conversions = [(1e-6, 0), (2e-6, 255), (3e-6, 3)]
+    errors = adcmeasure.input_errors([0.25, 255.75, 1.25], conversions)
+    assert errors == [(0, pytest.approx(0.25)), (255, pytest.approx(0.25)), (3, pytest.approx(2.25))]
+    with pytest.raises(ValueError):
+        adcmeasure.input_errors([0.25, 255.75], conversions)
+
+
+# decisions
+
+def decision_record(frames, start=300e-9, tclk=1 / 24e6):
+    """SAMPLE falls at each frame's start, CMPCLK rises 0.5 + k cycles later, TOP_P - TOP_N steps
+    to frames[f][k] 5 ns before decision k of frame f; TOP_N stays at 0.3 V."""
+    instants = [start + 12 * tclk * f for f in range(len(frames))]
+    stop = instants[-1] + 12 * tclk
+    time = np.arange(0, stop, 0.1e-9)
+    edges = sorted([t - 4 * tclk for t in instants] + instants)
+    sample = ramp(time, edges, [0] + [VDD, 0] * len(instants))
+    rises = [t + (k + 0.5) * tclk for t in instants for k in range(8)]
+    clock_edges = sorted(rises + [t + tclk / 2 for t in rises])
+    cmpclk = ramp(time, clock_edges, [0] + [VDD, 0] * len(rises))
+    values = [value for frame in frames for value in frame]
+    topp = 0.3 + ramp(time, [t - 5e-9 for t in rises], [0] + values)
+    return time, topp, np.full_like(time, 0.3), cmpclk, sample
+
+
+def test_frame_decisions_known():
+    frames = [[0.01 * k for k in range(1, 9)], [-0.02 * k for k in range(1, 9)]]
+    found = adcmeasure.frame_decisions(*decision_record(frames), VDD)
+    assert len(found) == 2
+    assert found[0] == pytest.approx(frames[0], abs=1e-9)
+    assert found[1] == pytest.approx(frames[1], abs=1e-9)
+
+
+def test_frame_decisions_missing_decision_fails():
+    time, topp, topn, cmpclk, sample = decision_record([[0.0] * 8])
+    cut = time > 560e-9
+    cmpclk[cut] = 0
+    with pytest.raises(ValueError):
+        adcmeasure.frame_decisions(time, topp, topn, cmpclk, sample, VDD)
+
+
+def test_first_differing_bit():
+    assert adcmeasure.first_differing_bit(5, 5) == 8
+    assert adcmeasure.first_differing_bit(0x80, 0x00) == 0
+    assert adcmeasure.first_differing_bit(0x05, 0x04) == 7
+    assert adcmeasure.first_differing_bit(0x24, 0x34) == 3
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_decision_shift_stops_at_first_differing_bit(first, second):
+    steady = np.zeros(8)
+    stepped = np.array([0.001, 0.002, 0.004, 0.003, 0.5, 0.5, 0.5, 0.5])
+    codes = [0b00010000, 0b00001000]
+    pairs = [(codes[0], steady), (codes[1], stepped)]
+    (code_a, res_a), (code_b, res_b) = pairs[first], pairs[second]
+    # the codes differ first at b4 (position 3), so b7 to b4 are compared and b3 on are not
+    assert adcmeasure.decision_shift(code_a, res_a, code_b, res_b) == pytest.approx(0.004)
+
+
+def test_decision_shift_equal_codes_takes_every_decision():
+    steady = np.zeros(8)
+    stepped = np.array([0.001, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -0.006])
+    assert adcmeasure.decision_shift(7, steady, 7, stepped) == pytest.approx(0.006)
+    with pytest.raises(ValueError):
+        adcmeasure.decision_shift(7, steady[:7], 7, stepped)

@@ -74,6 +74,42 @@ def test_garbled_run_file_fails(tmp_path):
     assert result.returncode != 0
 
 
+def top_record(folder, delay=4.5e-9, instants=None):
+    """SAMPLE falling at each frame's sampling instant, the pin moving to the next level delay after it."""
+    step = 1e-9
+    time = np.arange(0, 8200) * step
+    instants = instants if instants is not None else [281.6e-9 + 500e-9 * n for n in range(8)]
+    sample = np.zeros_like(time)
+    pin = np.full_like(time, 0.036)
+    for n, instant in enumerate(instants):
+        sample[(time > instant - 167e-9) & (time < instant)] = 1.8
+        if n + 1 < len(instants):
+            pin[time > instant + delay] = 1.8 * (0.02 + 0.96 * levels.ORDER[n + 1] / 7)
+    np.savetxt(folder / "levels_top.txt", np.column_stack([time, pin, sample]),
+               header="time v(vin) v(lsample)", comments="")
+    return time, pin, sample
+
+
+def test_pin_moves_within_each_frame(tmp_path):
+    time, pin, sample = top_record(tmp_path)
+    delays = levels.check_pin(time, pin, sample, 1.8)
+    assert len(delays) == 7
+    assert max(delays) == pytest.approx(4.5e-9, abs=1.1e-9)
+
+
+@pytest.mark.parametrize("delay", [-5e-9, 25e-9])
+def test_pin_outside_the_frame_fails(tmp_path, delay):
+    time, pin, sample = top_record(tmp_path, delay=delay)
+    with pytest.raises(ValueError):
+        levels.check_pin(time, pin, sample, 1.8)
+
+
+def test_missing_sampling_instant_fails(tmp_path):
+    time, pin, sample = top_record(tmp_path, instants=[281.6e-9 + 500e-9 * n for n in range(7)])
+    with pytest.raises(ValueError):
+        levels.check_pin(time, pin, sample, 1.8)
+
+
 def test_whole_record_known_codes(tmp_path):
     # eight DONE pulses carrying the ideal codes, one bit of level 4 flipped
     codes = dict(IDEAL)
@@ -91,6 +127,7 @@ def test_whole_record_known_codes(tmp_path):
     header = "time v(done) " + " ".join(levels.BITS)
     rows = np.column_stack([time, done] + list(bits))
     np.savetxt(tmp_path / "levels.txt", rows, header=header, comments="")
+    top_record(tmp_path)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "levels.py")], env=env,
                             capture_output=True, text=True, check=True)
@@ -98,3 +135,10 @@ def test_whole_record_known_codes(tmp_path):
     assert found["code_level4"] == str(145 ^ 0b100)
     assert found["code_level3"] == "110"
     assert float(found["err_lsb"]) == pytest.approx(abs(145.554 - (149 + 0.5)), abs=1e-3)
+
+    # the same codes with the pin moving before the sampling instants
+    top_record(tmp_path, delay=-5e-9)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "levels.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "err_lsb" not in result.stdout

@@ -25,6 +25,12 @@ old table
 .. begin crossings codes
 .. end crossings codes
 
+.. begin crossings ends codes
+.. end crossings ends codes
+
+.. begin crossings carry codes
+.. end crossings carry codes
+
 .. begin levels mismatch
 .. end levels mismatch
 
@@ -197,6 +203,98 @@ def test_crossing_codes(tmp_path):
     skew = lines.index("   * - skew")
     assert lines[skew + 1:skew + 9] == ["     - no value"] * 8
     assert "   * - fast" not in lines
+
+
+# rows with changed conditions
+
+SOURCE_ROWS = [
+    {"name": "ends_corners", "about": "Ends, every corner", "figure": "adc_ends.err_lsb", "max": 2.0,
+     "unit": "LSB", "corners": ["slow"]},
+    {"name": "ends_source_1ohm", "about": "Ends, 1 Ohm source", "figure": "adc_ends_source.err_lsb",
+     "max": 2.0, "unit": "LSB", "corners": ["slow"], "at": {"rsource": [1]}},
+    {"name": "ends_source_300ohm", "about": "Ends, 300 Ohm source", "figure": "adc_ends_source.err_lsb",
+     "max": 2.0, "unit": "LSB", "corners": ["slow"], "at": {"rsource": 300}},
+]
+
+
+def source_config():
+    config = record.load_config(CONFIG)
+    config["bench"] += [{"name": "adc_ends", "deck": "benches/adc_ends.sp"},
+                        {"name": "adc_ends_source", "deck": "benches/adc_ends.sp"}]
+    config["spec"] += SOURCE_ROWS
+    return config
+
+
+def test_row_conditions():
+    assert record.row_conditions({"name": "plain"}) == ()
+    assert record.row_conditions(SOURCE_ROWS[1]) == (("rsource", 1),)
+    assert record.row_conditions(SOURCE_ROWS[2]) == (("rsource", 300),)
+    assert record.row_conditions({"name": "two", "at": {"Rsource": 1, "cload": "1p"}}) == (
+        ("cload", "1p"), ("rsource", 1))
+    with pytest.raises(ValueError):
+        record.row_conditions({"name": "sweep", "at": {"rsource": [1, 300]}})
+
+
+def test_run_names():
+    assert record.run_where("slow", ()) == "slow"
+    assert record.run_where("slow", (("rsource", 1),)) == "slow rsource=1"
+    assert record.run_folder("slow rsource=1") == "slow_rsource_1"
+    assert record.run_folder("ff_hot vdd=1.62") == "ff_hot_vdd_1.62"
+    assert record.conditions_label((("rsource", 300),)) == "source 300 Ohm"
+    assert record.conditions_label((("cload", "1p"),)) == "cload = 1p"
+
+
+def test_crossing_results_with_conditions(tmp_path):
+    place_run(tmp_path, "adc_ends_source", "slow", "sweeps_values_source.csv", "sweeps_table_source.md")
+    config = source_config()
+    results = record.crossing_results(config, "sweeps/x.toml", tmp_path)
+    found = {(entry["row"], entry["corner"]): entry for entry in results}
+    stiff = found[("ends_source_1ohm", "slow")]
+    assert stiff["value"] == pytest.approx(2.75)
+    assert record.missed(stiff)
+    assert stiff["crossing"] == "ss, 1.62 V, -20 C, R and C high; source 1 Ohm"
+    assert stiff["command"] == "signoff sim sweeps/x.toml adc_ends_source --corner slow"
+    middle = found[("ends_source_300ohm", "slow")]
+    assert middle["value"] == pytest.approx(0.75)
+    assert record.measured(middle) and not record.missed(middle)
+    # the plain row belongs to another bench, whose run is missing here
+    assert found[("ends_corners", "slow")]["value"] is None
+
+
+def test_values_of_other_conditions_are_not_taken(tmp_path):
+    place_run(tmp_path, "adc_ends_source", "slow", "sweeps_values_source.csv", "sweeps_table_source.md")
+    values = tmp_path / "adc_ends_source" / "slow" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("slow rsource=1,", "slow rsource=10,"))
+    results = record.crossing_results(source_config(), "sweeps/x.toml", tmp_path)
+    stiff = next(entry for entry in results if entry["row"] == "ends_source_1ohm")
+    assert stiff["value"] is None
+    assert not record.measured(stiff)
+
+
+def test_input_code_table(tmp_path):
+    config = source_config()
+    for bench, folder in (("adc_ends", "slow"), ("adc_ends_source", "slow_rsource_300")):
+        run = tmp_path / bench / "slow" / "spec" / bench / folder
+        run.mkdir(parents=True)
+        shutil.copyfile(CASES / "sweeps_ends_post.log", run / "post.log")
+    inputs = [0.25, 255.75, 1.25, 254.75, 2.25, 253.75]
+    lines = record.input_code_table(config, tmp_path, ["adc_ends", "adc_ends_source"], inputs)
+    assert lines[4:10] == [f"     - {value}" for value in ("0.25", "1.25", "2.25", "253.75", "254.75", "255.75")]
+    plain = lines.index("   * - slow")
+    assert lines[plain + 1:plain + 7] == [f"     - {code}" for code in (0, 3, 2, 253, 254, 255)]
+    stiff = lines.index("   * - slow, source 1 Ohm")
+    assert lines[stiff + 1:stiff + 7] == ["     - no value"] * 6
+    middle = lines.index("   * - slow, source 300 Ohm")
+    assert lines[middle + 1] == "     - 0"
+
+
+def test_input_codes_reject():
+    figures = record.read_figures(CASES / "sweeps_ends_post.log")
+    assert record.input_codes(figures, ["code_1p25"]) == {"code_1p25": 3}
+    with pytest.raises(ValueError):
+        record.input_codes(figures, ["code_127p25"])
+    with pytest.raises(ValueError):
+        record.input_codes(figures, ["err_1p25"])
 
 
 # mismatch of the levels
