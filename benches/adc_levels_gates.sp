@@ -6,8 +6,9 @@ TROVA eight levels, logic as kit gates
 
 .param tclk=41.6667n
 .param tfirst=10.25n
-* c0 of the first frame starts at clock edge 4, two gated edges after EN rises at 100 ns
-.param tsample0={tfirst + 7*tclk}
+* clock edge k is at tfirst + k tclk. The first frame's c0 starts at edge 3, the first
+* edge after EN, and SAMPLE falls at c3 falling, edge 6.5
+.param tsample0={tfirst + 6.5*tclk}
 .param tframe={12*tclk}
 
 * supplies through their own 10 Ohm
