@@ -60,11 +60,6 @@ xbn1 n1src 0 0 vsw vsw lndn1 sky130_fd_sc_hd__buf_2
 xbn0 n0src 0 0 vsw vsw lndn0 sky130_fd_sc_hd__buf_2
 xlcmpclk 0 0 vsw vsw vhi_lcmpclk lcmpclk sky130_fd_sc_hd__conb_1
 
-* A held plate integrates a leakage of tenths of a uA beside the DAC's volt steps. At
-* the default reltol the droop of a level moved by up to 0.9 LSB with the runs before
-* it; at 1e-4 it is within 0.001 LSB of 1e-5
-.option reltol=1e-4
-
 * converter core, comparator held in reset; DATA and DONE stay clamped low
 xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
 + vsw lclk lrst_n lcmp lsample ltie lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 lpdn0
