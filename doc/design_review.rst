@@ -186,12 +186,12 @@ A review of the built design read its schematics, core, logic, model, benches an
      - The P array's cut to 123 units corrects the sampling PMOS's injection by code, not by input. At ff_hot a held-out run read the centres of codes 192, 224 and 254 one code high, and with a 1 Ohm source the bottom code centres one code high at tt and three codes high at ff_hot.
      - serious
      - Planned: cut the injection at its source, trim only the constant parasitic, and redo the trim once the arrays are drawn.
-     - Not covered yet.
+     - ``make crossings``: adc_carries at tt and ff_hot (codes either side of 127 and 251, row carry_codes, stretch), adc_levels_source and adc_ends_source with 1 Ohm and 300 Ohm sources at tt and ff_hot, and sw_hold_source with 1 Ohm. Not run yet.
    * - 27
      - With the pin moved toward VDD after the sampling instant, as a multiplexed monitor moves it, the LVT gate leaks into a held low TOP_P at ff_hot (3.9 to 18.8 mV over the conversion at code 0), and the centres of codes 0 and 1 read two codes high. sw_hold keeps the pin still and reports 0.003 LSB.
      - serious
-     - Planned: sw_hold and adc_levels move the pin 5 ns after the measured sampling instant, and the gate's off leakage is cut until the rows hold with a moving pin.
-     - Not covered yet.
+     - Planned: the gate's off leakage is cut until the rows hold with a moving pin. The benches now move the pin 5 ns after the sampling instant (c3 falling).
+     - sw_hold@ff_hot at 1.62 and 1.98 V with the pin stepped to the opposite rail (row hold_droop, open at 1.38 LSB). adc_levels with its steps 5 ns after the sampling instant at every corner. adc_ends@tt and ff_hot (rows ends_typical and ends_corners), and at the crossings. Starting figures in doc/failures.rst.
    * - 28
      - The model samples the ideal source plus a static error table, so it has no input bandwidth. The tracking time constants of the gate and source give a third harmonic near 3 LSB for the 0.95 MHz sine at ss_cold, about 33 dB SNDR, against the 48.1 dB that the model reports.
      - serious
@@ -201,4 +201,4 @@ A review of the built design read its schematics, core, logic, model, benches an
      - The never-switched P capacitor's bottom plate sits on VREF, so a VREF change between the sampling instant and a decision moves threshold T by d (256 - T)/256, one code for 7 mV at the bottom of the range.
      - moderate
      - Planned: that capacitor's bottom plate goes to VSS, and the datasheet states the VREF source that the benches assume.
-     - Not covered yet.
+     - vref_step@tt (row vref_step, open at 0.69 LSB): levels 0 and 7 with VREF 5 mV lower from 5 ns after the sampling instant, and the change of TOP_P - TOP_N at the decisions before the first bit that differs.

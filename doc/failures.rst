@@ -191,3 +191,51 @@ CI time with the comparator's sigma rows
 ----------------------------------------
 
 The 30 samples of cmp_trip_cm took about 18 core-minutes in CI, and with them the converter's sign-off took 28.8 minutes and the whole CI run 30 minutes (commit 5a031ee), against an aim of 30. The converter's long single runs set that time: adc_powerdown at ff_hot took 22.7 minutes and adc_power at ss_cold and ff_hot, which start only after the locked rows' runs, 12 minutes from minute 10, and both sign-offs together ran eleven or more processes on the eight cores for most of the run. Three changes took the time back. adc_power simulates one whole frame after the first instead of two (1.25 us instead of 1.73 us, 40.77 uA at tt either way on the earlier comparator). adc_powerdown leaves 0.36 us of power-down before EN first rises instead of 0.6 us, eight CLK edges after the 0.4 us of start-up (2.51 us instead of 2.76 us, the same 0.501 uA and 1.62 LSB at ff_hot). CI gives the converter's sign-off six cores and the comparator's two. In the CI run of commit 6381709 the converter's sign-off took 26 minutes, its longest run adc_powerdown at ff_hot 15.3 minutes, and the whole CI run 27 minutes.
+
+Sampling network with a moving input: starting point
+-----------------------------------------------------
+
+A monitor's input can move to another source as soon as the gate has let TOP_P go, so the converter benches now move the pin 5 ns after the sampling instant and keep it moving while the plates are held. SAMPLE falls at c3 falling, which is clock edge 6.5 of the benches (281.6 ns at tt in adc_levels). adc_levels placed its steps one edge later, 25 ns after that instant, and now places them 4.6 to 4.9 ns after it at tt (read from its waveform, and checked in every run by levels.py). Three benches were added or changed to show what the sampling network does then:
+
+- adc_ends converts inputs a quarter LSB inside codes 0, 1, 2, 253, 254 and 255, on the side away from the error each guards against. The pin steps 5 ns after each sampling instant to the rail opposite its input (0.98 VREF for the low inputs, 0.02 VREF for the high ones) and comes back when the next window opens. Low and high inputs alternate, so the top plate tracks each input from the other end of the range. One code off reads 1.25 LSB and two codes off 2.25 LSB.
+- sw_hold steps the pin of levels 0 and 3 to 0.98 VREF and of levels 4 and 7 to 0.02 VREF, 5 ns after the sampling instant, and measures the held difference TOP_P - TOP_N from the sampling instant to the last decision (c11 rising). The DAC needs about 10 ns to settle at ff_hot after its final state is applied, longer than the pin waits, so the held value is read from a twin run with a still pin at 30 ns and carried back to the sampling instant along the twin's own drift. The still-pin run is kept for the injection, and its droop is printed as droop_still_lsb.
+- vref_step converts levels 0 and 7 with VREF steady and with VREF's own source 5 mV lower from 5 ns after the sampling instant to the next window. A code is a whole number, so the bench also prints the largest change of TOP_P - TOP_N at the decisions up to the first bit that differs, where both conversions still hold the same DAC state.
+
+The figures below are the starting point, from ``signoff sim signoff/trova.toml BENCH --corner C -j 1`` on commit 29e868c (schematic, with the comparator extracted), at the corners given.
+
+=====================================  ==============================  ==============================  ==============================
+adc_levels, level k                    tt                              ss_cold                         ff_hot
+=====================================  ==============================  ==============================  ==============================
+codes of levels 0 to 7                 5 40 75 110 145 180 215 251     5 40 75 110 145 180 215 250     5 39 75 110 145 181 216 252
+worst error (err_lsb)                  0.62 LSB (level 7)              0.38 LSB (levels 0 and 7)       1.62 LSB (level 7)
+=====================================  ==============================  ==============================  ==============================
+
+Every code is the one recorded with the steps 25 ns after the sampling instant.
+
+=====================================  ==============================  ==============================  ==============================
+adc_ends, input (LSB)                  tt                              ss_cold                         ff_hot
+=====================================  ==============================  ==============================  ==============================
+0.25, 1.25, 2.25                       0, 1, 2                         0, 1, 2                         1, 1, 3
+253.75, 254.75, 255.75                 254, 255, 255                   253, 254, 255                   254, 255, 255
+worst error (err_lsb)                  0.75 LSB                        0.25 LSB                        1.25 LSB
+=====================================  ==============================  ==============================  ==============================
+
+At ff_hot the gate leaks from the pin at 0.98 VREF into the held low plate, and codes 0 and 2 read one high. At the top of the range codes 253 and 254 read one high at tt and ff_hot, as level 7 does, which is the P array's cut correcting the injection by code (review finding 17). Both rows hold (ends_typical at most 1 LSB at tt, ends_corners at most 2 LSB at tt and ff_hot). The lowest common mode at a decision in these runs was 4.8, 4.0 and 10.5 mV at tt, ss_cold and ff_hot, below the 15 mV of cmp_cm's lowest trip-point row.
+
+===========  ======================================  ======================================  ======================================
+sw_hold      ff_hot, 1.62 V                          ff_hot, 1.98 V                          tt
+===========  ======================================  ======================================  ======================================
+level 0      droop +1.377, still +0.003, inj +0.000  droop +1.135, still +0.003, inj -0.085  droop +0.003, still -0.000, inj -0.037
+level 3      droop +1.073, still -0.001, inj +0.364  droop +0.840, still -0.001, inj +0.376  droop +0.000, still +0.000, inj +0.163
+level 4      droop -0.018, still -0.001, inj +0.759  droop -0.014, still -0.001, inj +0.841  droop +0.001, still +0.000, inj +0.368
+level 7      droop -0.017, still +0.696, inj +2.262  droop -0.016, still +0.532, inj +2.464  droop +0.002, still +0.001, inj +1.712
+worst        droop_lsb 1.377                         droop_lsb 1.135                         droop_lsb 0.003, inj_lsb 1.712
+===========  ======================================  ======================================  ======================================
+
+Figures are in LSB: droop with the pin stepped to the opposite rail, droop with the pin still, and injection. The ff_hot runs were ``--at vdd=1.62,1.98``, and the tt run ``--at vdd=1.8`` on commit 2058f3b, whose sw_hold deck is that of 29e868c. With the pin stepped toward VDD the off LVT gate charges a held low TOP_P by 1.1 to 1.4 LSB at ff_hot, while a pin stepped toward ground leaves a held high TOP_P within 0.02 LSB. With the pin still, level 7 drifts up by 0.53 to 0.70 LSB through the sampling PMOS, as recorded before. Row hold_droop now reads the stepped pin and stays open at 1.38 LSB (level 0, 1.62 V).
+
+The source runs of the crossings (1 Ohm and 300 Ohm in adc_levels and adc_ends, 1 Ohm in sw_hold) and adc_carries, with inputs either side of the centres of codes 127 and 251, are recorded by ``make crossings`` in doc/crossings.rst. Only sw_hold with a 1 Ohm source at tt was run here (``signoff sim sweeps/crossings.toml sw_hold_source --corner tt`` on commit 2058f3b): injection +0.99, +0.40, +0.58 and +1.26 LSB at levels 0, 3, 4 and 7, against -0.04, +0.16, +0.37 and +1.71 LSB from 1 kOhm, because the NMOS dummy is sized for the charge split with 1 kOhm. The droop stays within 0.003 LSB.
+
+vref_step at tt read level 0 as 5 with VREF steady and 4 with VREF 5 mV lower, with a change of 0.69 LSB in TOP_P - TOP_N at the decisions up to the first bit that differs, and level 7 as 251 both times with a change of 0.35 LSB, at b7, where T = 128. That is the 0.7 LSB that d (256 - T)/256 gives at level 0 for a never-switched P capacitor on VREF, so row vref_step (at most 0.5 LSB) stays open until that capacitor's bottom plate moves to VSS, where the same step should give d (T - 128)/256, about 0.34 LSB at the last decisions of levels 0 and 7 and nothing at b7.
+
+The converter benches' figures do not depend on the simulator's tolerance. Rerun at reltol = 1e-4 (a copy of each deck, not kept), adc_ends at ff_hot gave the same codes with every decision's TOP_P - TOP_N within 0.002 LSB, vref_step gave the same 0.689 LSB, and sw_hold at ff_hot gave the same droop within 0.0001 LSB. Those two converter runs also printed ngspice's time-reversal error from the Icarus link, so the converter benches stay at the default tolerance.
