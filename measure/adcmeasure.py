@@ -208,8 +208,9 @@ def pin_step_delays(time, pin, sample, supply, settle=1e-9):
 
     The sampled value is the pin's 1 ns before the instant, and the pin has left
     it once it is 5 % of the supply away. Moves within settle of the instant are
-    ignored, because the gate's channel charge kicks the pin there. A frame whose
-    pin stays until the next instant or the end of the record gives None.
+    ignored, because the gate's channel charge kicks the pin there. Returns the
+    instants and the delays in seconds; a frame whose pin stays until the next
+    instant or the end of the record has None.
     """
     time = np.asarray(time, dtype=float)
     pin = np.asarray(pin, dtype=float)
