@@ -234,7 +234,11 @@ worst        droop_lsb 1.377                         droop_lsb 1.135            
 
 Figures are in LSB: droop with the pin stepped to the opposite rail, droop with the pin still, and injection. The ff_hot runs were ``--at vdd=1.62,1.98``, and the tt run ``--at vdd=1.8`` on commit 2058f3b, whose sw_hold deck is that of 29e868c. With the pin stepped toward VDD the off LVT gate charges a held low TOP_P by 1.1 to 1.4 LSB at ff_hot, while a pin stepped toward ground leaves a held high TOP_P within 0.02 LSB. With the pin still, level 7 drifts up by 0.53 to 0.70 LSB through the sampling PMOS, as recorded before. Row hold_droop now reads the stepped pin and stays open at 1.38 LSB (level 0, 1.62 V).
 
-The source runs of the crossings (1 Ohm and 300 Ohm in adc_levels and adc_ends, 1 Ohm in sw_hold) and adc_carries, with inputs either side of the centres of codes 127 and 251, are recorded by ``make crossings`` in doc/crossings.rst. Only sw_hold with a 1 Ohm source at tt was run here (``signoff sim sweeps/crossings.toml sw_hold_source --corner tt`` on commit 2058f3b): injection +0.99, +0.40, +0.58 and +1.26 LSB at levels 0, 3, 4 and 7, against -0.04, +0.16, +0.37 and +1.71 LSB from 1 kOhm, because the NMOS dummy is sized for the charge split with 1 kOhm. The droop stays within 0.003 LSB.
+The source runs of the crossings (1 Ohm and 300 Ohm in adc_levels and adc_ends, 1 Ohm in sw_hold) and adc_carries, with inputs either side of the centres of codes 127 and 251, are recorded by ``make crossings`` in doc/crossings.rst. Three of them were run here on their own (``signoff sim sweeps/crossings.toml BENCH --corner C``, with the decks and post scripts of commit 29e868c):
+
+- sw_hold_source at tt (1 Ohm): injection +0.99, +0.40, +0.58 and +1.26 LSB at levels 0, 3, 4 and 7, against -0.04, +0.16, +0.37 and +1.71 LSB from 1 kOhm, because the NMOS dummy is sized for the charge split with 1 kOhm. The droop stays within 0.003 LSB.
+- adc_levels_source at ff_hot: codes 7 40 75 110 146 181 216 251 from 1 Ohm (2.38 LSB at level 0, over the 2 LSB line) and 6 40 75 110 145 181 216 251 from 300 Ohm (1.38 LSB).
+- adc_carries at tt read 127, 127, 251 and 252 for 127.25, 127.75, 251.25 and 251.75 LSB, and at ff_hot 127, 128, 252 and 252. Code 127 ends early at ff_hot and code 251 ends early at both corners, the narrowing that the P array's cut gives by code (review finding 17).
 
 vref_step at tt read level 0 as 5 with VREF steady and 4 with VREF 5 mV lower, with a change of 0.69 LSB in TOP_P - TOP_N at the decisions up to the first bit that differs, and level 7 as 251 both times with a change of 0.35 LSB, at b7, where T = 128. That is the 0.7 LSB that d (256 - T)/256 gives at level 0 for a never-switched P capacitor on VREF, so row vref_step (at most 0.5 LSB) stays open until that capacitor's bottom plate moves to VSS, where the same step should give d (T - 128)/256, about 0.34 LSB at the last decisions of levels 0 and 7 and nothing at b7.
 
