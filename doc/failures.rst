@@ -210,7 +210,7 @@ codes of levels 0 to 7                 5 40 75 110 145 180 215 251     5 40 75 1
 worst error (err_lsb)                  0.62 LSB (level 7)              0.38 LSB (levels 0 and 7)       1.62 LSB (level 7)
 =====================================  ==============================  ==============================  ==============================
 
-Every code is the one recorded with the steps 25 ns after the sampling instant.
+Every code is the one recorded with the steps 25 ns after the sampling instant. adc_levels_gates, the same levels with the logic as kit gates, places its steps in the same way (deck of commit 1a103c7). At ff_hot it read 5 39 75 110 145 181 216 252 (1.62 LSB), with SAMPLE falling at 282.0 ns and the pin moving 4.2 to 4.5 ns later (``signoff sim signoff/trova.toml adc_levels_gates --corner ff_hot``, 39 minutes on the shared machine against its 45-minute time-out).
 
 =====================================  ==============================  ==============================  ==============================
 adc_ends, input (LSB)                  tt                              ss_cold                         ff_hot
