@@ -71,8 +71,9 @@ save v(xcore.topp) v(xcore.topn) v(vdd)
 let worst_inj = 0
 let worst_still = 0
 let worst_droop = 0
-* made here, before any analysis, so that a later run can read it
-let held = 0
+* made here, before any analysis, so that a later run can read them
+let still_end = 0
+let still_drift = 0
 * level, the pin's opposite rail, then P and N pull-downs of its ideal code (5, 110, 145, 250)
 foreach level 0 3 4 7
   if $level = 0
@@ -160,6 +161,7 @@ foreach level 0 3 4 7
   let vdiff = v(xcore.topp) - v(xcore.topn)
   meas tran vd_start find vdiff at=238n
   meas tran vd_end find vdiff at=496n
+  meas tran vd_last find vdiff at=479.3n
   meas tran vref_mean avg v(vdd) from=100n to=140n
   let lsb = vref_mean/256
   let inj = ((vp_held - vp_before) - (vn_held - vn_before))/lsb
@@ -172,23 +174,16 @@ foreach level 0 3 4 7
   if abs(still) > worst_still
     let worst_still = abs(still)
   end
+  let still_end = vd_last
+  let still_drift = (vd_end - vd_start)*272.3/258
 
-  * Moving pin, against a still twin. Both take the final DAC state 1.5 ns after the
-  * sampling instant, once the gate is off, so that the plates sit where the last
-  * decisions find them. The DAC needs about 10 ns to settle, longer than the pin
-  * waits (5 ns), so the held difference is read from the twin at 30 ns and carried
-  * back to the sampling instant along the twin's own drift
+  * Moving pin. The DAC takes its final state 1.5 ns after the sampling instant, once
+  * the gate is off, so that the plates sit where the last decisions find them, and the
+  * pin steps 5 ns after that instant. At the last decision (c11 rising) the still run
+  * holds the same charge and DAC state, having drifted for 270.8 ns since its own DAC
+  * edge (before it TOP_P sits at the pin and leaks nothing). Its value there, less its
+  * drift over 272.3 ns, is the held difference at the sampling instant
   alterparam tswitch=168.3n
-  alterparam tmove=1u
-  reset
-  tran 0.1n 520n
-  let vdiff = v(xcore.topp) - v(xcore.topn)
-  meas tran vs_start find vdiff at=196.8n
-  meas tran vs_end find vdiff at=479.3n
-  let held = vs_start - (vs_end - vs_start)*30/282.5
-
-  * moving pin: the pin steps 5 ns after the sampling instant, the difference is
-  * read at the last decision (c11 rising)
   alterparam tmove=171.8n
   reset
   tran 0.1n 520n
@@ -196,7 +191,7 @@ foreach level 0 3 4 7
   meas tran vm_end find vdiff at=479.3n
   meas tran vref_mean avg v(vdd) from=100n to=140n
   let lsb = vref_mean/256
-  let droop = (vm_end - held)/lsb
+  let droop = (vm_end - still_end + still_drift)/lsb
   echo "droop_level$level = $&droop"
   if abs(droop) > worst_droop
     let worst_droop = abs(droop)

@@ -6,11 +6,11 @@ S {}
 E {}
 T {P-side binary MIM array, one unit = cap_mim_m3_1 4.3 x 4.3 um (39.8 fF at nominal cap)} 0 -260 0 0 0.4 0.4 {}
 T {Units are repeated instances, so each keeps its own mismatch draw} 0 -230 0 0 0.3 0.3 {}
-T {Its 128-unit capacitor never switches and its bottom plate sits on VSS. It is cut to 125 u, so that TOP_P carries 256 u with the constant parasitic of the sampling gate and the comparator input} 0 -205 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C7[124:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+T {Its 128-unit capacitor never switches and its bottom plate sits on VSS. It is cut to 127 u, so that TOP_P carries 256 u with the constant parasitic of the sampling gate and the comparator input} 0 -205 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C7[126:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l70 lab=TOP}
 C {lab_pin.sym} 0 30 0 0 {name=l71 lab=B[7]}
-T {125 u} -20 50 0 0 0.3 0.3 {}
+T {127 u} -20 50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=C6[63:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l60 lab=TOP}
 C {lab_pin.sym} 120 30 0 0 {name=l61 lab=B[6]}

@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {Sampling switch, VIN (A) to TOP_P (B). Even finger counts keep the drains, on TOP_P, inside} 0 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN W=28 L=0.25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=B}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=S}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {LVT, because a standard pair leaves 20 to 145 kOhm at mid-supply at ss_cold. Wide, since it still conducts a little near 1 V at ss_cold, where the PMOS is weakest} 60 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP W=32 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT, because a standard pair leaves 20 to 145 kOhm at mid-supply at ss_cold. L = 0.25 leaks a tenth of L = 0.15 in hold at ff_hot for the same conductance per um2. Narrow, since the dummy's error with a stiff source grows with W L} 60 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP W=21 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=A}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=SB}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=B}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VDD}
-T {W/L of 53 for tracking near 1 V at ss_cold. L = 0.6 against the off leakage near VDD at ff_hot, which falls steeply with length} 60 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MND W=45 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L of 42 carries the gate near 0.95 V at ss_cold, where the NMOS is nearly off. L = 0.5 gives the least injection plus hold leakage at that conductance, and two fingers leak less than four} 60 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MND W=7 L=0.25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=B}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=SB}
 C {lab_pin.sym} 620 30 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 620 0 0 0 {name=l14 lab=VSS}
-T {NMOS dummy on TOP_P, clocked in antiphase, takes back the NMOS channel charge (0.75 of the NMOS, since the 1 kOhm source takes less than half). A PMOS dummy would bend the transfer curve, because its channel comes and goes between 0.4 and 1.1 V, so the PMOS charge near VDD is taken up by the P array trim} 660 90 0 0 0.3 0.3 {}
+T {NMOS dummy on TOP_P, clocked in antiphase, takes back part of the NMOS channel charge. At 7 um it centres the error band between the NMOS charge at the bottom and the PMOS charge at the top, and its channel, on in hold, keeps TOP_P's fixed part within its window over the corners. A PMOS dummy would bend the transfer curve, because its channel comes and goes between 0.4 and 1.1 V} 660 90 0 0 0.3 0.3 {}
 C {capa.sym} 300 100 0 0 {name=CWA m=1 value=5f}
 C {lab_pin.sym} 300 70 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 300 130 0 0 {name=l10 lab=VSS}
