@@ -115,85 +115,85 @@ Each row is one figure at one crossing. The run column gives the command that re
      - sw_hold
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - hold_droop (at most 0.1 LSB)
-     - 0.003658 LSB, met
+     - 0.004034 LSB, met
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - sampling_injection (at most 0.1 LSB)
-     - 1.093 LSB, missed (stretch)
+     - 0.6867 LSB, missed (stretch)
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - hold_droop (at most 0.1 LSB)
-     - 0.6958 LSB, missed
+     - 1.881 LSB, missed
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - sampling_injection (at most 0.1 LSB)
-     - 2.262 LSB, missed (stretch)
+     - 1.054 LSB, missed (stretch)
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - hold_droop (at most 0.1 LSB)
-     - 0.3943 LSB, missed
+     - 1.116 LSB, missed
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - sampling_injection (at most 0.1 LSB)
-     - 1.825 LSB, missed (stretch)
+     - 0.8517 LSB, missed (stretch)
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - hold_droop (at most 0.1 LSB)
-     - 0.0001667 LSB, met
+     - 0.0004573 LSB, met
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - sw_hold
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - sampling_injection (at most 0.1 LSB)
-     - 1.519 LSB, missed (stretch)
+     - 0.8805 LSB, missed (stretch)
      - ``signoff sim sweeps/crossings.toml sw_hold --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - tracking
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - tracking (at most 0.25 LSB)
-     - 0.1551 LSB, met
+     - 0.1941 LSB, met
      - ``signoff sim sweeps/crossings.toml tracking --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - tracking
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - tracking (at most 0.25 LSB)
-     - 0.0009478 LSB, met
+     - 0.00158 LSB, met
      - ``signoff sim sweeps/crossings.toml tracking --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - tracking
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - tracking (at most 0.25 LSB)
-     - 0.01021 LSB, met
+     - 0.01086 LSB, met
      - ``signoff sim sweeps/crossings.toml tracking --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - sampling gate and tie
      - tracking
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - tracking (at most 0.25 LSB)
-     - 0.01883 LSB, met
+     - 0.02473 LSB, met
      - ``signoff sim sweeps/crossings.toml tracking --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - top_plate_n (at least 0.7, at most 1.3 u)
-     - 0.9346 u, met
+     - 0.9344 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - top_plate_p (at least 0.7, at most 1.3 u)
-     - -1.232 u, missed
+     - 0.7459 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
@@ -205,31 +205,31 @@ Each row is one figure at one crossing. The run column gives the command that re
      - top_cap
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - top_plate_p (at least 0.7, at most 1.3 u)
-     - -0.155 u, missed
+     - 1.274 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - top_plate_n (at least 0.7, at most 1.3 u)
-     - 0.8929 u, met
+     - 0.8931 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - top_plate_p (at least 0.7, at most 1.3 u)
-     - -1.48 u, missed
+     - 0.6461 u, missed
      - ``signoff sim sweeps/crossings.toml top_cap --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - top_plate_n (at least 0.7, at most 1.3 u)
-     - 1.276 u, met
+     - 1.275 u, met
      - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - arrays
      - top_cap
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - top_plate_p (at least 0.7, at most 1.3 u)
-     - 0.1404 u, missed
+     - 1.382 u, missed
      - ``signoff sim sweeps/crossings.toml top_cap --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - comparator and latch
      - cmp_cm
@@ -487,13 +487,13 @@ Each row is one figure at one crossing. The run column gives the command that re
      - vsw_droop
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - header_droop (at most 30 mV)
-     - 9.34 mV, met
+     - 9.343 mV, met
      - ``signoff sim sweeps/crossings.toml vsw_droop --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - header and logic
      - vsw_droop
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - header_droop (at most 30 mV)
-     - 13.92 mV, met
+     - 13.95 mV, met
      - ``signoff sim sweeps/crossings.toml vsw_droop --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - header and logic
      - vsw_droop
@@ -505,59 +505,191 @@ Each row is one figure at one crossing. The run column gives the command that re
      - vsw_droop
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - header_droop (at most 30 mV)
-     - 9.342 mV, met
+     - 9.343 mV, met
      - ``signoff sim sweeps/crossings.toml vsw_droop --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - whole converter
      - adc_levels
      - ss_cold (ss, 1.62 V, -20 C, R and C high)
      - levels_corners (at most 2 LSB)
-     - 0.38 LSB, met
+     - 0.729 LSB, met
      - ``signoff sim sweeps/crossings.toml adc_levels --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
    * - whole converter
      - adc_levels
      - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
      - levels_corners (at most 2 LSB)
-     - 1.62 LSB, met
+     - 0.837 LSB, met
      - ``signoff sim sweeps/crossings.toml adc_levels --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
    * - whole converter
      - adc_levels
      - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
      - levels_corners (at most 2 LSB)
-     - 0.729 LSB, met
+     - 0.837 LSB, met
      - ``signoff sim sweeps/crossings.toml adc_levels --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
    * - whole converter
      - adc_levels
      - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
      - levels_corners (at most 2 LSB)
-     - 0.62 LSB, met
+     - 0.837 LSB, met
      - ``signoff sim sweeps/crossings.toml adc_levels --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
    * - whole converter
      - adc_levels
      - sf (sf, 1.8 V, 27 C, R and C typical)
      - levels_corners (at most 2 LSB)
-     - 0.62 LSB, met
+     - 0.837 LSB, met
      - ``signoff sim sweeps/crossings.toml adc_levels --corner sf`` (extracted trova_comparator, schematic elsewhere)
    * - whole converter
      - adc_levels
      - fs (fs, 1.8 V, 27 C, R and C typical)
      - levels_corners (at most 2 LSB)
-     - 0.729 LSB, met
+     - 0.837 LSB, met
      - ``signoff sim sweeps/crossings.toml adc_levels --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends
+     - ss_cold (ss, 1.62 V, -20 C, R and C high)
+     - ends_corners (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends --corner ss_cold`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low)
+     - ends_corners (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends
+     - ff_hot_rc_high (ff, 1.98 V, 110 C, R and C high)
+     - ends_corners (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends --corner ff_hot_rc_high`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends
+     - ss_cold_rc_low (ss, 1.62 V, -20 C, R and C low)
+     - ends_corners (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends --corner ss_cold_rc_low`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends
+     - sf (sf, 1.8 V, 27 C, R and C typical)
+     - ends_corners (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends --corner sf`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends
+     - fs (fs, 1.8 V, 27 C, R and C typical)
+     - ends_corners (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends --corner fs`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels_source
+     - tt (tt, 1.8 V, 27 C, R and C typical; source 1 Ohm)
+     - levels_source_1ohm (at most 2 LSB)
+     - 0.729 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels_source --corner tt`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels_source
+     - tt (tt, 1.8 V, 27 C, R and C typical; source 300 Ohm)
+     - levels_source_300ohm (at most 2 LSB)
+     - 0.837 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels_source --corner tt`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels_source
+     - ff_hot (ff, 1.98 V, 110 C, R and C low; source 1 Ohm)
+     - levels_source_1ohm (at most 2 LSB)
+     - 0.837 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels_source --corner ff_hot`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_levels_source
+     - ff_hot (ff, 1.98 V, 110 C, R and C low; source 300 Ohm)
+     - levels_source_300ohm (at most 2 LSB)
+     - 0.837 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_levels_source --corner ff_hot`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends_source
+     - tt (tt, 1.8 V, 27 C, R and C typical; source 1 Ohm)
+     - ends_source_1ohm (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends_source --corner tt`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends_source
+     - tt (tt, 1.8 V, 27 C, R and C typical; source 300 Ohm)
+     - ends_source_300ohm (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends_source --corner tt`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends_source
+     - ff_hot (ff, 1.98 V, 110 C, R and C low; source 1 Ohm)
+     - ends_source_1ohm (at most 2 LSB)
+     - 1.25 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends_source --corner ff_hot`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_ends_source
+     - ff_hot (ff, 1.98 V, 110 C, R and C low; source 300 Ohm)
+     - ends_source_300ohm (at most 2 LSB)
+     - 0.75 LSB, met
+     - ``signoff sim sweeps/crossings.toml adc_ends_source --corner ff_hot`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_carries
+     - tt (tt, 1.8 V, 27 C, R and C typical)
+     - carry_codes (at most 0.5 LSB)
+     - 0.75 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml adc_carries --corner tt`` (extracted trova_comparator, schematic elsewhere)
+   * - whole converter
+     - adc_carries
+     - ff_hot (ff, 1.98 V, 110 C, R and C low)
+     - carry_codes (at most 0.5 LSB)
+     - 1.25 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml adc_carries --corner ff_hot`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold_source
+     - tt (tt, 1.8 V, 27 C, R and C typical; source 1 Ohm)
+     - hold_droop_source_1ohm (at most 0.1 LSB)
+     - 0.00119 LSB, met
+     - ``signoff sim sweeps/crossings.toml sw_hold_source --corner tt`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold_source
+     - tt (tt, 1.8 V, 27 C, R and C typical; source 1 Ohm)
+     - sampling_injection_source_1ohm (at most 0.1 LSB)
+     - 0.5218 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml sw_hold_source --corner tt`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold_source
+     - ff_hot (ff, 1.98 V, 110 C, R and C low; source 1 Ohm)
+     - hold_droop_source_1ohm (at most 0.1 LSB)
+     - 1.525 LSB, missed
+     - ``signoff sim sweeps/crossings.toml sw_hold_source --corner ff_hot`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold_source
+     - ff_hot (ff, 1.98 V, 110 C, R and C low; source 1 Ohm)
+     - sampling_injection_source_1ohm (at most 0.1 LSB)
+     - 0.7714 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml sw_hold_source --corner ff_hot`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold_source
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low; source 1 Ohm)
+     - hold_droop_source_1ohm (at most 0.1 LSB)
+     - 1.892 LSB, missed
+     - ``signoff sim sweeps/crossings.toml sw_hold_source --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
+   * - sampling gate and tie
+     - sw_hold_source
+     - ff_hot_1v62 (ff, 1.62 V, 110 C, R and C low; source 1 Ohm)
+     - sampling_injection_source_1ohm (at most 0.1 LSB)
+     - 0.7362 LSB, missed (stretch)
+     - ``signoff sim sweeps/crossings.toml sw_hold_source --corner ff_hot_1v62`` (extracted trova_comparator, schematic elsewhere)
 
 .. end crossings
 
 .. begin crossings summary
 
-Of 38 judged figures at the crossings, 32 met their limits, 6 missed them and 0 gave no value. Of 34 figures recorded against a limit stated at the typical corner (stretch rows), 4 lay outside it and 0 gave no value.
+Of 55 judged figures at the crossings, 49 met their limits, 6 missed them and 0 gave no value. Of 39 figures recorded against a limit stated at the typical corner (stretch rows), 9 lay outside it and 0 gave no value.
 
 Missed at the crossings:
 
-- hold_droop at ff_hot_1v62: 0.6958 LSB (at most 0.1 LSB)
-- hold_droop at ff_hot_rc_high: 0.3943 LSB (at most 0.1 LSB)
-- top_plate_p at ss_cold: -1.232 u (at least 0.7, at most 1.3 u)
-- top_plate_p at ff_hot_1v62: -0.155 u (at least 0.7, at most 1.3 u)
-- top_plate_p at ff_hot_rc_high: -1.48 u (at least 0.7, at most 1.3 u)
-- top_plate_p at ss_cold_rc_low: 0.1404 u (at least 0.7, at most 1.3 u)
+- hold_droop at ff_hot_1v62: 1.881 LSB (at most 0.1 LSB)
+- hold_droop at ff_hot_rc_high: 1.116 LSB (at most 0.1 LSB)
+- top_plate_p at ff_hot_rc_high: 0.6461 u (at least 0.7, at most 1.3 u)
+- top_plate_p at ss_cold_rc_low: 1.382 u (at least 0.7, at most 1.3 u)
+- hold_droop_source_1ohm at ff_hot: 1.525 LSB (at most 0.1 LSB)
+- hold_droop_source_1ohm at ff_hot_1v62: 1.892 LSB (at most 0.1 LSB)
 
 .. end crossings summary
 
@@ -587,27 +719,27 @@ The codes of the eight levels at each crossing of adc_levels and adc_levels_sour
      - 215.77
      - 250.88
    * - ss_cold
-     - 5
-     - 40
+     - 4
+     - 39
      - 75
      - 110
      - 145
      - 180
      - 215
-     - 250
+     - 251
    * - ff_hot_1v62
      - 5
-     - 40
-     - 75
+     - 39
+     - 74
      - 110
      - 145
-     - 181
+     - 180
      - 216
-     - 252
+     - 251
    * - ff_hot_rc_high
      - 5
-     - 40
-     - 75
+     - 39
+     - 74
      - 110
      - 145
      - 180
@@ -615,26 +747,62 @@ The codes of the eight levels at each crossing of adc_levels and adc_levels_sour
      - 251
    * - ss_cold_rc_low
      - 4
-     - 40
-     - 75
+     - 39
+     - 74
      - 110
      - 145
      - 180
      - 215
      - 251
    * - sf
-     - 5
-     - 40
-     - 75
+     - 4
+     - 39
+     - 74
      - 110
      - 145
      - 180
      - 215
      - 251
    * - fs
-     - 5
-     - 40
+     - 4
+     - 39
+     - 74
+     - 110
+     - 145
+     - 180
+     - 216
+     - 251
+   * - tt, source 1 Ohm
+     - 4
+     - 39
      - 75
+     - 110
+     - 145
+     - 180
+     - 216
+     - 251
+   * - tt, source 300 Ohm
+     - 4
+     - 39
+     - 74
+     - 110
+     - 145
+     - 180
+     - 216
+     - 251
+   * - ff_hot, source 1 Ohm
+     - 5
+     - 39
+     - 74
+     - 110
+     - 145
+     - 180
+     - 216
+     - 251
+   * - ff_hot, source 300 Ohm
+     - 5
+     - 39
+     - 74
      - 110
      - 145
      - 180
@@ -646,17 +814,121 @@ The codes of the eight levels at each crossing of adc_levels and adc_levels_sour
 The inputs near the ends of the range read these codes in adc_ends and adc_ends_source. Each input is a quarter LSB inside its code on the side away from the error it guards against, so a code one off gives 1.25 LSB and two off 2.25 LSB.
 
 .. begin crossings ends codes
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN / LSB
+     - 0.25
+     - 1.25
+     - 2.25
+     - 253.75
+     - 254.75
+     - 255.75
+   * - ss_cold
+     - 0
+     - 0
+     - 1
+     - 254
+     - 255
+     - 255
+   * - ff_hot_1v62
+     - 0
+     - 1
+     - 2
+     - 254
+     - 255
+     - 255
+   * - ff_hot_rc_high
+     - 0
+     - 1
+     - 2
+     - 254
+     - 255
+     - 255
+   * - ss_cold_rc_low
+     - 0
+     - 0
+     - 1
+     - 254
+     - 255
+     - 255
+   * - sf
+     - 0
+     - 0
+     - 1
+     - 254
+     - 255
+     - 255
+   * - fs
+     - 0
+     - 0
+     - 1
+     - 254
+     - 255
+     - 255
+   * - tt, source 1 Ohm
+     - 0
+     - 0
+     - 1
+     - 254
+     - 255
+     - 255
+   * - tt, source 300 Ohm
+     - 0
+     - 0
+     - 1
+     - 254
+     - 255
+     - 255
+   * - ff_hot, source 1 Ohm
+     - 1
+     - 1
+     - 3
+     - 254
+     - 255
+     - 255
+   * - ff_hot, source 300 Ohm
+     - 0
+     - 1
+     - 2
+     - 254
+     - 255
+     - 255
+
 .. end crossings ends codes
 
 The inputs either side of the centres of codes 127 and 251 read these codes in adc_carries. An input reads the code it lies in unless the nearer edge of that code has moved more than a quarter LSB toward its centre, so 127.75 reading 128, for example, means that code 127 ends early.
 
 .. begin crossings carry codes
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN / LSB
+     - 127.25
+     - 127.75
+     - 251.25
+     - 251.75
+   * - tt
+     - 126
+     - 127
+     - 251
+     - 252
+   * - ff_hot
+     - 127
+     - 127
+     - 252
+     - 252
+
 .. end crossings carry codes
 
-The crossings found one block that needed mending. The logic supply's droop was held at ss_cold only, where the header is weakest, but vsw_droop gave 52.1 mV at ff_hot (1.98 V, 110 C), where the logic's edges are sharpest, against the 30 mV design limit. The header was widened from 60 to 200 um and the decoupling doubled to 64 decap_12 (doc/failures.rst), and row header_droop of ``signoff/trova.toml`` now holds at ff_hot as well as ss_cold. The other misses above are on rows that stay open in ``signoff/pending``: the hold droop of the sampling PMOS, and the P side's capacitance, which is short of 256 units on purpose to take up the gate's injection.
+The crossings found one block that needed mending. The logic supply's droop was held at ss_cold only, where the header is weakest, but vsw_droop gave 52.1 mV at ff_hot (1.98 V, 110 C), where the logic's edges are sharpest, against the 30 mV design limit. The header was widened from 60 to 200 um and the decoupling doubled to 64 decap_12 (doc/failures.rst), and row header_droop of ``signoff/trova.toml`` now holds at ff_hot as well as ss_cold. The other misses above are of two kinds. The hold droop with the pin stepped to the opposite rail (rows hold_droop and hold_droop_source_1ohm) is out of reach for a plain gate with its tracking held, and stays open in ``signoff/pending`` with its attempts (doc/failures.rst). TOP_P's fixed part leaves its 0.7 to 1.3 u window where the passives and the transistors part (0.65 u at ff_hot_rc_high, 1.38 u at ss_cold_rc_low), because the MIM unit moves with the passives' corner while the gate's and the comparator's capacitance on TOP_P moves with the transistors'. The never-switched capacitor is trimmed for the sign-off corners, where it holds 0.75 to 1.24 u. These crossings are listed here and not mended, since the trim is redone from the extracted arrays once they are drawn. Every levels and ends row holds at every crossing and with 1 Ohm and 300 Ohm sources.
 
 Mismatch of the whole converter
 -------------------------------
+
+The table below is from ``make mismatch`` on the build of commit 5447949, with the sampling gate and P array that came before the present ones (NMOS 60/0.15 um, PMOS 32/0.6 um, the never-switched capacitor cut to 123 units on VREF). It has not been rerun on the present gate.
 
 adc_levels runs at tt with ten mismatch samples (seeds 1 to 10, device mismatch only, no process variation). The row ``levels_mismatch`` in ``sweeps/mismatch.toml`` is a stretch row against the typical row's 1 LSB, so it records the yield and gates nothing. The error of a level is the distance of its input from the centre of its code, and the spread is the largest minus the smallest code over the samples.
 

@@ -166,7 +166,7 @@ The third piece of work built the behavioural model, the logic's testbench and r
 The specification built
 -----------------------
 
-A review of the built design read its schematics, core, logic, model, benches and records, and the waveforms of a CI run, and reran the converter with inputs that the project's benches do not use at all three corners. Every binding row holds at nominal matching, so these findings concern yield, a user's conditions and the honesty of a figure. Findings 25 and 28 are covered so far.
+A review of the built design read its schematics, core, logic, model, benches and records, and the waveforms of a CI run, and reran the converter with inputs that the project's benches do not use at all three corners. Every binding row holds at nominal matching, so these findings concern yield, a user's conditions and the honesty of a figure. Each is now covered by the run it names.
 
 .. list-table::
    :header-rows: 1
@@ -185,13 +185,13 @@ A review of the built design read its schematics, core, logic, model, benches an
    * - 26
      - The P array's cut to 123 units corrects the sampling PMOS's injection by code, not by input. At ff_hot a held-out run read the centres of codes 192, 224 and 254 one code high, and with a 1 Ohm source the bottom code centres one code high at tt and three codes high at ff_hot.
      - serious
-     - Planned: cut the injection at its source, trim only the constant parasitic, and redo the trim once the arrays are drawn.
-     - ``make crossings``: adc_carries at tt and ff_hot (codes either side of 127 and 251, row carry_codes, stretch), adc_levels_source and adc_ends_source with 1 Ohm and 300 Ohm sources at tt and ff_hot, and sw_hold_source with 1 Ohm. Not run yet.
+     - The never-switched capacitor's bottom plate moved to VSS and it is trimmed for the constant parasitic only (127 units, TOP_P's fixed part 0.75 to 1.24 u over the corners). The gate was resized so that its injection stays inside the rows by itself: LVT NMOS 28/0.25 um with a 7 um dummy and LVT PMOS 21/0.5 um in two fingers, against 60/0.15, 45 and 32/0.6 um before. At tt the error band of a still input is -0.82 to +0.78 LSB (sw_hold), and every levels and ends row holds from 1 Ohm to 1 kOhm at tt and ff_hot. The design limit of 0.1 LSB of injection is out of reach for a plain gate with its tracking held (doc/failures.rst). The trim is redone once the arrays are drawn.
+     - ``make crossings``: adc_carries at tt and ff_hot (codes either side of 127 and 251, row carry_codes, stretch), adc_levels_source and adc_ends_source with 1 Ohm and 300 Ohm sources at tt and ff_hot, and sw_hold_source with 1 Ohm. Run on commit 271c982 (doc/crossings.rst).
    * - 27
      - With the pin moved toward VDD after the sampling instant, as a multiplexed monitor moves it, the LVT gate leaks into a held low TOP_P at ff_hot (3.9 to 18.8 mV over the conversion at code 0), and the centres of codes 0 and 1 read two codes high. sw_hold keeps the pin still and reports 0.003 LSB.
      - serious
-     - Planned: the gate's off leakage is cut until the rows hold with a moving pin. The benches now move the pin 5 ns after the sampling instant (c3 falling).
-     - sw_hold@ff_hot at 1.62 and 1.98 V with the pin stepped to the opposite rail (row hold_droop, open at 1.38 LSB). adc_levels with its steps 5 ns after the sampling instant at every corner. adc_ends@tt and ff_hot (rows ends_typical and ends_corners), and at the crossings. Starting figures in doc/failures.rst.
+     - The benches move the pin 5 ns after the sampling instant (c3 falling). The NMOS went from L = 0.15 to 0.25 um, which cuts its hold leakage about tenfold, and the PMOS has two fingers of 21/0.5 um, the least sum of injection and leakage at the conductance that tracking needs. Every levels and ends row now holds with the moving pin at every corner and crossing (worst 0.95 LSB in adc_levels and 0.75 LSB in adc_ends at ff_hot). The held plate still drifts 1.5 to 1.9 LSB at ff_hot with the pin moved to 0.98 VREF, and the design limit of 0.1 LSB is out of reach for a plain gate (doc/failures.rst).
+     - sw_hold@ff_hot at 1.62 and 1.98 V with the pin stepped to the opposite rail (row hold_droop, out of reach at 1.88 LSB). adc_levels with its steps 5 ns after the sampling instant at every corner. adc_ends@tt and ff_hot (rows ends_typical and ends_corners), and at the crossings. Starting figures and the gate's attempts in doc/failures.rst.
    * - 28
      - The model samples the ideal source plus a static error table, so it has no input bandwidth. The tracking time constants of the gate and source give a third harmonic near 3 LSB for the 0.95 MHz sine at ss_cold, about 33 dB SNDR, against the 48.1 dB that the model reports.
      - serious
@@ -200,5 +200,5 @@ A review of the built design read its schematics, core, logic, model, benches an
    * - 29
      - The never-switched P capacitor's bottom plate sits on VREF, so a VREF change between the sampling instant and a decision moves threshold T by d (256 - T)/256, one code for 7 mV at the bottom of the range.
      - moderate
-     - Planned: that capacitor's bottom plate goes to VSS, and the datasheet states the VREF source that the benches assume.
-     - vref_step@tt (row vref_step, open at 0.69 LSB): levels 0 and 7 with VREF 5 mV lower from 5 ns after the sampling instant, and the change of TOP_P - TOP_N at the decisions before the first bit that differs.
+     - That capacitor's bottom plate is on VSS, so a change d moves threshold T by d (T - 128)/256, and the datasheet states the VREF source that the benches assume. The shift for 5 mV is 0.344 LSB at levels 0 and 7, against 0.69 LSB before.
+     - vref_step@tt (row vref_step): levels 0 and 7 with VREF 5 mV lower from 5 ns after the sampling instant, and the change of TOP_P - TOP_N at the decisions before the first bit that differs.

@@ -253,3 +253,59 @@ The source runs of the crossings (1 Ohm and 300 Ohm in adc_levels and adc_ends, 
 vref_step at tt read level 0 as 5 with VREF steady and 4 with VREF 5 mV lower, with a change of 0.69 LSB in TOP_P - TOP_N at the decisions up to the first bit that differs, and level 7 as 251 both times with a change of 0.35 LSB, at b7, where T = 128. That is the 0.7 LSB that d (256 - T)/256 gives at level 0 for a never-switched P capacitor on VREF, so row vref_step (at most 0.5 LSB) stays open until that capacitor's bottom plate moves to VSS, where the same step should give d (T - 128)/256, about 0.34 LSB at the last decisions of levels 0 and 7 and nothing at b7.
 
 The converter benches' figures do not depend on the simulator's tolerance. Rerun at reltol = 1e-4 (a copy of each deck, not kept), adc_ends at ff_hot gave the same codes with every decision's TOP_P - TOP_N within 0.002 LSB, vref_step gave the same 0.689 LSB, and sw_hold at ff_hot gave the same droop within 0.0001 LSB. Those two converter runs also printed ngspice's time-reversal error from the Icarus link, so the converter benches stay at the default tolerance.
+
+Sampling gate for a moving input and a constant trim
+----------------------------------------------------
+
+With the never-switched P capacitor on VSS and trimmed for constant capacitance only, the gate's own injection reaches the codes, and with the pin moved after the sampling instant its hold leakage does too. The devices' figures per um (``make gate_devices`` on commit 0b733e4: one 10 um finger, the off device with its gate on the rail, the pin at 0.98 VREF and the plate at 0.02 VREF, and the channel charge with both ends at the input where it is largest) set what a plain gate can do:
+
+=============  =============================  ==============================  ======================
+LVT PMOS L     on at 0.95 V, ss_cold (uS/um)  off, ff_hot 1.98 V (nA/um)      charge at tt (fC/um)
+=============  =============================  ==============================  ======================
+0.35 um        59.6                           200                             3.61
+0.45 um        36.7                           31.7                            4.33
+0.5 um         30.5                           15.9                            4.70
+0.6 um         22.9                           6.8                             5.49
+0.8 um         15.7                           2.4                             7.11
+1.0 um         12.2                           1.2                             8.77
+=============  =============================  ==============================  ======================
+
+Near 0.95 V at ss_cold the LVT NMOS has only 2 to 7 uS/um left, so the PMOS carries the gate there, and the tracking lag follows the gate's weakest on-conductance: 0.113, 0.199, 0.224 and 0.25 LSB for 859, 713, 673 and 645 uS (tracking bench at ss_cold on copies of the cell netlists with each candidate gate, scratch configuration, not kept). About 700 uS is needed for 0.2 LSB, 600 uS of it from the PMOS, so W = 600 uS / g(L). Both errors then grow with that width. The top-end injection is the PMOS's channel charge, fitted over three PMOS lengths as 0.094 LSB/um2 x W L - 0.09 LSB at tt (1 kOhm, 0.998 VREF), and the drift is its leakage, 0.0046 LSB/nA over the 310 ns hold at ff_hot and 1.98 V. Held at 0.2 LSB of tracking, 0.1 LSB of injection needs W L under about 2 um2, which even at L = 0.35 um leaves 320 uS (a lag near 0.5 LSB) and 1.2 uA of leakage (5 LSB of drift at ff_hot). 0.1 LSB of drift needs a leakage under 0.036 nA for each uS of conductance, which takes L near 1.7 um, where the same 600 uS needs W L of about 140 um2 and gives 13 LSB of injection. The two design limits of 0.1 LSB (rows sampling_injection and hold_droop) are therefore out of reach for a plain gate with tracking held, and the gate is sized for the converter's rows. The least sum of top-end injection and still-pin drift at ff_hot, about 2.5 LSB, lies near L = 0.5 um. The PMOS's leakage per um also grows with its finger count at the same width (21/0.5 um leaks 330, 407 and 660 nA into a plate at 0.02 VREF at ff_hot in two, four and eight fingers), so it has two.
+
+The LVT NMOS at L = 0.15 um leaked 3.2 nA/um in the same hold, and 0.036 nA/um at L = 0.25 um, with the same conductance per um2 near 0.9 V at ss_cold (its threshold falls with length). A stiff source takes back most of the NMOS's channel charge and a 1 kOhm source almost none, and the dummy is sized for one of them, so the spread of the bottom-end error over the source range grows with the NMOS's W L: 0.98 LSB at tt for 60/0.15 um against 0.52 LSB for 28/0.25 um. The NMOS is therefore longer and narrower (28/0.25 um, 7 um2 of gate against 9). The dummy sets where the error band sits: each um of it adds about 0.045 LSB at the bottom and 0.012 LSB at the top. Its channel is on in hold below VDD - Vt, so it also puts about 0.08 u a um on TOP_P, which moves with the corner. Without a dummy TOP_P's fixed part spread 0.35 u over ss_cold, tt and ff_hot, with 13 um 0.62 u, against the 0.6 u window of row top_plate_p.
+
+Candidates, each as trova_tgate in copies of the cell netlists (schematic, comparator extracted, scratch configuration on commit ecc2a4c, not kept). The error band is TOP_P - TOP_N just after each plate is let go, less the source, at twelve inputs from 0.002 to 0.998 VREF, from 1 Ohm and 1 kOhm sources, after tracking from the opposite rail. The drift is the held TOP_P's change over 310 ns with the pin stepped 5 ns after the sampling instant, at ff_hot and 1.98 V:
+
+========================================  =========  ===============  ===============  ==================  ======================
+NMOS / dummy / PMOS (um, fingers)         tracking   band at tt       band at ff_hot   drift, plate 0.02   fixed_p at 125 u
+                                          ss_cold    (LSB)            (LSB)            / 0.98 VREF (LSB)   tt / ss_cold / ff_hot
+========================================  =========  ===============  ===============  ==================  ======================
+60/0.15 (12) / 45 / 32/0.6 (4), before    0.113      -0.28 to +1.85   -0.32 to +2.63   +1.09 / -1.52       +1.24 / +0.77 / +1.79
+40/0.15 (8) / 24 / 17/0.45 (4)            0.213      -0.39 to +0.63   -0.52 to +0.91   +3.35 / -3.05       -0.18 / -0.49 / +0.20
+40/0.15 (8) / 24 / 26/0.6 (4)             0.224      -0.39 to +1.41   -0.51 to +2.02   +0.92 / -1.19       -0.13 / -0.44 / +0.25
+40/0.15 (8) / 24 / 36/0.8 (4)             0.250      -0.38 to +2.66   -0.50 to +3.77   +0.47 / -0.83       -0.06 / -0.38 / +0.32
+28/0.25 (4) / 13 / 21/0.5 (4)             0.199      -0.56 to +0.91   -0.73 to +1.31   +1.88 / -2.00       -0.57 / -0.85 / -0.23
+28/0.25 (4) / 13 / 21/0.5 (2)             0.187      -0.56 to +0.90   -0.73 to +1.31   +1.53 / -1.67       -0.57 / -0.85 / -0.23
+28/0.25 (4) / none / 21/0.5 (4)           0.198      -1.16 to +0.75   -1.48 to +1.12                       -1.57 / -1.72 / -1.37
+========================================  =========  ===============  ===============  ==================  ======================
+
+A larger TOP_N tie (10/0.6 um) would centre the band with its own constant charge on TOP_N (-0.71 to +0.70 LSB at tt with a 14 um dummy), but it takes TOP_N's fixed part to 1.25 u at ff_hot, against 1.3 u, which leaves the drawn top-plate nets less room than they have now, so the tie is kept.
+
+The design is the sixth row with a 7 um dummy: NMOS 28/0.25 um in four fingers, dummy 7/0.25 um, PMOS 21/0.5 um in two fingers, and the never-switched P capacitor at 127 units. On commit 271c982 (``signoff sim signoff/trova.toml BENCH --corner C``, schematic, comparator extracted) it gives:
+
+=====================================  ==============================  ==============================  ==============================
+Figure                                 tt                              ss_cold                         ff_hot
+=====================================  ==============================  ==============================  ==============================
+adc_levels, codes of levels 0 to 7     4 39 74 110 145 180 216 251     4 39 75 110 145 180 215 251     5 39 74 109 145 180 216 251
+adc_levels, worst error                0.837 LSB (level 2)             0.729 LSB (level 1)             0.946 LSB (level 3)
+adc_ends, codes                        0 0 1, 254 255 255              0 0 1, 254 255 255              0 1 2, 254 255 255
+adc_ends, worst error                  0.75 LSB                        0.75 LSB                        0.75 LSB
+tracking (lag_lsb)                     0.005 LSB                       0.194 LSB                       0.0004 LSB
+top_cap, fixed_p / fixed_n             0.963 / 1.048 u                 0.746 / 0.934 u                 1.238 / 1.210 u
+=====================================  ==============================  ==============================  ==============================
+
+vref_step at tt gives 0.344 LSB for both levels, with level 0 reading 4 steady and 3 with VREF 5 mV low, against 0.69 LSB with the capacitor on VREF. sw_hold at ff_hot gives a droop with the stepped pin of 1.88 LSB at 1.62 V and 1.52 LSB at 1.98 V (level 0), and injection of -1.05 to +1.16 LSB at 1.98 V. Every converter row holds at every corner, with the error band now set by the gate alone: low codes read low at tt by up to 0.84 LSB (the NMOS charge with the 1 kOhm source) and the top by up to 0.9 LSB (the PMOS charge), while at ff_hot the leakage toward a pin moved to the opposite rail pulls both ends back toward the middle.
+
+The smaller gate costs input bandwidth. TOP_P's time constant through 1 kOhm peaks at 16.7 ns near 1.15 V at tt and 29.3 ns near 0.94 V at ss_cold, against 15.4 and 26.9 ns with the gate before, so the model's SNDR for the 0.95 MHz sine fell from 40.94, 33.60 and 43.67 dB to 39.53, 32.37 and 42.60 dB at tt, ss_cold and ff_hot (``make linearity`` on commits a996da4 and 271c982). Row model_sndr is a stretch line and stays under 46 dB, which holds up to 293, 114 and 408 kHz of input.
+
+At the crossings where the passives and the transistors part, TOP_P's fixed part leaves its window: 0.65 u at ff_hot_rc_high and 1.38 u at ss_cold_rc_low (``make crossings`` on commit 271c982), because the MIM unit follows the passives' corner and the gate's and the comparator's capacitance on TOP_P the transistors'. Every levels and ends row holds there. The trim is set for the sign-off corners and is redone from the extracted arrays.

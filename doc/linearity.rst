@@ -13,7 +13,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
 
 .. begin linearity
 
-.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit a996da4)
+.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit 271c982, with uncommitted changes)
    :header-rows: 1
 
    * - Corner
@@ -24,24 +24,24 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - SNDR (dB)
    * - tt
      - 1.80
-     - -0.09 / +0.10
-     - -0.03 / +0.47
+     - -0.03 / +0.04
+     - -0.03 / +0.15
      - 0
-     - 40.94
+     - 39.53
    * - ss_cold
      - 1.62
-     - -0.03 / +0.03
-     - -0.01 / +0.35
+     - -0.03 / +0.00
+     - -0.04 / +0.12
      - 0
-     - 33.60
+     - 32.37
    * - ff_hot
      - 1.98
-     - -0.21 / +0.14
-     - +0.00 / +0.86
+     - -0.33 / +0.17
+     - +0.00 / +0.91
      - 0
-     - 43.67
+     - 42.60
 
-.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit a996da4)
+.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit 271c982, with uncommitted changes)
    :header-rows: 1
 
    * - Source voltage
@@ -49,31 +49,31 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - ss_cold
      - ff_hot
    * - 0
-     - 11.5
-     - 13.5
-     - 9.7
-   * - VDD/4
-     - 11.5
-     - 13.6
-     - 9.7
-   * - VDD/2
-     - 11.9
-     - 15.6
+     - 11.7
+     - 13.8
      - 10.0
+   * - VDD/4
+     - 11.9
+     - 14.0
+     - 10.1
+   * - VDD/2
+     - 12.9
+     - 17.8
+     - 10.6
    * - 3 VDD/4
-     - 14.7
-     - 18.6
-     - 12.1
+     - 15.6
+     - 19.9
+     - 12.9
    * - VDD
-     - 13.6
-     - 16.3
-     - 11.5
+     - 14.2
+     - 17.1
+     - 12.0
    * - Largest
-     - 15.4 at 1.20 V
-     - 26.9 at 0.94 V
-     - 12.1 at 1.49 V
+     - 16.7 at 1.15 V
+     - 29.3 at 0.94 V
+     - 13.0 at 1.43 V
 
-.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit a996da4)
+.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit 271c982, with uncommitted changes)
    :header-rows: 1
 
    * - Input (kHz)
@@ -81,21 +81,21 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - ss_cold (dB)
      - ff_hot (dB)
    * - 10.3
-     - 47.74
-     - 48.62
-     - 46.65
+     - 48.45
+     - 48.81
+     - 47.06
    * - 100.1
-     - 47.51
-     - 46.97
-     - 46.68
+     - 48.17
+     - 46.61
+     - 46.98
    * - 951.7
-     - 40.94
-     - 33.60
-     - 43.67
+     - 39.53
+     - 32.37
+     - 42.60
    * - 46 dB held up to (kHz)
-     - 306
-     - 128
-     - 433
+     - 293
+     - 114
+     - 408
 
 The crossing of 46 dB is interpolated in log frequency between the sines of 10, 100, 201, 400, 600, 800, 952 kHz.
 
