@@ -309,3 +309,29 @@ vref_step at tt gives 0.344 LSB for both levels, with level 0 reading 4 steady a
 The smaller gate costs input bandwidth. TOP_P's time constant through 1 kOhm peaks at 16.7 ns near 1.15 V at tt and 29.3 ns near 0.94 V at ss_cold, against 15.4 and 26.9 ns with the gate before, so the model's SNDR for the 0.95 MHz sine fell from 40.94, 33.60 and 43.67 dB to 39.53, 32.37 and 42.60 dB at tt, ss_cold and ff_hot (``make linearity`` on commits a996da4 and 271c982). Row model_sndr is a stretch line and stays under 46 dB, which holds up to 293, 114 and 408 kHz of input.
 
 At the crossings where the passives and the transistors part, TOP_P's fixed part leaves its window: 0.65 u at ff_hot_rc_high and 1.38 u at ss_cold_rc_low (``make crossings`` on commit 271c982), because the MIM unit follows the passives' corner and the gate's and the comparator's capacitance on TOP_P the transistors'. Every levels and ends row holds there. The trim is set for the sign-off corners and is redone from the extracted arrays.
+
+CI time with the sampling network's benches
+-------------------------------------------
+
+With adc_ends at two corners, vref_step, the model bench's tracking runs and sw_hold's moving pin, the CI run of commit 271c982 took 46 minutes, against an aim of 30: the converter's sign-off spent 37 minutes on its rows (2211 s), with adc_powerdown at ff_hot 19.7 minutes, the model bench at tt 14.7, adc_power at ss_cold 14.2 and adc_levels at ff_hot 11.3. Cutting the transients further would have cut what the rows need (adc_powerdown had already gone from 2.51 to 2.135 us, with 9 CLK cycles before EN first rises and EN back at the middle of cycle 33, for the same 0.50 uA and 1.62 LSB at ff_hot).
+
+The time went into the largest time step. Every converter deck ran at 0.1 ns, kept since a 0.5 ns step read adc_power's current 6 % high on the first circuit (time step of the current benches, above), and ngspice takes the deck's step as its largest. The same runs at 0.1, 0.25 and 0.5 ns (``signoff sim signoff/trova.toml BENCH --corner C`` on commit 3420f16, schematic, comparator extracted, six runs at a time on the eight cores):
+
+======================================  ==============================  ==============================  ==============================
+Bench, corner                           0.1 ns                          0.25 ns                         0.5 ns
+======================================  ==============================  ==============================  ==============================
+adc_levels, tt                          codes 4 39 74 110 145 180       the same codes; residues at     the same codes; residues
+                                        216 251, 578 s                  the 64 decisions within         within 0.003 LSB, 253 s
+                                                                        0.0016 LSB of 0.1 ns, 347 s
+adc_levels, ff_hot                      codes 5 39 74 109 145 180                                       the same codes, 275 s
+                                        216 251, 515 s
+adc_ends, tt / ff_hot                   0.75 / 0.75 LSB (271c982)       0.75 LSB at tt, 262 s           0.75 / 0.75 LSB, the same
+                                                                                                        codes, 232 / 242 s
+vref_step, tt                           0.344 LSB (271c982)             0.344 LSB, 213 s                0.344 LSB, 207 s
+adc_power, tt                           42.34 uA, 12.89 mV, 648 s       42.36 uA, 12.82 mV, 344 s       42.18 uA, 12.37 mV, 240 s
+adc_power, ss_cold                      39.31 uA, 9.34 mV, 604 s        39.57 uA, 9.15 mV, 337 s
+adc_powerdown, ff_hot                   0.5013 uA, first codes 3 and    0.5017 uA, 3 and 252, 480 s     0.5022 uA, 2 and 252 (2.62
+                                        252 (1.62 LSB), 823 s                                           LSB), 369 s
+======================================  ==============================  ==============================  ==============================
+
+The benches whose logic runs in Icarus through d_cosim (adc_levels, adc_ends, vref_step, adc_carries, adc_sine, and the model bench's eight levels) now take 0.5 ns, and those with the kit-gate logic (adc_power, adc_powerdown, adc_levels_gates, vsw_droop) 0.25 ns, where the transistor gates' own edges set the charge that the first conversion after EN samples; at 0.5 ns that conversion read level 0 one code lower. With its eight levels at 0.5 ns the model bench at tt took 5.7 minutes, with the same code difference (0) and SNDR (39.53 dB) as at 0.1 ns. sw_hold, tracking and top_cap keep their own short steps. CI also gives the converter's sign-off seven cores and the comparator's one, since the comparator's four runs of cmp_cm (4.5 minutes at tt beside the runs above) take about 18 minutes one after another.
