@@ -13,7 +13,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
 
 .. begin linearity
 
-.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit 271c982, with uncommitted changes)
+.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit 0e118f9, with uncommitted changes)
    :header-rows: 1
 
    * - Corner
@@ -41,7 +41,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - 0
      - 42.60
 
-.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit 271c982, with uncommitted changes)
+.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit 0e118f9, with uncommitted changes)
    :header-rows: 1
 
    * - Source voltage
@@ -73,7 +73,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - 29.3 at 0.94 V
      - 13.0 at 1.43 V
 
-.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit 271c982, with uncommitted changes)
+.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit 0e118f9, with uncommitted changes)
    :header-rows: 1
 
    * - Input (kHz)
@@ -110,9 +110,9 @@ Model against transistors on a sine
 
 .. begin dynamic
 
-At tt (``make dynamic`` on commit 493dbf4, schematic with the extracted comparator against the model), over conversions 2 to 17, the largest code difference is 1 LSB. On transistors the held TOP_P is up to 10.7 LSB off the source at the sampling instant, and the model's held TOP_P differs from the transistors' by at most 0.23 LSB (-0.04 LSB on average).
+At tt (``make dynamic`` on commit 0e118f9, with uncommitted changes, schematic with the extracted comparator against the model), over conversions 2 to 17, the largest code difference is 1 LSB. On transistors the held TOP_P is up to 10.9 LSB off the source at the sampling instant, and the model's held TOP_P differs from the transistors' by at most 0.15 LSB (-0.00 LSB on average).
 
-.. list-table:: Sine at tt, model against transistors (``make dynamic`` on commit 493dbf4)
+.. list-table:: Sine at tt, model against transistors (``make dynamic`` on commit 0e118f9, with uncommitted changes)
    :header-rows: 1
 
    * - Conversion
@@ -123,121 +123,121 @@ At tt (``make dynamic`` on commit 493dbf4, schematic with the extracted comparat
      - Code, transistors
      - Code, model
    * - 2
-     - 0.0796
-     - -1.72
-     - -1.72
-     - -0.02
-     - 9
-     - 9
+     - 0.0795
+     - -2.34
+     - -2.35
+     - -0.03
+     - 8
+     - 8
    * - 3
-     - 1.7444
-     - +2.07
-     - +2.10
-     - +0.03
-     - 249
-     - 249
+     - 1.7445
+     - +1.06
+     - +1.08
+     - +0.02
+     - 248
+     - 248
    * - 4
-     - 0.0510
-     - +0.79
-     - +0.77
-     - -0.02
+     - 0.0511
+     - +0.23
+     - +0.20
+     - -0.03
      - 7
      - 7
    * - 5
      - 1.7339
-     - -0.84
-     - -0.95
-     - -0.11
-     - 245
-     - 245
-   * - 6
-     - 0.1002
-     - +3.25
-     - +3.20
+     - -2.05
+     - -2.08
      - -0.03
-     - 17
-     - 17
+     - 244
+     - 244
+   * - 6
+     - 0.1003
+     - +2.77
+     - +2.71
+     - -0.04
+     - 16
+     - 16
    * - 7
-     - 1.6470
-     - -3.82
-     - -4.02
-     - -0.20
-     - 230
-     - 229
+     - 1.6469
+     - -5.13
+     - -5.21
+     - -0.08
+     - 228
+     - 228
    * - 8
-     - 0.2226
-     - +5.43
-     - +5.35
-     - -0.05
-     - 37
-     - 37
+     - 0.2227
+     - +5.07
+     - +4.98
+     - -0.07
+     - 36
+     - 36
    * - 9
-     - 1.4918
-     - -6.79
-     - -7.01
-     - -0.23
-     - 205
-     - 204
+     - 1.4916
+     - -8.15
+     - -8.25
+     - -0.10
+     - 203
+     - 203
    * - 10
-     - 0.4071
-     - +7.18
-     - +7.05
-     - -0.09
-     - 65
+     - 0.4072
+     - +6.96
+     - +6.89
+     - -0.04
+     - 64
      - 64
    * - 11
-     - 1.2823
-     - -9.10
-     - -9.16
-     - -0.06
-     - 173
-     - 173
+     - 1.2822
+     - -10.65
+     - -10.62
+     - +0.02
+     - 171
+     - 171
    * - 12
-     - 0.6367
-     - +8.41
-     - +8.27
-     - -0.11
+     - 0.6369
+     - +8.43
+     - +8.35
+     - -0.05
      - 98
      - 98
    * - 13
-     - 1.0380
-     - -8.38
-     - -8.30
-     - +0.06
-     - 139
-     - 139
+     - 1.0378
+     - -9.55
+     - -9.42
+     - +0.11
+     - 137
+     - 138
    * - 14
-     - 0.8904
-     - +9.52
-     - +9.60
-     - +0.09
+     - 0.8906
+     - +10.27
+     - +10.40
+     - +0.15
      - 136
-     - 136
+     - 137
    * - 15
-     - 0.7810
-     - -8.12
-     - -8.02
-     - +0.07
+     - 0.7808
+     - -8.93
+     - -8.80
+     - +0.10
      - 102
-     - 103
+     - 102
    * - 16
-     - 1.1450
-     - +10.68
-     - +10.76
-     - +0.09
+     - 1.1452
+     - +10.88
+     - +10.83
+     - -0.04
      - 173
      - 173
    * - 17
-     - 0.5349
-     - -7.25
-     - -7.21
-     - -0.00
-     - 68
+     - 0.5348
+     - -7.96
+     - -7.86
+     - +0.06
+     - 67
      - 68
 
-At ss_cold (``make dynamic`` on commit 493dbf4, schematic with the extracted comparator against the model), over conversions 2 to 17, the largest code difference is 1 LSB. On transistors the held TOP_P is up to 17.0 LSB off the source at the sampling instant, and the model's held TOP_P differs from the transistors' by at most 0.52 LSB (-0.05 LSB on average).
+At ss_cold (``make dynamic`` on commit 0e118f9, with uncommitted changes, schematic with the extracted comparator against the model), over conversions 2 to 17, the largest code difference is 1 LSB. On transistors the held TOP_P is up to 18.3 LSB off the source at the sampling instant, and the model's held TOP_P differs from the transistors' by at most 0.60 LSB (-0.04 LSB on average).
 
-.. list-table:: Sine at ss_cold, model against transistors (``make dynamic`` on commit 493dbf4)
+.. list-table:: Sine at ss_cold, model against transistors (``make dynamic`` on commit 0e118f9, with uncommitted changes)
    :header-rows: 1
 
    * - Conversion
@@ -248,115 +248,115 @@ At ss_cold (``make dynamic`` on commit 493dbf4, schematic with the extracted com
      - Code, transistors
      - Code, model
    * - 2
-     - 0.0721
-     - -1.90
-     - -1.89
-     - -0.00
+     - 0.0720
+     - -2.39
+     - -2.42
+     - -0.04
      - 9
      - 9
    * - 3
      - 1.5698
-     - +1.27
-     - +1.31
-     - +0.04
+     - +0.53
+     - +0.56
+     - +0.03
      - 248
      - 248
    * - 4
      - 0.0459
-     - +1.09
-     - +1.06
-     - -0.03
-     - 8
+     - +0.66
+     - +0.59
+     - -0.07
+     - 7
      - 8
    * - 5
      - 1.5608
-     - -2.22
-     - -2.35
-     - -0.13
+     - -3.25
+     - -3.27
+     - -0.03
      - 243
      - 243
    * - 6
-     - 0.0896
-     - +4.00
-     - +3.91
-     - -0.07
-     - 18
-     - 18
+     - 0.0897
+     - +3.66
+     - +3.55
+     - -0.09
+     - 17
+     - 17
    * - 7
-     - 1.4832
-     - -5.87
-     - -6.11
-     - -0.25
-     - 228
+     - 1.4830
+     - -7.11
+     - -7.20
+     - -0.09
      - 227
+     - 226
    * - 8
-     - 0.1993
-     - +6.59
-     - +6.42
-     - -0.14
-     - 38
-     - 38
+     - 0.1994
+     - +6.37
+     - +6.23
+     - -0.10
+     - 37
+     - 37
    * - 9
-     - 1.3438
-     - -9.94
-     - -10.31
-     - -0.37
-     - 202
-     - 201
+     - 1.3437
+     - -11.44
+     - -11.74
+     - -0.30
+     - 200
+     - 200
    * - 10
-     - 0.3649
-     - +8.66
-     - +8.43
-     - -0.19
+     - 0.3651
+     - +8.63
+     - +8.42
+     - -0.17
      - 66
      - 66
    * - 11
-     - 1.1557
-     - -14.94
-     - -15.46
-     - -0.52
-     - 167
-     - 167
+     - 1.1554
+     - -16.72
+     - -17.20
+     - -0.49
+     - 165
+     - 165
    * - 12
-     - 0.5713
-     - +10.51
-     - +10.46
-     - -0.03
-     - 100
-     - 100
+     - 0.5716
+     - +11.17
+     - +11.30
+     - +0.16
+     - 101
+     - 101
    * - 13
-     - 0.9359
-     - -11.93
-     - -11.46
-     - +0.46
+     - 0.9356
+     - -13.45
+     - -12.83
+     - +0.60
+     - 134
      - 135
-     - 136
    * - 14
-     - 0.7997
-     - +17.00
-     - +17.27
-     - +0.28
-     - 143
-     - 143
+     - 0.7999
+     - +18.30
+     - +18.28
+     - -0.01
+     - 144
+     - 144
    * - 15
-     - 0.7047
-     - -9.75
-     - -9.52
-     - +0.19
-     - 101
-     - 101
+     - 0.7044
+     - -10.58
+     - -10.36
+     - +0.18
+     - 100
+     - 100
    * - 16
-     - 1.0288
-     - +13.14
-     - +12.98
-     - -0.15
-     - 175
-     - 175
+     - 1.0291
+     - +13.75
+     - +13.45
+     - -0.29
+     - 176
+     - 176
    * - 17
-     - 0.4831
-     - -8.59
-     - -8.45
-     - +0.09
+     - 0.4828
+     - -9.24
+     - -9.11
+     - +0.08
      - 67
      - 67
 

@@ -23,7 +23,7 @@ TROVA is an 8-bit, 2 MS/s single-ended SAR ADC hard macro for SKY130 (sky130A). 
 | VDD | supply | 1.62 to 1.98 V for the comparator, latch, always-on cells and, through the header, the logic |
 | VREF | supply | the same supply through its own source impedance, for the DAC bottom plates and the TOP_N reset |
 | VSS | ground | |
-| VIN | analog input | 0 to VREF, from a source of up to 1 kOhm |
+| VIN | analog input | 0 to VREF, from a source of 1 Ohm to 1 kOhm; it may move anywhere in its range from 5 ns after each sampling instant |
 | CLK | input | 24 MHz conversion clock, 12 cycles a conversion; it may keep running in power-down |
 | EN | input | asynchronous enable; low is power-down and clears the logic |
 | DATA[7:0] | output | code of the last completed conversion, straight binary; low in power-down |
@@ -31,7 +31,7 @@ TROVA is an 8-bit, 2 MS/s single-ended SAR ADC hard macro for SKY130 (sky130A). 
 
 After EN rises the logic leaves reset two clock edges later and starts a frame. Its first DONE carries the code of that first frame. TOP_P tracks VIN for 167 ns, from the falling edge of c11 to the falling edge of c3, where the N array takes its first step. TOP_N is let go half a cycle earlier, at the rising edge of c3, so that VREF does not refill that step. The first frame after EN tracks for about 145 ns (3.5 cycles), since it starts at a rising edge. The eight decisions take one cycle each from c4 to c11.
 
-The source driving VIN may have up to 1 kOhm. The sampling gate is a plain transmission gate of LVT devices (NMOS 60/0.15 um with a 45 um NMOS dummy, PMOS 32/0.6 um), sized so that TOP_P settles within 0.25 LSB of the source after a step from either rail at every corner.
+The source driving VIN may have from 1 Ohm to 1 kOhm, and VIN may move anywhere in its range during a conversion, as a multiplexed monitor moves it. The sampling gate is a plain transmission gate of LVT devices (NMOS 28/0.25 um in four fingers with a 7/0.25 um NMOS dummy, PMOS 21/0.5 um in two fingers), sized so that TOP_P settles within 0.25 LSB of the source after a step from either rail at every corner, with as little channel charge and off leakage as that allows. The P array's never-switched capacitor (127 units) has its bottom plate on VSS, so that TOP_P, like TOP_N, holds 256 units and does not follow VREF within a conversion.
 
 TROVA has no feedback amplifier and no self-biased block. The comparator is dynamic, the reference is the supply and no bias current is drawn, so no stability or start-up row applies.
 
@@ -150,13 +150,14 @@ The tests of the logic and of the measurement scripts:
 Other targets, none of them part of CI:
 
     make levels_gates   # the eight levels with the logic as kit gates, at ff_hot
-    make crossings      # each block's shortest bench at the crossing corners, into doc/crossings.rst
+    make crossings      # each block's shortest bench at the crossing corners and source impedances, into doc/crossings.rst
     make mismatch       # the converter (10 samples) and the comparator's trip against common mode (30)
     make linearity      # the model bench at each corner, then the model's DNL, INL and SNDR against frequency, into doc/linearity.rst
     make dynamic        # the converter and the model on one 0.95 MHz sine at tt and ss_cold, after make linearity
     make shares         # each comparator pair's share of the offset at three common modes
     make decisions      # common mode and residue at every decision of the eight levels at tt
+    make gate_devices   # the sampling gate's devices per um at four corners: off leakage, on-conductance, channel charge
     make datasheet      # the datasheet's results table and plots, from the last sign-off run and the two above
     make layout_png     # the picture of the comparator layout
 
-CI (`.ci/run`) builds everything from source (cell netlists, the logic through the OpenROAD flow, and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and, side by side with it, on `signoff/trova_comparator.toml` (six and two of the eight cores), prints the open items, the longest bench and the CI time, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.
+CI (`.ci/run`) builds everything from source (cell netlists, the logic through the OpenROAD flow, and the comparator's layout), runs the tests, then runs `signoff run` whole on `signoff/trova.toml` at the three corners (tt; ss_cold: ss, 1.62 V, -20 C; ff_hot: ff, 1.98 V, 110 C) and, side by side with it, on `signoff/trova_comparator.toml` (seven and one of the eight cores), prints the open items, the longest bench and the CI time, and passes when the converter is SIGNOFF OPEN or PASS and the comparator SIGNOFF PASS.

@@ -184,13 +184,12 @@ The comparator's trip point against common mode, nominal at each corner from the
 
 ## Limits not met
 
-Four design limits of the project's own budget are not met, and stay open in `signoff/pending` with their attempts in `doc/failures.rst`:
+Three design limits of the project's own budget are not met, and stay open in `signoff/pending` with their attempts in `doc/failures.rst`. The first two are out of reach for a plain transmission gate that still tracks a full-scale step within 0.25 LSB in 167 ns at ss_cold, and each row carries its three recorded attempts:
 
 | Design limit | Limit | Best figure | Reason |
 |---|---|---|---|
-| Hold droop of the held top plates | 0.1 LSB | 0.70 LSB at level 7, ff_hot, 1.62 V | the LVT sampling gate, sized to track in 167 ns at ss_cold, leaks at 110 C |
-| Charge injection of the sampling switches | 0.1 LSB | 1.71 LSB at level 7, tt | the gate's PMOS channel charge near VDD, taken up in the conversion by the P array's cut capacitor |
-| Fixed part of TOP_P | 0.7 to 1.3 u | -1.24 to -0.21 u | the P array's never-switched capacitor is cut to 123 units on purpose, to take up that injection |
+| Hold droop of the held top plates, pin moved to the opposite rail | 0.1 LSB | 1.88 LSB at level 0, ff_hot, 1.62 V (sw_hold, schematic) | the off LVT PMOS leaks from the pin into the held TOP_P at 110 C; a longer PMOS that leaks less cannot track at ss_cold |
+| Charge injection of the sampling switches | 0.1 LSB | 0.82 LSB at level 0, tt (sw_hold, schematic) | the NMOS's channel charge that a 1 kOhm source leaves on the plate near ground, and the PMOS's near VDD; a PMOS dummy cancels it but bends the transfer curve |
 | Comparator trip-point sigma at 0.45 V | 4 mV | 6.06 mV (extracted; 5.13 mV on the schematic with a larger sub pair) | the LVT sub pair decides alone at 0.45 V, and 4 mV needs about twice the area that the input capacitance allows (doc/comparator.rst) |
 
-The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB, was met in the CI run of commit 6381709 (47.6, 48.5 and 46.1 dB at tt, ss_cold and ff_hot; model), when the model had no input bandwidth. With the model's tracking state it is not met: 40.9, 33.6 and 43.7 dB (model, `make linearity` on commit a996da4), and 46 dB holds up to 306, 128 and 433 kHz of input.
+The converter's rows hold with both: the conditions under which they do are the input's (source from 1 Ohm to 1 kOhm, VIN free to move from 5 ns after the sampling instant), given under Analog input. The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB for a 0.95 MHz sine, is not met with the model's tracking state: 39.5, 32.4 and 42.6 dB at tt, ss_cold and ff_hot (model, `make linearity` on commit COMMIT_LIN), and 46 dB holds up to 293, 114 and 408 kHz of input.
