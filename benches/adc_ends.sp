@@ -37,11 +37,12 @@ vin vinsrc 0 pwl(0 {railhigh}
 + {tsample0 + 5*tframe + 5n} {input5*lsb} {tsample0 + 5*tframe + 6n} {raillow})
 rin vinsrc vin {rsource}
 
-* largest step 0.5 ns: the residues at the 64 decisions of adc_levels agree with
-* those at 0.1 ns within 0.003 LSB (doc/failures.rst, time step of the converter benches)
+* largest step 0.25 ns: the residues at the 64 decisions of adc_levels agree with
+* those at 0.1 ns within 0.002 LSB; at 0.5 ns the Icarus logic fell out of step with
+* ngspice in some mismatch samples (doc/failures.rst, CI time with the sampling network's benches)
 .control
 save v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vin) v(xcore.topp) v(xcore.topn) v(lcmpclk) v(lsample)
-tran 0.5n 3240n
+tran 0.25n 3240n
 set wr_singlescale
 set wr_vecnames
 wrdata ends.txt v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -40,7 +40,7 @@ xloads data7 data6 data5 data4 data3 data2 data1 data0 done vdd 0 output_loads
 * 1.25 us leaves one whole frame after the first one, which is all that the
 * average and the droop need with a steady input. The largest step is 0.25 ns:
 * at tt it gives 42.36 uA and 12.82 mV against 42.34 uA and 12.89 mV at 0.1 ns
-* (doc/failures.rst, time step of the converter benches).
+* (doc/failures.rst, CI time with the sampling network's benches).
 .control
 save i(vivdd) i(vivref) v(lsample) v(done) v(vdd) v(vsw)
 tran 0.25n 1.25u

@@ -49,7 +49,7 @@ xsar lclk lrst_n lcmp lsample ltie lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 l
 xloads data7 data6 data5 data4 data3 data2 data1 data0 done vdd 0 output_loads
 
 * largest step 0.25 ns, as adc_power: at 0.5 ns the kit-gate logic's first code after
-* EN rises moved by one (doc/failures.rst, time step of the converter benches)
+* EN rises moved by one (doc/failures.rst, CI time with the sampling network's benches)
 .control
 save i(vivdd) i(vivref) v(en) v(clk) v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 tran 0.25n 2.135u

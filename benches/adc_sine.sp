@@ -36,11 +36,12 @@ xsar lclk lrst_n lcmp lsample ltie lcmpclk lpdn6 lpdn5 lpdn4 lpdn3 lpdn2 lpdn1 l
 xloads data7 data6 data5 data4 data3 data2 data1 data0 done vdd 0 output_loads
 
 * 17 conversions: the first samples at 302 ns and the last code comes out near 8.65 us
-* largest step 0.5 ns: the residues at the 64 decisions of adc_levels agree with
-* those at 0.1 ns within 0.003 LSB (doc/failures.rst, time step of the converter benches)
+* largest step 0.25 ns: the residues at the 64 decisions of adc_levels agree with
+* those at 0.1 ns within 0.002 LSB; at 0.5 ns the Icarus logic fell out of step with
+* ngspice in some mismatch samples (doc/failures.rst, CI time with the sampling network's benches)
 .control
 save v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinsrc) v(xcore.topp) v(xcore.sample)
-tran 0.5n 8700n
+tran 0.25n 8700n
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(done) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

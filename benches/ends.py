@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
-from adcmeasure import input_errors, pin_step_delays, read_wrdata, run_codes  # noqa: E402
+from adcmeasure import check_cosim_log, input_errors, pin_step_delays, read_wrdata, run_codes  # noqa: E402
 
 # inputs in LSB in conversion order, as the decks set them
 INPUTS = {
@@ -47,6 +47,7 @@ def main(argv):
     inputs = INPUTS[name]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    check_cosim_log(folder / "run.log")
 
     top = read_wrdata(folder / f"{name}_top.txt", ["v(vin)", "v(lsample)"])
     delays = check_pin(top["time"], top["v(vin)"], top["v(lsample)"], vdd, len(inputs))

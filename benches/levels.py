@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
-from adcmeasure import DATA_BITS, level_error_lsb, level_vin, pin_step_delays, read_wrdata, run_codes  # noqa: E402
+from adcmeasure import DATA_BITS, check_cosim_log, level_error_lsb, level_vin, pin_step_delays, read_wrdata, run_codes  # noqa: E402
 
 ORDER = [0, 7, 1, 6, 2, 5, 3, 4]
 BITS = DATA_BITS
@@ -47,6 +47,7 @@ def report(results):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    check_cosim_log(folder / "run.log")
     top = read_wrdata(folder / "levels_top.txt", ["v(vin)", "v(lsample)"])
     delays = check_pin(top["time"], top["v(vin)"], top["v(lsample)"], vdd)
     print(f"pin step {min(delays) * 1e9:.1f} to {max(delays) * 1e9:.1f} ns after the sampling instants",

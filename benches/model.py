@@ -15,7 +15,7 @@ import cmp_noise  # noqa: E402
 import cmpmeasure  # noqa: E402
 import levels  # noqa: E402
 import modelmeasure  # noqa: E402
-from adcmeasure import codes_at_done, read_wrdata  # noqa: E402
+from adcmeasure import check_cosim_log, codes_at_done, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
 NOISE_COMMON_MODES = (0.015, 0.03, 0.2, 0.39, 0.6, 0.9)
@@ -332,6 +332,7 @@ def main():
                                                  sampling, trips, {}, NOISE_SEED, p_fixed, R_SOURCE, tracking))
 
     # the eight levels on transistors
+    check_cosim_log(Path(directory) / "levels.log")
     table = read_wrdata(Path(directory) / "levels.txt", ["v(done)"] + levels.BITS)
     conversions = codes_at_done(table["time"], table["v(done)"], [table[name] for name in levels.BITS], vdd / 2)
     spice = {level: code for level, (code, _) in levels.evaluate(conversions, vdd).items()}

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
-from adcmeasure import decision_shift, frame_decisions, read_wrdata, run_codes  # noqa: E402
+from adcmeasure import check_cosim_log, decision_shift, frame_decisions, read_wrdata, run_codes  # noqa: E402
 
 LEVELS = [7, 0, 7, 0, 7]
 # (level, frame with VREF steady, frame with VREF stepped)
@@ -36,6 +36,7 @@ def report(results):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    check_cosim_log(folder / "run.log")
     codes = [code for _, code in run_codes(folder / "vref.txt", vdd)]
     columns = ["v(xcore.topp)", "v(xcore.topn)", "v(lcmpclk)", "v(lsample)"]
     top = read_wrdata(folder / "vref_top.txt", columns)

@@ -38,7 +38,7 @@ xloads data7 data6 data5 data4 data3 data2 data1 data0 done vdd 0 output_loads
 * stays at 0.1 ns as in adc_power, because each drop lasts less than 1 ns
 * after a falling clock edge.
 * largest step 0.25 ns, as adc_power: at 0.5 ns the kit-gate logic's first code after
-* EN rises moved by one (doc/failures.rst, time step of the converter benches)
+* EN rises moved by one (doc/failures.rst, CI time with the sampling network's benches)
 .control
 save v(vdd) v(vsw) v(lsample)
 tran 0.25n 1.3u

@@ -162,6 +162,30 @@ def run_file(name):
     return os.path.join(folder, name)
 
 
+# ngspice's message when it backs up to a time that the d_cosim logic has already passed
+COSIM_BEHIND = "XSPICE time is behind vtime"
+# ngspice's last line of a finished transient
+FINISHED = "No. of Data Rows"
+
+
+def check_cosim_log(path):
+    """Fail a run whose d_cosim logic fell out of step with ngspice.
+
+    The co-simulator cannot go back in time. When ngspice rejects a time step
+    after the logic has run to its end, ngspice reports that XSPICE time is
+    behind, and the logic has seen its inputs early; the codes of such a run
+    are not the circuit's. A log that never says the transient finished fails
+    too, so that a missing or cut log is not a pass.
+    """
+    text = open(path).read()
+    behind = text.count(COSIM_BEHIND)
+    if behind:
+        raise ValueError(f"{path}: the Icarus logic fell out of step with ngspice {behind} times "
+                         f"({COSIM_BEHIND})")
+    if FINISHED not in text:
+        raise ValueError(f"{path}: no finished transient ({FINISHED!r} not found)")
+
+
 def corner_vdd():
     """The corner's supply from SIGNOFF_VDD."""
     text = os.environ.get("SIGNOFF_VDD")

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "sweeps"))
 import modelmeasure  # noqa: E402
-from adcmeasure import codes_at_done, read_wrdata  # noqa: E402
+from adcmeasure import check_cosim_log, codes_at_done, read_wrdata  # noqa: E402
 from linearity import SOURCES, corner_supply, run_name  # noqa: E402
 
 CORNERS = ("tt", "ss_cold")
@@ -41,6 +41,7 @@ def deck_phase(path):
 
 def transistor_run(run, vdd):
     """Codes, sampling instants, source and TOP_P of one adc_sine run."""
+    check_cosim_log(run / "run.log")
     table = read_wrdata(run / "sine.txt", ["v(done)"] + BITS)
     codes = [code for _, code in codes_at_done(table["time"], table["v(done)"], [table[name] for name in BITS],
                                                vdd / 2)]

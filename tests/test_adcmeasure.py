@@ -263,3 +263,31 @@ def test_decision_shift_equal_codes_takes_every_decision():
     assert adcmeasure.decision_shift(7, steady, 7, stepped) == pytest.approx(0.006)
     with pytest.raises(ValueError):
         adcmeasure.decision_shift(7, steady[:7], 7, stepped)
+
+
+def write_log(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return path
+
+
+def test_cosim_log_clean_run_passes(tmp_path):
+    adcmeasure.check_cosim_log(write_log(tmp_path, "Circuit: TROVA\nNo. of Data Rows : 17551\n"))
+
+
+def test_cosim_log_out_of_step_fails(tmp_path):
+    # the lines ngspice printed in a mismatch sample whose logic fell out of step
+    text = ("Instance: a.xsar.asar   Message: XSPICE time is behind vtime:\nXSPICE 1.32320467972073e-06\n"
+            "Cosim  1.32320654703971e-06\nInstance: a.xsar.asar   Message: XSPICE time is behind vtime:\n"
+            "XSPICE 2.8232040682681e-06\nCosim  2.823205513466442e-06\nNo. of Data Rows : 17593\n")
+    with pytest.raises(ValueError, match="2 times"):
+        adcmeasure.check_cosim_log(write_log(tmp_path, text))
+
+
+def test_cosim_log_unfinished_or_missing_fails(tmp_path):
+    with pytest.raises(ValueError, match="no finished transient"):
+        adcmeasure.check_cosim_log(write_log(tmp_path, "Circuit: TROVA\nReference value :  1.2e-06\n"))
+    with pytest.raises(ValueError, match="no finished transient"):
+        adcmeasure.check_cosim_log(write_log(tmp_path, ""))
+    with pytest.raises(OSError):
+        adcmeasure.check_cosim_log(tmp_path / "absent.log")

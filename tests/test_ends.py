@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -65,7 +66,8 @@ def test_worst_error_either_order(bad, other):
 
 def frame_record(folder, name, codes, inputs, delay=4.5e-9):
     """Files of a run: SAMPLE falling every 12 cycles from 281.6 ns, the pin moving delay after
-    each instant, and DONE with the code 8.5 cycles after each instant."""
+    each instant, DONE with the code 8.5 cycles after each instant, and a clean log."""
+    shutil.copyfile(ROOT / "tests/cases/cosim_clean.log", folder / "run.log")
     step = 0.1e-9
     instants = [281.6e-9 + 12 * TCLK * n for n in range(len(codes))]
     stop = instants[-1] + 12 * TCLK
@@ -131,3 +133,12 @@ def test_missing_or_garbled_run_fails(tmp_path):
 def test_wrong_count_of_conversions_fails(tmp_path):
     frame_record(tmp_path, "carries", RIGHT["ends"], ends.INPUTS["ends"])
     assert run(tmp_path, "carries").returncode != 0
+
+
+def test_logic_out_of_step_fails(tmp_path):
+    frame_record(tmp_path, "ends", RIGHT["ends"], ends.INPUTS["ends"])
+    assert run(tmp_path, "ends").returncode == 0
+    shutil.copyfile(ROOT / "tests/cases/cosim_behind.log", tmp_path / "run.log")
+    result = run(tmp_path, "ends")
+    assert result.returncode != 0
+    assert "out of step" in result.stderr and "err_lsb" not in result.stdout

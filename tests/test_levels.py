@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -75,7 +76,9 @@ def test_garbled_run_file_fails(tmp_path):
 
 
 def top_record(folder, delay=4.5e-9, instants=None):
-    """SAMPLE falling at each frame's sampling instant, the pin moving to the next level delay after it."""
+    """SAMPLE falling at each frame's sampling instant, the pin moving to the next level delay after it,
+    and the log of a run that finished in step with its logic."""
+    shutil.copyfile(ROOT / "tests/cases/cosim_clean.log", folder / "run.log")
     step = 1e-9
     time = np.arange(0, 8200) * step
     instants = instants if instants is not None else [281.6e-9 + 500e-9 * n for n in range(8)]
@@ -142,3 +145,14 @@ def test_whole_record_known_codes(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "err_lsb" not in result.stdout
+
+
+def test_logic_out_of_step_fails(tmp_path):
+    test_whole_record_known_codes(tmp_path)
+    top_record(tmp_path)
+    shutil.copyfile(ROOT / "tests/cases/cosim_behind.log", tmp_path / "run.log")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "levels.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "out of step" in result.stderr and "err_lsb" not in result.stdout

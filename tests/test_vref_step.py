@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -74,7 +75,8 @@ def ramp(time, edges, levels):
 
 
 def write_run(folder, codes, shifts):
-    """Five frames from 281.6 ns; frame f's TOP_P - TOP_N is shifts[f] at every decision."""
+    """Five frames from 281.6 ns; frame f's TOP_P - TOP_N is shifts[f] at every decision; a clean log."""
+    shutil.copyfile(ROOT / "tests/cases/cosim_clean.log", folder / "run.log")
     time = np.arange(0, 2740e-9, 0.1e-9)
     instants = [281.6e-9 + 12 * TCLK * f for f in range(5)]
     edges = sorted([t - 4 * TCLK for t in instants] + instants)
@@ -121,3 +123,12 @@ def test_missing_or_garbled_run_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "shift_lsb" not in result.stdout
+
+
+def test_logic_out_of_step_fails(tmp_path):
+    write_run(tmp_path, [250, 5, 250, 5, 250], [0] * 5)
+    assert run(tmp_path).returncode == 0
+    shutil.copyfile(ROOT / "tests/cases/cosim_behind.log", tmp_path / "run.log")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "out of step" in result.stderr and "shift_lsb" not in result.stdout
