@@ -928,7 +928,7 @@ The crossings found one block that needed mending. The logic supply's droop was 
 Mismatch of the whole converter
 -------------------------------
 
-The table below is from ``make mismatch`` on the build of commit 5447949, with the sampling gate and P array that came before the present ones (NMOS 60/0.15 um, PMOS 32/0.6 um, the never-switched capacitor cut to 123 units on VREF). It has not been rerun on the present gate.
+The table below is from ``make mismatch`` on the build of commit 5447949, with the sampling gate and P array that came before the present ones (NMOS 60/0.15 um, PMOS 32/0.6 um, the never-switched capacitor cut to 123 units on VREF). ``make mismatch`` on commit 331542f, with the present gate, gave no table: in sample 9 ngspice backed up behind the Icarus logic once (XSPICE time is behind vtime), and adc_levels' post script fails such a run, so the record was not written. The other nine samples (seeds 1 to 8 and 10, schematic with the extracted comparator, ``build/mismatch/adc_levels.log``) read level 0 as 2 to 5 against 5, and their worst errors were 0.73, 0.95, 2.62, 0.95, 0.95, 0.95, 0.84, 1.62 and 0.84 LSB: 7 of 9 kept every level within 1 LSB, and sample 3, whose level 0 reads 2, is 2.62 LSB off, outside the 2 LSB that every sample kept with the gate before. Level 0 takes its last decisions near ground, where the comparator's trip point has a sigma of 6.6 mV, about one LSB, and the present gate leaves 0.82 LSB of the NMOS's charge on the plate at level 0 at tt (sw_hold on commit 271c982), which uses up part of the low end's room for the offset.
 
 adc_levels runs at tt with ten mismatch samples (seeds 1 to 10, device mismatch only, no process variation). The row ``levels_mismatch`` in ``sweeps/mismatch.toml`` is a stretch row against the typical row's 1 LSB, so it records the yield and gates nothing. The error of a level is the distance of its input from the centre of its code, and the spread is the largest minus the smallest code over the samples.
 

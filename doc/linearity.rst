@@ -13,7 +13,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
 
 .. begin linearity
 
-.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit 0e118f9, with uncommitted changes)
+.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit 331542f)
    :header-rows: 1
 
    * - Corner
@@ -41,7 +41,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - 0
      - 42.60
 
-.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit 0e118f9, with uncommitted changes)
+.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit 331542f)
    :header-rows: 1
 
    * - Source voltage
@@ -73,7 +73,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
      - 29.3 at 0.94 V
      - 13.0 at 1.43 V
 
-.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit 0e118f9, with uncommitted changes)
+.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit 331542f)
    :header-rows: 1
 
    * - Input (kHz)
@@ -99,7 +99,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
 
 The crossing of 46 dB is interpolated in log frequency between the sines of 10, 100, 201, 400, 600, 800, 952 kHz.
 
-No mismatch trip tables were found, so the SNDR spread over mismatch was not run.
+With the trip tables of the 30 comparator mismatch samples of ``make mismatch`` (typical corner, noise as at tt, 0.95 MHz), the model's SNDR spans 38.81 to 39.60 dB, median 39.41 dB.
 
 .. end linearity
 

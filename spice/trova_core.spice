@@ -35,8 +35,8 @@ xdrvn NDN[7] NDN[6] NDN[5] NDN[4] NDN[3] NDN[2] NDN[1] NDN[0]
 
 * trims
 * Each top plate must carry 256 units. The N side's fixed part (tie, comparator input in
-* reset, routing) measures 0.89 to 1.17 u over the corners with the comparator as drawn
-* (top_cap), so it takes no trim. The P array's never-switched capacitor is trimmed in
+* reset, routing) measures 0.93 to 1.21 u over the corners with the comparator as drawn
+* (top_cap on commit 271c982), so it takes no trim. The P array's never-switched capacitor is trimmed in
 * trova_cdacp for the constant parasitic of the sampling gate and the comparator input only.
 
 * top-plate routing to the comparator, estimate
