@@ -4,7 +4,6 @@
 import concurrent.futures
 import math
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -258,13 +257,7 @@ def levels_deck(header, netlist):
 
 def build_model(directory):
     """The model's testbench image in the run folder."""
-    image = Path(directory) / "tb_trova_model.vvp"
-    sources = [ROOT / "rtl/trova_sar.sv", ROOT / "model/trova_analog.sv", ROOT / "model/tb_trova_model.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(image)] + [str(s) for s in sources],
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if build.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {build.stdout.strip()}")
-    return image
+    return modelmeasure.build_image(Path(directory) / "tb_trova_model.vvp")
 
 
 def main():

@@ -291,12 +291,33 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
+def level_mismatch(folder):
+    """({sample: worst error}, samples run) of make mismatch's adc_levels samples.
+
+    Sign-off records no value of a sampled row when one sample fails, so the
+    errors are read from each sample's post log, and the count of sample folders
+    says how many were run."""
+    runs = sorted((folder / "adc_levels/spec/adc_levels").glob("tt_sample_*"))
+    if not runs:
+        raise ValueError(f"{folder}: no adc_levels mismatch samples")
+    errors = {}
+    for run in runs:
+        found = figures(run / "post.log") if (run / "post.log").is_file() else {}
+        if "err_lsb" in found:
+            errors[run.name] = found["err_lsb"]
+    if not errors:
+        raise ValueError(f"{folder}: no adc_levels mismatch sample gave a figure")
+    return errors, len(runs)
+
+
 def mismatch_column(row, mismatch, linearity):
     """The mismatch result of a row, where a mismatch run gives one."""
     if row == "levels_typical" and mismatch:
-        errors = sorted(mismatch.values())
+        found, ran = mismatch
+        errors = sorted(found.values())
         within = sum(error <= 1.0 for error in errors)
-        return (f"worst {number(errors[-1])}, {within} of {len(errors)} samples within 1 LSB "
+        failed = f"; {ran - len(errors)} of {ran} samples gave no figure" if ran > len(errors) else ""
+        return (f"worst {number(errors[-1])}, {within} of {len(errors)} samples within 1 LSB{failed} "
                 "(tt, make mismatch)")
     if row == "model_sndr" and linearity:
         spread = linearity["mismatch_sndr_db"]
@@ -365,7 +386,7 @@ def main():
         model_sndr_frequency(args.linearity, args.out)
         return 0
     trips = args.mismatch / "comparator_trips"
-    level_values = values(args.mismatch / "adc_levels/spec/values.csv").get("levels_mismatch", {})
+    level_values = level_mismatch(args.mismatch)
     linearity = json.loads((args.linearity / "linearity.json").read_text())
     configurations = [ROOT / "signoff/trova.limits.toml", ROOT / "signoff/trova.toml"]
     block = results_table(configurations, values(args.signoff / "values.csv"), level_values, linearity, args.run_name)

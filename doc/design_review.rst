@@ -110,7 +110,7 @@ A second review read the landed first cut and the plan for the work after it, an
    * - 17
      - A code-centre input near the top of the range read one code high at tt, from the injection of the sampling PMOS, which grows with the input.
      - serious
-     - The P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take up the injection. A PMOS dummy was tried and dropped, because its channel bends the transfer curve. Rows sampling_injection and top_plate_p stay open with their figures.
+     - The P array's never-switched capacitor is cut to 123 units, so that the P side's steps, which are largest near the top of the range, take up the injection. A PMOS dummy was tried and dropped, because its channel bends the transfer curve. Rows sampling_injection and top_plate_p stay open with their figures. This fix was later undone, since the cut corrects by code and not by input (finding 26): the capacitor now holds 127 units on VSS and row top_plate_p is met.
      - adc_levels at every corner. sw_hold at tt (row sampling_injection, open) and top_cap at every corner (row top_plate_p, open).
    * - 18
      - At ff_hot the first conversion after EN (adc_powerdown, kit-gate logic) read level 7 as 252 while adc_levels (Icarus logic) read 251.
@@ -195,8 +195,8 @@ A review of the built design read its schematics, core, logic, model, benches an
    * - 28
      - The model samples the ideal source plus a static error table, so it has no input bandwidth. The tracking time constants of the gate and source give a third harmonic near 3 LSB for the 0.95 MHz sine at ss_cold, about 33 dB SNDR, against the 48.1 dB that the model reports.
      - serious
-     - While SAMPLE is high the model's TOP_P follows the source with a time constant of (1 kOhm + R_gate(V) + R_plate(V)) C(V), where R_plate is the series resistance of the array itself, which we put down to its bottom-plate drivers. The model bench measures the three on transistors at its corner (one AC point of the tracking network at each of 37 source voltages), and the gate's static error is applied to the tracked voltage. The model's testbench drives the sine continuously. The model's SNDR at 0.95 MHz is now 40.9, 33.6 and 43.7 dB at tt, ss_cold and ff_hot, under the stretch line, and 46 dB holds up to 306, 128 and 433 kHz (``make linearity`` on commit a996da4; doc/linearity.rst, doc/failures.rst).
-     - model at every corner (rows model_sndr, stretch, and model_agreement). ``make linearity`` (SNDR from 10 kHz to 0.95 MHz at each corner, and the datasheet's plot of it). ``make dynamic``: the converter on transistors on the 0.95 MHz sine at tt and ss_cold against the model, code for code and by the held TOP_P, where the codes agree within 1 LSB and the held TOP_P within 0.23 LSB at tt and 0.52 LSB at ss_cold (``make dynamic`` on commit 493dbf4) (doc/linearity.rst).
+     - While SAMPLE is high the model's TOP_P follows the source with a time constant of (1 kOhm + R_gate(V) + R_plate(V)) C(V), where R_plate is the series resistance of the array itself, which we put down to its bottom-plate drivers. The model bench measures the three on transistors at its corner (one AC point of the tracking network at each of 37 source voltages), and the gate's static error is applied to the tracked voltage. The model's testbench drives the sine continuously. The model's SNDR at 0.95 MHz was 40.9, 33.6 and 43.7 dB at tt, ss_cold and ff_hot with the gate before (``make linearity`` on commit a996da4), and is 39.5, 32.4 and 42.6 dB with the present, smaller gate, under the stretch line; 46 dB holds up to 293, 114 and 408 kHz (``make linearity`` on commit 331542f; doc/linearity.rst, doc/failures.rst).
+     - model at every corner (rows model_sndr, stretch, and model_agreement). ``make linearity`` (SNDR from 10 kHz to 0.95 MHz at each corner, and the datasheet's plot of it). ``make dynamic``: the converter on transistors on the 0.95 MHz sine at tt and ss_cold against the model, code for code and by the held TOP_P, where the codes agree within 1 LSB and the held TOP_P within 0.15 LSB at tt and 0.60 LSB at ss_cold (``make dynamic`` on commit 0e118f9, present gate) (doc/linearity.rst).
    * - 29
      - The never-switched P capacitor's bottom plate sits on VREF, so a VREF change between the sampling instant and a decision moves threshold T by d (256 - T)/256, one code for 7 mV at the bottom of the range.
      - moderate

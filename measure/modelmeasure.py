@@ -329,6 +329,21 @@ def sine_source(vref, count=4096, cycles=1949, level_dbfs=-0.5, phase=0.3, conve
             f"+sine_offset={vref / 2:.9g}", f"+sine_phase={phase:.12g}", f"+conversions={conversions or count}"]
 
 
+ROOT = Path(__file__).resolve().parents[1]
+# the model's testbench: the logic, the model of the analog core and the bench around them
+MODEL_SOURCES = [ROOT / "rtl/trova_sar.sv", ROOT / "model/trova_analog.sv", ROOT / "model/tb_trova_model.sv"]
+
+
+def build_image(image):
+    """Compile the model's testbench into image with Icarus; raise with its output if that fails."""
+    build = subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(image)]
+                           + [str(source) for source in MODEL_SOURCES],
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {build.stdout.strip()}")
+    return Path(image)
+
+
 def run_model(image, folder, name, vref, parameters, inputs=None, sine=None, samples=False):
     """Codes of the model in Icarus, on a list of inputs (one a conversion) or a sine source.
 

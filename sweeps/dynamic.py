@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "sweeps"))
 import modelmeasure  # noqa: E402
 from adcmeasure import check_cosim_log, codes_at_done, read_wrdata  # noqa: E402
-from linearity import SOURCES, corner_supply, run_name  # noqa: E402
+from linearity import corner_supply, run_name  # noqa: E402
 
 CORNERS = ("tt", "ss_cold")
 BITS = [f"v(data{bit})" for bit in range(7, -1, -1)]
@@ -127,10 +126,10 @@ def main():
     args = parser.parse_args()
 
     image = args.runs / "tb_trova_model.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(image)] + [str(s) for s in SOURCES],
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if build.returncode != 0:
-        sys.exit(f"iverilog failed: {build.stdout}")
+    try:
+        modelmeasure.build_image(image)
+    except RuntimeError as error:
+        sys.exit(str(error))
 
     results = {}
     failures = {}

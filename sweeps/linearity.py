@@ -28,7 +28,6 @@ MODEL_JOBS = 3
 # 100.1 kHz and 0.95 MHz for the table, and the points between for the plot
 FREQUENCY_CYCLES = (21, 205, 411, 819, 1229, 1639, 1949)
 TABLE_CYCLES = (21, 205, 1949)
-SOURCES = [ROOT / "rtl/trova_sar.sv", ROOT / "model/trova_analog.sv", ROOT / "model/tb_trova_model.sv"]
 BEGIN = ".. begin linearity"
 END = ".. end linearity"
 
@@ -208,10 +207,10 @@ def main():
     args = parser.parse_args()
 
     image = args.runs / "tb_trova_model.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(image)] + [str(s) for s in SOURCES],
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if build.returncode != 0:
-        sys.exit(f"iverilog failed: {build.stdout}")
+    try:
+        modelmeasure.build_image(image)
+    except RuntimeError as error:
+        sys.exit(str(error))
 
     results = {}
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=MODEL_JOBS)

@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import modelmeasure  # noqa: E402
 
-SOURCES = [ROOT / "rtl/trova_sar.sv", ROOT / "model/trova_analog.sv", ROOT / "model/tb_trova_model.sv"]
 VREF = 1.8
 LSB = VREF / 256
 UNIT = 40e-15
@@ -25,10 +24,7 @@ def image(tmp_path_factory):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not installed")
-    path = tmp_path_factory.mktemp("model") / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "tb_trova_model", "-o", str(path)] + [str(s) for s in SOURCES],
-                   check=True)
-    return path
+    return modelmeasure.build_image(tmp_path_factory.mktemp("model") / "tb.vvp")
 
 
 def convert(image, folder, inputs, parameters=None):

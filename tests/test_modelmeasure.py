@@ -342,3 +342,11 @@ def test_read_samples(tmp_path):
         modelmeasure.read_samples(path)
     with pytest.raises(OSError):
         modelmeasure.read_samples(tmp_path / "none.txt")
+
+
+def test_build_image_fails_on_garbled_source(tmp_path, monkeypatch):
+    garbled = tmp_path / "garbled.sv"
+    garbled.write_text("module tb_trova_model; initial begin $display(\n")
+    monkeypatch.setattr(modelmeasure, "MODEL_SOURCES", [garbled])
+    with pytest.raises(RuntimeError, match="iverilog failed"):
+        modelmeasure.build_image(tmp_path / "tb.vvp")

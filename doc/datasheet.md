@@ -3,8 +3,8 @@
 TROVA is a successive-approximation ADC hard macro for the SKY130 process (sky130A). It converts a ground-referred input anywhere from 0 to VREF in 12 clock cycles of a 24 MHz clock, and VREF is the supply itself, so its codes are ratiometric. The input is sampled on the top plate of a binary MIM array and resolved by monotonic switching against a second array whose top plate starts at VREF. A double-tail comparator with a PMOS sub-preamplifier decides from about 20 mV of common mode up to mid-supply. The control logic is SystemVerilog and runs on a supply that a header switches off in power-down.
 
 - 8 bits, 2 MS/s from a 24 MHz clock, straight binary output with a DONE strobe
-- input 0 to VREF from a source of up to 1 kOhm
-- 42.6 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit 6381709)
+- input 0 to VREF from a source of 1 Ohm to 1 kOhm, free to move during a conversion from 5 ns after the sampling instant
+- 42.4 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit a46b955)
 - no bias current, no reference buffer, no amplifier
 - behavioural model in SystemVerilog with real-number ports, parameterised from the transistors at each corner
 
@@ -45,20 +45,22 @@ Each row gives the specification's limit and the result at each corner of the si
 
 <!-- begin results: written by doc/datasheet.py -->
 
-Min and max are the specification's limits, and typ is the result at tt. Results are from the CI run (`.ci/run`, clean clone, 8 cores) of commit 6381709 for the corners, and `make mismatch` and `make linearity` on the build of commit 5447949 (the same circuits) for the mismatch column. A blank corner is one that the row does not name.
+Min and max are the specification's limits, and typ is the result at tt. Results are from the CI run (`.ci/run`, clean clone, 8 cores) of commit a46b955 for the corners, and `make mismatch` and `make linearity` on commit 331542f for the mismatch column. A blank corner is one that the row does not name.
 
 | Parameter | Condition | Min | Typ | Max | Unit | tt | ss_cold | ff_hot | Mismatch | View | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | **Conversion** | | | | | | | | | | | |
-| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, tt |  | 0.62 | 1 | LSB | 0.62 |  |  | worst 1.84, 1 of 10 samples within 1 LSB (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
-| Code error, eight levels | as above, every corner |  | 0.62 | 2 | LSB | 0.62 | 0.38 | 1.62 |  | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, tt |  | 0.837 | 1 | LSB | 0.837 |  |  | worst 2.62, 7 of 9 samples within 1 LSB; 1 of 10 samples gave no figure (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error, eight levels | as above, every corner |  | 0.837 | 2 | LSB | 0.837 | 0.729 | 0.946 |  | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error at the ends of the range | 0.25 to 2.25 and 253.75 to 255.75 LSB, pin stepped to the opposite rail after sampling, tt |  | 0.75 | 1 | LSB | 0.75 |  |  |  | schematic, extracted comparator, RTL logic | adc_ends |
+| Code error at the ends of the range | as above, tt and ff_hot |  | 0.75 | 2 | LSB | 0.75 |  | 0.75 |  | schematic, extracted comparator, RTL logic | adc_ends |
 | Code error of the first conversion | after EN rises, levels 0 and 7 |  |  | 2 | LSB |  |  | 1.62 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
-| Model against transistors | largest code difference, eight levels |  | 1 | 1 | LSB | 1 | 0 | 0 |  | model and schematic | model |
-| SNDR (stretch) | model, 0.95 MHz at -0.5 dBFS, 2 MS/s, estimated noise | 46 | 47.6 |  | dB | 47.6 | 48.5 | 46.1 | 43.3 to 48.5 dB over 30 trip tables (model, make linearity) | model | model |
+| Model against transistors | largest code difference, eight levels |  | 0 | 1 | LSB | 0 | 0 | 1 |  | model and schematic | model |
+| SNDR (stretch) | model, 0.95 MHz at -0.5 dBFS, 2 MS/s, estimated noise | 46 | 39.5 |  | dB | 39.5 | 32.4 | 42.6 | 38.8 to 39.6 dB over 30 trip tables (model, make linearity) | model | model |
 | **Supply** | | | | | | | | | | | |
-| Supply current | VDD and VREF together, 2 MS/s |  | 42.6 | 60 | uA | 42.6 |  |  |  | schematic, extracted comparator, kit-gate logic | adc_power |
-| Power-down current | EN low, CLK running |  |  | 2 | uA |  |  | 0.501 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
-| Logic supply drop (design limit) | VSW below VDD over whole frames |  |  | 30 | mV |  | 9.34 | 17.1 |  | schematic, kit-gate logic | adc_power |
+| Supply current | VDD and VREF together, 2 MS/s |  | 42.4 | 60 | uA | 42.4 |  |  |  | schematic, extracted comparator, kit-gate logic | adc_power |
+| Power-down current | EN low, CLK running |  |  | 2 | uA |  |  | 0.502 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
+| Logic supply drop (design limit) | VSW below VDD over whole frames |  |  | 30 | mV |  | 9.15 | 17.3 |  | schematic, kit-gate logic | adc_power |
 | **Comparator** | | | | | | | | | | | |
 | Wrong decisions | +-2 mV about the trip point, 0.03 V to VDD - 0.03 V |  | 0 | 0 | decisions | 0 | 0 | 0 |  | extracted | cmp_cm |
 | Trip-point spread over common mode | 0.03 V to VDD - 0.03 V, nominal matching |  | 0.4 | 3 | mV | 0.4 |  |  |  | extracted | cmp_cm |
@@ -77,11 +79,12 @@ Min and max are the specification's limits, and typ is the result at tt. Results
 | Trip point (design limit) | 0.52 V common mode, nominal | -1 | 0 | 1 | mV | 0 |  |  |  | extracted | cmp_cm |
 | Decision time (design limit) | CLK rising to CMP settled, 1 mV input |  | 5.06 | 10 | ns | 5.06 | 8.2 | 4.29 |  | extracted | cmp_cm |
 | **Sampling** | | | | | | | | | | | |
-| Tracking error (design limit) | TOP_P against the source after a step from either rail, 1 kOhm |  | 0.00441 | 0.25 | LSB | 0.00441 | 0.155 | 0.000517 |  | schematic, extracted comparator | tracking |
-| Charge injection (design limit) | differential, levels 0, 3, 4 and 7 |  | 1.71 | 0.1 | LSB | 1.71 |  |  |  | schematic, extracted comparator | sw_hold |
-| Hold droop (design limit) | held difference over the conversion, levels 0, 3, 4 and 7 |  |  | 0.1 | LSB |  |  | 0.696 (vdd=1.62) / 0.532 (vdd=1.98) |  | schematic, extracted comparator | sw_hold |
-| Fixed part of TOP_N (design limit) | tie, comparator input, wiring | 0.7 | 1.05 | 1.3 | u | 1.05 | 0.935 | 1.21 |  | schematic, extracted comparator | top_cap |
-| Fixed part of TOP_P (design limit) | beside its 128-unit capacitor | 0.7 | -0.761 | 1.3 | u | -0.761 | -1.23 | -0.206 |  | schematic, extracted comparator | top_cap |
+| Tracking error (design limit) | TOP_P against the source after a step from either rail, 1 kOhm |  | 0.00498 | 0.25 | LSB | 0.00498 | 0.194 | 0.000388 |  | schematic, extracted comparator | tracking |
+| Charge injection (design limit) | differential, levels 0, 3, 4 and 7 |  | 0.818 | 0.1 | LSB | 0.818 |  |  |  | schematic, extracted comparator | sw_hold |
+| Hold droop (design limit) | sampling instant to last decision, pin stepped to the opposite rail, levels 0, 3, 4 and 7 |  |  | 0.1 | LSB |  |  | 1.88 (vdd=1.62) / 1.52 (vdd=1.98) |  | schematic, extracted comparator | sw_hold |
+| Sensitivity to a VREF step (design limit) | VREF 5 mV lower after the sampling instant, levels 0 and 7 |  | 0.344 | 0.5 | LSB | 0.344 |  |  |  | schematic, extracted comparator, RTL logic | vref_step |
+| Fixed part of TOP_N (design limit) | tie, comparator input, wiring | 0.7 | 1.05 | 1.3 | u | 1.05 | 0.934 | 1.21 |  | schematic, extracted comparator | top_cap |
+| Fixed part of TOP_P (design limit) | beside its never-switched capacitor, less 255 units | 0.7 | 0.963 | 1.3 | u | 0.963 | 0.746 | 1.24 |  | schematic, extracted comparator | top_cap |
 | **Logic** | | | | | | | | | | | |
 | Failed checks | testbench of trova_sar around the model |  | 0 | 0 | checks | 0 |  |  |  | RTL in Icarus | logic |
 | Unknown outputs after reset | EN low, then 40 cycles; EN cut mid-frame |  | 0 | 0 | outputs | 0 |  |  |  | RTL in Icarus | logic |
@@ -170,7 +173,7 @@ The model's SNDR against input frequency at each corner, with TOP_P tracking the
 | 0.95 MHz input (row model_sndr, stretch, at least 46) | 39.5 | 32.4 | 42.6 | dB |
 | Highest input frequency for 46 dB | 293 | 114 | 408 | kHz |
 
-These are the model's (`make linearity` on commit COMMIT_LIN), with its tracking state and the comparator's estimated noise. TOP_P's time constant through 1 kOhm peaks where neither device of the gate has much overdrive (16.7 ns near 1.15 V at tt, 29.3 ns near 0.94 V at ss_cold, against 11.7 and 13.8 ns near ground), so a fast sine is sampled with a lag that depends on where it is, and the second harmonic sets the SNDR above about 300 kHz. The gate was sized for its injection and hold leakage within the conversion rows, and a flatter on-resistance would cost both (doc/failures.rst).
+These are the model's (`make linearity` on commit 331542f), with its tracking state and the comparator's estimated noise. TOP_P's time constant through 1 kOhm peaks where neither device of the gate has much overdrive (16.7 ns near 1.15 V at tt, 29.3 ns near 0.94 V at ss_cold, against 11.7 and 13.8 ns near ground), so a fast sine is sampled with a lag that depends on where it is, and the second harmonic sets the SNDR above about 300 kHz. The gate was sized for its injection and hold leakage within the conversion rows, and a flatter on-resistance would cost both (doc/failures.rst).
 
 ## Comparator
 
@@ -188,8 +191,8 @@ Three design limits of the project's own budget are not met, and stay open in `s
 
 | Design limit | Limit | Best figure | Reason |
 |---|---|---|---|
-| Hold droop of the held top plates, pin moved to the opposite rail | 0.1 LSB | 1.88 LSB at level 0, ff_hot, 1.62 V (sw_hold, schematic) | the off LVT PMOS leaks from the pin into the held TOP_P at 110 C; a longer PMOS that leaks less cannot track at ss_cold |
-| Charge injection of the sampling switches | 0.1 LSB | 0.82 LSB at level 0, tt (sw_hold, schematic) | the NMOS's channel charge that a 1 kOhm source leaves on the plate near ground, and the PMOS's near VDD; a PMOS dummy cancels it but bends the transfer curve |
+| Hold droop of the held top plates, pin moved to the opposite rail | 0.1 LSB | 1.88 LSB at level 0, ff_hot, 1.62 V (sw_hold, schematic, CI run of commit a46b955) | the off LVT PMOS leaks from the pin into the held TOP_P at 110 C; a longer PMOS that leaks less cannot track at ss_cold |
+| Charge injection of the sampling switches | 0.1 LSB | 0.82 LSB at level 0, tt (sw_hold, schematic, CI run of commit a46b955) | the NMOS's channel charge that a 1 kOhm source leaves on the plate near ground, and the PMOS's near VDD; a PMOS dummy cancels it but bends the transfer curve |
 | Comparator trip-point sigma at 0.45 V | 4 mV | 6.06 mV (extracted; 5.13 mV on the schematic with a larger sub pair) | the LVT sub pair decides alone at 0.45 V, and 4 mV needs about twice the area that the input capacitance allows (doc/comparator.rst) |
 
-The converter's rows hold with both: the conditions under which they do are the input's (source from 1 Ohm to 1 kOhm, VIN free to move from 5 ns after the sampling instant), given under Analog input. The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB for a 0.95 MHz sine, is not met with the model's tracking state: 39.5, 32.4 and 42.6 dB at tt, ss_cold and ff_hot (model, `make linearity` on commit COMMIT_LIN), and 46 dB holds up to 293, 114 and 408 kHz of input.
+The converter's rows hold with both: the conditions under which they do are the input's (source from 1 Ohm to 1 kOhm, VIN free to move from 5 ns after the sampling instant), given under Analog input. The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB for a 0.95 MHz sine, is not met with the model's tracking state: 39.5, 32.4 and 42.6 dB at tt, ss_cold and ff_hot (model, `make linearity` on commit 331542f), and 46 dB holds up to 293, 114 and 408 kHz of input.
