@@ -334,4 +334,4 @@ adc_powerdown, ff_hot                   0.5013 uA, first codes 3 and    0.5017 u
                                         252 (1.62 LSB), 823 s                                           LSB), 369 s
 ======================================  ==============================  ==============================  ==============================
 
-The 0.5 ns step did not hold for the benches whose logic runs in Icarus through d_cosim. In ``make mismatch`` at 0.5 ns (commit 0e118f9), ngspice reported in 5 of the 10 adc_levels samples that it had backed up to a time that the logic had already passed (XSPICE time is behind vtime), since the co-simulator cannot go back, and sample 4 stopped with a time reversal in the Icarus shim. At 0.25 ns none of the first five samples reported it (``signoff sim sweeps/mismatch.toml adc_levels --corner tt --samples 5`` on commit 3420f16 with the step changed), nor any run in the table above. The post scripts of adc_levels, adc_ends, adc_carries, vref_step, the model bench and ``make dynamic`` now fail a run whose log reports it, or whose transient did not finish. The d_cosim benches (adc_levels, adc_ends, vref_step, adc_carries, adc_sine, and the model bench's eight levels) now take 0.25 ns, as do those with the kit-gate logic (adc_power, adc_powerdown, adc_levels_gates, vsw_droop), where the transistor gates' own edges set the charge that the first conversion after EN samples; at 0.5 ns that conversion read level 0 one code lower. At 0.05 ns adc_powerdown at ff_hot gives 0.5011 uA and the same codes, 3 and 252 (1653 s), and TOP_P - TOP_N at the first conversion's last three decisions differs from 0.1 ns by at most 0.03 LSB (-0.11, +1.89 and +0.89 LSB at b2, b1 and b0). Code 2 there needs b0's residue below zero, so at 0.5 ns the kit-gate run was off by at least 0.89 LSB at that conversion. With its eight levels at 0.5 ns the model bench at tt took 5.7 minutes, with the same code difference (0) and SNDR (39.53 dB) as at 0.1 ns; ``make linearity`` and ``make dynamic`` ran at 0.5 ns (commit 0e118f9) and their logs report no backed-up time. sw_hold, tracking and top_cap keep their own short steps. CI also gives the converter's sign-off seven cores and the comparator's one, since the comparator's four runs of cmp_cm (4.5 minutes at tt beside the runs above) take about 18 minutes one after another.
+The 0.5 ns step did not hold for the benches whose logic runs in Icarus through d_cosim. In ``make mismatch`` at 0.5 ns (commit 0e118f9), ngspice reported in 5 of the 10 adc_levels samples that it had backed up to a time that the logic had already passed (XSPICE time is behind vtime), since the co-simulator cannot go back, and sample 4 stopped with a time reversal in the Icarus shim. At 0.25 ns none of the first five samples reported it (``signoff sim sweeps/mismatch.toml adc_levels --corner tt --samples 5`` on commit 3420f16 with the step changed), nor any run in the table above. The post scripts of adc_levels, adc_ends, adc_carries, vref_step, the model bench and ``make dynamic`` now fail a run whose log reports it, or whose transient did not finish. The d_cosim benches (adc_levels, adc_ends, vref_step, adc_carries, adc_sine, and the model bench's eight levels) now take 0.25 ns, as do those with the kit-gate logic (adc_power, adc_powerdown, adc_levels_gates, vsw_droop), where the transistor gates' own edges set the charge that the first conversion after EN samples; at 0.5 ns that conversion read level 0 one code lower. At 0.05 ns adc_powerdown at ff_hot gives 0.5011 uA and the same codes, 3 and 252 (1653 s), and TOP_P - TOP_N at the first conversion's last three decisions differs from 0.1 ns by at most 0.03 LSB (-0.11, +1.89 and +0.89 LSB at b2, b1 and b0). Code 2 there needs b0's residue below zero, so at 0.5 ns the kit-gate run was off by at least 0.89 LSB at that conversion. With its eight levels at 0.5 ns the model bench at tt took 5.7 minutes, with the same code difference (0) and SNDR (39.53 dB) as at 0.1 ns; ``make linearity`` and ``make dynamic`` ran at 0.5 ns (commit 0e118f9) and their logs report no backed-up time. sw_hold, tracking and top_cap keep their own short steps. CI also gives the converter's sign-off seven cores and the comparator's one, since the comparator's four runs of cmp_cm (4.5 minutes at tt beside the runs above) take about 18 minutes one after another. In the CI runs of commits a46b955 and 2966d8b (clean clones, 8 cores) the whole run took 21 and 23 minutes, the converter's rows 930 and 1035 s, and the longest single run was adc_powerdown at ff_hot, 8.6 and 8.9 minutes, with the same figures in both.

@@ -84,7 +84,7 @@ The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF), each with the pin 
 | code, ff_hot | 5 | 39 | 74 | 109 | 145 | 180 | 216 | 251 |
 | code, ff_hot, kit-gate logic from the routed netlist (`make levels_gates` on the build of commit 4f0f67c, with the comparator before its resize and the sampling gate before the present one; not rerun since) | 5 | 40 | 75 | 110 | 145 | 181 | 216 | 252 |
 
-The sampling gate sets most of the remaining error, and it is a plain transmission gate, so its sizes are a trade. It must track a full-scale step within 0.25 LSB in 167 ns through 1 kOhm at ss_cold, where neither device has much overdrive near 1 V; its channel charge moves the held TOP_P at the sampling instant; and at ff_hot its off devices leak toward a pin that moves during the conversion. The sizes keep each of the three inside the converter's rows without a trim that depends on the code. At tt a still input at the bottom of the range reads up to 0.82 LSB low, from the NMOS's charge that a 1 kOhm source leaves on the plate, and one at the top up to 0.78 LSB high, from the PMOS's (sw_hold). At ff_hot a held plate near ground drifts up by 1.5 to 1.9 LSB before the last decision when the pin moves to 0.98 VREF. The design limits of 0.1 LSB on injection and on that droop are out of reach for a plain gate that still tracks at ss_cold, and both stand in `signoff/pending` as unmet, with their three recorded attempts in the rows and in `doc/failures.rst`; every levels and ends row holds with them at every corner and crossing, from 1 Ohm to 1 kOhm of source (`make crossings`, `doc/crossings.rst`). With the never-switched capacitor on VSS, TOP_P's fixed part is back in its window (0.75 to 1.24 u) and a VREF step of 5 mV after the sampling instant moves TOP_P - TOP_N by 0.34 LSB. The comparator's offset sigma at 0.45 V is the third open item. `doc/design_review.rst` maps each review finding to the run that covers it. Under mismatch (`make mismatch` on commit 331542f, ten fixed-seed samples at tt) one sample's run fell out of step with its Icarus logic and was failed by its post script; of the other nine, 7 kept every level within 1 LSB and the worst, whose level 0 reads 2 against 5, is 2.62 LSB off. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate (`doc/crossings.rst`).
+The sampling gate sets most of the remaining error, and it is a plain transmission gate, so its sizes are a trade. It must track a full-scale step within 0.25 LSB in 167 ns through 1 kOhm at ss_cold, where neither device has much overdrive near 1 V; its channel charge moves the held TOP_P at the sampling instant; and at ff_hot its off devices leak toward a pin that moves during the conversion. The sizes keep each of the three inside the converter's rows without a trim that depends on the code. At tt a still input at the bottom of the range reads up to 0.82 LSB low, from the NMOS's charge that a 1 kOhm source leaves on the plate, and one at the top up to 0.78 LSB high, from the PMOS's (sw_hold on commit 271c982). At ff_hot a held plate near ground drifts up by 1.5 to 1.9 LSB before the last decision when the pin moves to 0.98 VREF. The design limits of 0.1 LSB on injection and on that droop are out of reach for a plain gate that still tracks at ss_cold, and both stand in `signoff/pending` as unmet, with their three recorded attempts in the rows and in `doc/failures.rst`; every levels and ends row holds with them at every corner and crossing, from 1 Ohm to 1 kOhm of source (`make crossings` on commit 271c982, `doc/crossings.rst`). With the never-switched capacitor on VSS, TOP_P's fixed part is back in its window (0.75 to 1.24 u) and a VREF step of 5 mV after the sampling instant moves TOP_P - TOP_N by 0.34 LSB. The comparator's offset sigma at 0.45 V is the third open item. `doc/design_review.rst` maps each review finding to the run that covers it. Under mismatch (`make mismatch` on commit 331542f, ten fixed-seed samples at tt) one sample's run fell out of step with its Icarus logic and was failed by its post script; of the other nine, 7 kept every level within 1 LSB and the worst, whose level 0 reads 2 against 5, is 2.62 LSB off. The specification's rows are at nominal matching, so this is a recorded yield figure, not a gate (`doc/crossings.rst`).
 
 The comparator holds its offset where the conversion takes its threshold-setting decisions, between about 20 mV and VDD/2 (`doc/comparator.rst`). Over 30 fixed-seed samples at tt its trip point has a sigma of 6.61 mV at 30 mV of common mode, 6.09 mV at 0.2 V, 6.06 mV at 0.45 V and 2.82 mV at VDD/2, against 13.24, 7.09, 5.71 and 3.21 mV before the parallel devices and the sub pair were enlarged. Each input then takes 0.68 u of TOP_N's fixed part at ff_hot, against a budget of 0.77 u. The 4 mV design line at 0.45 V is missed, because the LVT sub pair decides alone there and would need twice the area that the input capacitance allows.
 
@@ -122,7 +122,7 @@ The logic bench runs trova_sar with the model in Icarus and checks every code ag
 | logic | self-checking testbench of trova_sar around the model (ramp, 400 random inputs, four EN cuts), and the reset test | RTL with the ideal model | none (Icarus) | 0.1 min |
 | flow | reports of the OpenROAD flow of trova_sar: routing, antenna and DRC violations, and setup and hold slack at the slow and fast corners | routed layout | none | under 0.1 min (the flow itself runs in `make all`) |
 
-Times are the longest run of each bench in the CI run of commit a46b955 (21 min in all), where `signoff run` of the converter and of the comparator run side by side on seven and one of the 8 cores, so each bench shares the machine; the runs outside CI are from their own make targets. The converter benches take a largest time step of 0.25 ns (doc/failures.rst, CI time with the sampling network's benches). The tests of the logic and of every measurement script run with `make test`.
+Times are the longest run of each bench in the CI run of commit a46b955 (21 min in all; 23 min for commit 2966d8b, with the same figures), where `signoff run` of the converter and of the comparator run side by side on seven and one of the 8 cores, so each bench shares the machine; the runs outside CI are from their own make targets. The converter benches take a largest time step of 0.25 ns (doc/failures.rst, CI time with the sampling network's benches). The tests of the logic and of every measurement script run with `make test`.
 
 ## Source
 
