@@ -255,11 +255,6 @@ def levels_deck(header, netlist):
     return f"* TROVA model bench, eight levels on transistors\n.include {header}\n.include {netlist}\n" + text
 
 
-def build_model(directory):
-    """The model's testbench image in the run folder."""
-    return modelmeasure.build_image(Path(directory) / "tb_trova_model.vvp")
-
-
 def main():
     header, netlist, directory, vdd = cmp_cm.environment()
     started = time.monotonic()
@@ -331,7 +326,7 @@ def main():
     spice = {level: code for level, (code, _) in levels.evaluate(conversions, vdd).items()}
 
     # the model on the same inputs, without noise as ngspice's transient has none; then a sine
-    image = build_model(directory)
+    image = modelmeasure.build_image(Path(directory) / "tb_trova_model.vvp")
     inputs = [modelmeasure.level_vin(level, vdd) for level in order]
     model = dict(zip(order, modelmeasure.run_model(image, directory, "levels_model", vdd, quiet, inputs=inputs)))
     for level in range(8):
