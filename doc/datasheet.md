@@ -128,21 +128,21 @@ After EN rises the logic leaves reset at the second rising edge of CLK and start
 
 ## Analog input
 
-VIN is sampled on TOP_P, which the source charges through the sampling gate while SAMPLE is high (167 ns in every frame, 145 ns in the first after EN rises). The source sees the plate's capacitance, 10.16 to 10.22 pF over the input range at tt (model bench, AC of the tracking network, schematic), with a time constant of 11.7 ns near ground, 12.9 ns at 0.9 V and 16.7 ns near 1.15 V through 1 kOhm at tt (`make linearity`). At the start of each window TOP_P still holds the previous sample, so the source takes up the charge of the difference, about 10.2 pC for each volt that VIN moved since the last sampling instant (18.4 pC for a step across the range at 1.8 V), plus the gate's own channel charge of at most about 0.2 pC (28 um x 3.2 fC/um of NMOS and 21 um x 4.7 fC/um of PMOS at tt, `make gate_devices`). A source of up to 1 kOhm settles it within the window: TOP_P ends within 0.194 LSB of the source after a step from either rail at ss_cold, the slowest corner (row tracking).
+VIN is sampled on TOP_P, which the source charges through the sampling gate while SAMPLE is high (167 ns in every frame, 145 ns in the first after EN rises). The source sees the plate's capacitance, 10.15 to 10.23 pF over the input range at tt (model bench, AC of the tracking network, schematic, `make linearity` on commit 331542f), with a time constant of 11.7 ns near ground, 12.9 ns at 0.9 V and 16.7 ns near 1.15 V through 1 kOhm at tt (the same runs). At the start of each window TOP_P still holds the previous sample, so the source takes up the charge of the difference, about 10.2 pC for each volt that VIN moved since the last sampling instant (18.4 pC for a step across the range at 1.8 V), plus the gate's own channel charge of at most about 0.2 pC (28 um x 3.2 fC/um of NMOS and 21 um x 4.7 fC/um of PMOS at tt, `make gate_devices` on commit 0b733e4, schematic devices). A source of up to 1 kOhm settles it within the window: TOP_P ends within 0.194 LSB of the source after a step from either rail at ss_cold, the slowest corner (row tracking, schematic with the extracted comparator, CI run of commit a46b955).
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | Input range | | 0 | | VREF | V |
 | Sampling capacitance | tracking, tt | | 10.2 | | pF |
 | Charge taken at the start of tracking | per volt of input change since the last sample | | 10.2 | | pC/V |
-| Source resistance | levels and ends rows hold, 1 Ohm, 300 Ohm and 1 kOhm run (`make crossings`) | 0.001 | | 1 | kOhm |
+| Source resistance | levels and ends rows hold, 1 Ohm, 300 Ohm and 1 kOhm run (`make crossings` on commit 271c982, schematic) | 0.001 | | 1 | kOhm |
 | Input change during a conversion | from 5 ns after the sampling instant, levels and ends rows hold | 0 | | VREF | V |
 
-The input may move anywhere in its range from 5 ns after the sampling instant, as a multiplexed monitor moves it, and every conversion row holds with it (adc_levels, adc_ends). The gate then leaks toward the pin at the hot corner: at ff_hot a held plate near ground drifts up by 1.52 LSB (1.98 V) to 1.88 LSB (1.62 V) before the last decision when the pin moves to 0.98 VREF (sw_hold on commit 271c982), against a design limit of 0.1 LSB that a plain gate cannot meet with its tracking held (doc/failures.rst). The gate's own charge sets the error band of a still input: at tt the lowest codes read up to 0.82 LSB low (the NMOS's charge from a 1 kOhm source) and the highest up to 0.78 LSB high (the PMOS's charge), and at ff_hot 1.05 LSB low and, with the still-pin drift of the PMOS, about 1.9 LSB high (sw_hold on commit 271c982). A stiff source takes back most of the NMOS's charge, so the low end reads higher from it: with 1 Ohm in place of 1 kOhm the inputs at 0.25 and 2.25 LSB read one code higher at ff_hot (1.25 LSB, adc_ends, `make crossings`), and every levels and ends row still holds from 1 Ohm to 1 kOhm.
+The input may move anywhere in its range from 5 ns after the sampling instant, as a multiplexed monitor moves it, and every conversion row holds with it (adc_levels, adc_ends). The gate then leaks toward the pin at the hot corner: at ff_hot a held plate near ground drifts up by 1.52 LSB (1.98 V) to 1.88 LSB (1.62 V) before the last decision when the pin moves to 0.98 VREF (sw_hold on commit 271c982, schematic with the extracted comparator, the same figures in the CI run of commit a46b955), against a design limit of 0.1 LSB that a plain gate cannot meet with its tracking held (doc/failures.rst). The gate's own charge sets the error band of a still input: at tt the lowest codes read up to 0.82 LSB low (the NMOS's charge from a 1 kOhm source) and the highest up to 0.78 LSB high (the PMOS's charge), and at ff_hot 1.05 LSB low and, with the still-pin drift of the PMOS, about 1.9 LSB high (sw_hold on commit 271c982, schematic with the extracted comparator). A stiff source takes back most of the NMOS's charge, so the low end reads higher from it: with 1 Ohm in place of 1 kOhm the inputs at 0.25 and 2.25 LSB read one code higher at ff_hot (1.25 LSB, adc_ends, `make crossings` on commit 271c982, schematic with the extracted comparator), and every levels and ends row still holds from 1 Ohm to 1 kOhm.
 
 ## Reference
 
-VREF is the supply itself, fed through its own source impedance. The benches feed VDD and VREF from one ideal source through 10 Ohm each, and VREF supplies the bottom plates and the TOP_N reset, so its largest draw is the N array's first step at the sampling instant, when the other 127 units of that array take VREF/2 (about 4.5 pC at 1.8 V with the 39.6 fF unit of the model bench). Both top plates hold their charge against VREF from the sampling instant, so a change of VREF during a conversion moves threshold T by d (T - 128)/256 (the never-switched P capacitor sits on VSS, so no threshold follows VREF at mid-scale). A step 5 mV lower from 5 ns after the sampling instant to the next window moves the decisions of levels 0 and 7 by 0.344 LSB (vref_step at tt, design limit 0.5 LSB), so a reference source should hold VREF within a few mV over a conversion. A change between conversions is ratiometric and moves no code.
+VREF is the supply itself, fed through its own source impedance. The benches feed VDD and VREF from one ideal source through 10 Ohm each, and VREF supplies the bottom plates and the TOP_N reset, so its largest draw is the N array's first step at the sampling instant, when the other 127 units of that array take VREF/2 (about 4.5 pC at 1.8 V with the 39.6 fF unit of the model bench at tt, schematic, `make linearity` on commit 331542f). Both top plates hold their charge against VREF from the sampling instant, so a change of VREF during a conversion moves threshold T by d (T - 128)/256 (the never-switched P capacitor sits on VSS, so no threshold follows VREF at mid-scale). A step 5 mV lower from 5 ns after the sampling instant to the next window moves the decisions of levels 0 and 7 by 0.344 LSB (vref_step at tt, schematic with the extracted comparator, CI run of commit a46b955; design limit 0.5 LSB), so a reference source should hold VREF within a few mV over a conversion. A change between conversions is ratiometric and moves no code.
 
 ## Power
 
