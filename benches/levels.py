@@ -11,12 +11,12 @@ BITS = DATA_BITS
 TCLK = 1 / 24e6
 
 
-def evaluate(conversions, vdd):
-    """Per-level (code, error) from the DONE codes in conversion order."""
-    if len(conversions) != len(ORDER):
-        raise ValueError(f"{len(conversions)} DONE pulses, {len(ORDER)} conversions expected")
+def evaluate(conversions, vdd, order=ORDER):
+    """Per-level (code, error) from the DONE codes, the levels converted in the given order."""
+    if len(conversions) != len(order):
+        raise ValueError(f"{len(conversions)} DONE pulses, {len(order)} conversions expected")
     results = {}
-    for level, (_, code) in zip(ORDER, conversions):
+    for level, (_, code) in zip(order, conversions):
         results[level] = (code, level_error_lsb(level_vin(level, vdd), vdd, code))
     return results
 

@@ -129,6 +129,7 @@ def tracking_deck(header, netlist, vdd):
     latch = {"a_1108_47#": vdd, "a_1283_21#": 0, "a_543_47#": 0, "a_761_289#": vdd}
     nodesets = " ".join(f"v(xcore.xaon.{flop}.{node})={volts}" for flop in ("xsync1", "xsync2")
                         for node, volts in latch.items())
+    nodesets += f" v(xcore.xaon.sync)={vdd} v(lrst_n)={vdd}"
     return f"""* TROVA model bench, tracking network
 .include {header}
 .include {netlist}
@@ -155,7 +156,8 @@ xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
 + 0 0 0 0 0 0 0 0 0 trova_core
 
 * The reset synchroniser's flops can rest in either state in an operating point.
-* Their latch nodes start as two clock edges leave them, so that LRST_N is high.
+* Their latch nodes and outputs start as two clock edges leave them, so that LRST_N
+* is high; with the latch nodes alone one point of 37 at tt settled with it low.
 .nodeset {nodesets}
 
 .control
@@ -197,8 +199,9 @@ def unit_capacitor(netlist):
 def plates_deck(header, netlist, vdd):
     """Capacitance of each held plate against voltage, then the leakage into it.
 
-    The gate's leakage is a set of single sweeps, one for each pin voltage,
-    because a nested sweep under the kit's HSPICE compatibility takes minutes.
+    The leakage of each plate (the gate into TOP_P, its replica and the tie into
+    TOP_N) is a set of single sweeps, one for each pin voltage, because a nested
+    sweep under the kit's HSPICE compatibility takes minutes.
 
     EN low holds the core as it is between the sampling instants: gate and
     tie off, comparator in reset, every bottom plate on VREF. Each plate is
@@ -219,8 +222,8 @@ def plates_deck(header, netlist, vdd):
     lines += ["ac lin 1 1meg 1meg", "let c = -imag(i(vunit))/(2*pi*1meg)", 'echo "capacitance unit 0 $&c"',
               f"alter vtopn dc = {vdd / 2}"]
     for index, pin in enumerate(pin_voltages(vdd)):
-        lines += [f"alter vin dc = {pin}", f"dc vtopp 0 {top:.6g} {GRID_STEP}", f"wrdata leak_gate_{index:02d}.txt i(vtopp)"]
-    lines += [f"dc vtopn 0 {top:.6g} {GRID_STEP}", "wrdata leak_tie.txt i(vtopn)"]
+        lines += [f"alter vin dc = {pin}", f"dc vtopp 0 {top:.6g} {GRID_STEP}", f"wrdata leak_p_{index:02d}.txt i(vtopp)",
+                  f"dc vtopn 0 {top:.6g} {GRID_STEP}", f"wrdata leak_n_{index:02d}.txt i(vtopn)"]
     control = "\n".join(lines)
     return f"""* TROVA model bench, held plates
 .include {header}
@@ -302,21 +305,21 @@ def main():
     capacitance = modelmeasure.parse_capacitance(outputs["plates"], CAP_POINTS)
     unit = capacitance["unit"][0][1]
     points = round(math.ceil(vdd / GRID_STEP - 1e-9)) + 1
-    leak_gate = [(pin, modelmeasure.read_sweep(Path(directory) / f"leak_gate_{index:02d}.txt", "i(vtopp)",
-                                                GRID_STEP, points)[0])
-                 for index, pin in enumerate(pin_voltages(vdd))]
-    leak_tie = modelmeasure.read_sweep(Path(directory) / "leak_tie.txt", "i(vtopn)", GRID_STEP, points)[0]
+    leak = {side: [(pin, modelmeasure.read_sweep(Path(directory) / f"leak_{side}_{index:02d}.txt", f"i(vtop{side})",
+                                                 GRID_STEP, points)[0])
+                   for index, pin in enumerate(pin_voltages(vdd))]
+            for side in ("p", "n")}
     p_fixed = modelmeasure.never_switched_units(ROOT / "build/xschem/trova_cdacp.spice")
     middle = CAP_POINTS // 2
     print(f"unit {unit * 1e15:.2f} fF; P array's never-switched capacitor {p_fixed} u; fixed parts at VDD/2: "
           f"P {capacitance['p'][middle][1] / unit - 127 - p_fixed:+.2f} u, "
           f"N {capacitance['n'][middle][1] / unit - 255:+.2f} u", file=sys.stderr)
     parameters = Path(directory) / "trova_analog.txt"
-    parameters.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak_gate, leak_tie,
+    parameters.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak["p"], leak["n"],
                                                       sampling, trips, noise, NOISE_SEED, p_fixed,
                                                       R_SOURCE, tracking))
     quiet = Path(directory) / "trova_analog_quiet.txt"
-    quiet.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak_gate, leak_tie,
+    quiet.write_text(modelmeasure.parameter_text(unit, capacitance, GRID_STEP, leak["p"], leak["n"],
                                                  sampling, trips, {}, NOISE_SEED, p_fixed, R_SOURCE, tracking))
 
     # the eight levels on transistors

@@ -48,7 +48,9 @@ xcore vin vref vdd 0 clk en data7 data6 data5 data4 data3 data2 data1 data0 done
 .control
 save v(xcore.topp) v(xcore.topn) v(vref)
 tran 0.1n 330n
-meas tran vn_before find v(xcore.topn) at=160n
+* TOP_N is read just before its step, so that what the off gate leaks into it while it
+* floats stays out of the figure
+meas tran vn_before find v(xcore.topn) at=166n
 meas tran vn_after find v(xcore.topn) at=240n
 meas tran vp_before find v(xcore.topp) at=240n
 meas tran vp_after find v(xcore.topp) at=320n

@@ -202,3 +202,8 @@ A review of the built design read its schematics, core, logic, model, benches an
      - moderate
      - That capacitor's bottom plate is on VSS, so a change d moves threshold T by d (T - 128)/256, and the datasheet states the VREF source that the benches assume. The shift for 5 mV is 0.344 LSB at levels 0 and 7, against 0.69 LSB before.
      - vref_step@tt (row vref_step): levels 0 and 7 with VREF 5 mV lower from 5 ns after the sampling instant, and the change of TOP_P - TOP_N at the decisions before the first bit that differs.
+   * - 30
+     - Pin at VREF after sampling: the off PMOS leaks 0.8 uA into a low held plate at ff_hot, 3.27 LSB.
+     - serious
+     - Always-off 4/0.42 um PMOS copy from pin to TOP_N.
+     - adc_rails@ff_hot (rows levels_rails, first_conversion_rail). ``make crossings``.

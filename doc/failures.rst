@@ -335,3 +335,26 @@ adc_powerdown, ff_hot                   0.5013 uA, first codes 3 and    0.5017 u
 ======================================  ==============================  ==============================  ==============================
 
 The 0.5 ns step did not hold for the benches whose logic runs in Icarus through d_cosim. In ``make mismatch`` at 0.5 ns (commit 0e118f9), ngspice reported in 5 of the 10 adc_levels samples that it had backed up to a time that the logic had already passed (XSPICE time is behind vtime), since the co-simulator cannot go back, and sample 4 stopped with a time reversal in the Icarus shim. At 0.25 ns none of the first five samples reported it (``signoff sim sweeps/mismatch.toml adc_levels --corner tt --samples 5`` on commit 3420f16 with the step changed), nor any run in the table above. The post scripts of adc_levels, adc_ends, adc_carries, vref_step, the model bench and ``make dynamic`` now fail a run whose log reports it, or whose transient did not finish. The d_cosim benches (adc_levels, adc_ends, vref_step, adc_carries, adc_sine, and the model bench's eight levels) now take 0.25 ns, as do those with the kit-gate logic (adc_power, adc_powerdown, adc_levels_gates, vsw_droop), where the transistor gates' own edges set the charge that the first conversion after EN samples; at 0.5 ns that conversion read level 0 one code lower. At 0.05 ns adc_powerdown at ff_hot gives 0.5011 uA and the same codes, 3 and 252 (1653 s), and TOP_P - TOP_N at the first conversion's last three decisions differs from 0.1 ns by at most 0.03 LSB (-0.11, +1.89 and +0.89 LSB at b2, b1 and b0). Code 2 there needs b0's residue below zero, so at 0.5 ns the kit-gate run was off by at least 0.89 LSB at that conversion. With its eight levels at 0.5 ns the model bench at tt took 5.7 minutes, with the same code difference (0) and SNDR (39.53 dB) as at 0.1 ns; ``make linearity`` and ``make dynamic`` ran at 0.5 ns (commit 0e118f9) and their logs report no backed-up time. sw_hold, tracking and top_cap keep their own short steps. CI also gives the converter's sign-off seven cores and the comparator's one, since the comparator's four runs of cmp_cm (4.5 minutes at tt beside the runs above) take about 18 minutes one after another. In the CI runs of commits a46b955 and 2966d8b (clean clones, 8 cores) the whole run took 21 and 23 minutes, the converter's rows 930 and 1035 s, and the longest single run was adc_powerdown at ff_hot, 8.6 and 8.9 minutes, with the same figures in both.
+
+Sampling gate's leakage toward a pin at a rail
+----------------------------------------------
+
+adc_levels moves the pin after each sampling instant to the next level, and adc_ends and sw_hold to 0.98 or 0.02 VREF, so no bench held the pin at a rail while the plates were held. adc_rails converts the eight levels with the pin stepped 5 ns after each sampling instant to 0 V or to VREF itself, once to the rail opposite each level and once to the nearer one, through 1 Ohm and 1 kOhm. With the gate of commit a089230 it read the levels up to 3.27 LSB off at ff_hot (level 1 through 1 Ohm, 43 for 40.23 LSB) and the first conversion after EN 2.62 LSB off (level 7 through 1 kOhm, 253), against 2 LSB, while tt and ss_cold held (``signoff sim signoff/trova.toml adc_rails --corner ff_hot``, schematic with the extracted comparator). Every conversion whose pin went to VREF read one to four codes high. The off LVT PMOS of trova_tgate (21/0.5 um, gate at VDD) has no gate-source voltage with the pin at VREF, and at 110 C it leaks 818 nA into a held plate at 0.04 V, against 330 nA with the pin at 0.98 VREF (DC of the device at ff_hot), about 3.5 LSB over the 333 ns to the last decision.
+
+Three changes were run in copies of the cell netlists (scratch, not kept), each through adc_rails at ff_hot in its two worst conditions, the opposite rail through 1 Ohm and the nearer rail through 1 kOhm, and through the bench that the change threatened:
+
+=======================================================  ================  ==============================================
+Change                                                   adc_rails (LSB)   other effect
+=======================================================  ================  ==============================================
+none (the gate of commit a089230)                        3.27 / 2.84
+PMOS 24/0.6 um in two fingers                           1.38 / 2.62       tracking 0.263 LSB at ss_cold, over 0.25
+always-off copy of the PMOS, 21/0.5 um, pin to TOP_N     0.73 / 0.84       TOP_N's fixed part 1.42 u at ff_hot, over 1.3
+the copy at 6/0.45 um                                    0.84 / 0.84       TOP_N's fixed part 1.29 u at ff_hot and
+                                                                           1.34 u at ss_cold_rc_low
+the copy at 4/0.42 um, the tie in two fingers            0.84 / 0.84       TOP_N's fixed part 1.25 u at ff_hot and
+                                                                           1.29 u at ss_cold_rc_low
+=======================================================  ================  ==============================================
+
+A longer PMOS leaks less for its conductance but needs more width to track at ss_cold, and at 24/0.6 um it already tracks too slowly while the pin at VREF still moves a conversion by two codes. The copy works at the other end. It sits between the pin and TOP_N with its gate on VDD, so whatever the pin does after the sampling instant, it leaks into TOP_N about what the gate leaks into TOP_P, and since both plates hold 256 units the comparator sees the difference only. At full size it costs TOP_N 0.22 u, more than the plate's fixed part has room for. A shorter device leaks more per um, so the copy is 4/0.42 um in two 2 um fingers, which leaks 822 nA where the gate leaks 818 nA (pin at VREF, plate at 0.04 V, ff_hot), and the tie's drain on TOP_N was halved by putting the tie in two fingers. The last row is the design. Its cost is in three places. With the pin at 0.98 VREF the copy's shorter channel leaks 1.2 times what the gate does, so sw_hold's droop at ff_hot is now -0.35 LSB at level 0, against +1.52 to +1.88 LSB before (row hold_droop, still over its 0.1 LSB line). While the plates track, the copy leaks from TOP_N, tied to VREF, into a lower pin, about 0.6 uA at ff_hot, which a 1 kOhm source turns into 0.08 LSB of tracking error (row tracking at ff_hot, 0.077 against 0.0004 LSB). Between the tie opening and the sampling instant the same current leaves the floating TOP_N for 20.8 ns. Under mismatch the cancellation is only as good as the two devices match. Over 100 fixed-seed samples at ff_hot, with the pin at VREF and both plates at 0.04 V, the gate's leakage (819 nA at nominal matching) had a sigma of 50 nA and the copy's (821 nA) a sigma of 84 nA, and their difference had a sigma of 101 nA (-217 to +202 nA), about 0.46 LSB over the hold (``make gate_leakage``, schematic devices). That misses the design line of 84 nA, at which three sigma would stay within the 1.16 LSB that adc_rails leaves under its 2 LSB row. The copy's area is what the capacitance of TOP_N allows, so a real die at ff_hot keeps about 0.5 LSB of sigma from it with the pin at VREF, against the 3.5 LSB that every die had without it.
+
+top_cap first read TOP_N 6.8 ns before the N array's step, and over that time the copy drained the floating TOP_N toward the pin at VDD/2, which read as 0.1 u less capacitance at ff_hot (1.21 u for the 6/0.45 um copy, 1.29 u when read just before the step). The bench now reads TOP_N 0.8 ns before the step. The model's leakage tables now hold TOP_N's leakage against the pin as well as TOP_P's, and the model integrates both at every step of the pin and of the bottom plates, where before it took the pin and the plate voltages at each decision.

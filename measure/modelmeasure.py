@@ -255,9 +255,10 @@ def never_switched_units(netlist, cell="trova_cdacp", pin="B[7]"):
     return count
 
 
-def parameter_text(unit, capacitance, leak_step, leak_gate, leak_tie, sampling, trips, noise, seed, p_fixed,
+def parameter_text(unit, capacitance, leak_step, leak_p, leak_n, sampling, trips, noise, seed, p_fixed,
                    r_source=None, tracking=()):
-    """The model's parameter file."""
+    """The model's parameter file. Each plate's leakage is a list of (pin voltage, currents
+    on the plate's grid of leak_step), the pins in rising order."""
     lines = [f"unit {unit:.6g}", f"p_fixed {int(p_fixed)}", f"seed {int(seed)}"]
     if tracking:
         lines.append(f"source {r_source:.6g}")
@@ -265,12 +266,13 @@ def parameter_text(unit, capacitance, leak_step, leak_gate, leak_tie, sampling, 
     for side in ("p", "n"):
         for volts, farads in capacitance[side]:
             lines.append(f"cap_{side} {volts:.6g} {farads:.6g}")
-    lines.append(f"leak_grid {len(leak_gate[0][1])} {leak_step:.6g}")
-    for pin, currents in leak_gate:
-        for plate, amps in enumerate(currents):
-            lines.append(f"leak_p {pin:.6g} {plate} {amps:.6g}")
-    for index, amps in enumerate(leak_tie):
-        lines.append(f"leak_n {index * leak_step:.6g} {amps:.6g}")
+    points = len(leak_p[0][1])
+    lines.append(f"leak_grid {points} {leak_step:.6g}")
+    for side, table in (("p", leak_p), ("n", leak_n)):
+        for pin, currents in table:
+            if len(currents) != points:
+                raise ValueError(f"leakage of {side} at {pin} V has {len(currents)} points, {points} expected")
+            lines += [f"leak_{side} {pin:.6g} {plate} {amps:.6g}" for plate, amps in enumerate(currents)]
     for row in sampling:
         lines.append("sampling " + " ".join(f"{value:.6g}" for value in row))
     for common, trip in sorted(trips.items()):

@@ -45,15 +45,14 @@ module trova_analog (
   localparam int ROWS = 128;
   localparam int CAP_P = 0;
   localparam int CAP_N = 1;
-  localparam int LEAK_N = 2;
-  localparam int SAMPLING_ERROR = 3;
-  localparam int TIE_ERROR = 4;
-  localparam int TRIP = 5;
-  localparam int NOISE = 6;
-  localparam int GATE_R = 7;
-  localparam int PLATE_R = 8;
-  localparam int TRACK_C = 9;
-  localparam int CURVES = 10;
+  localparam int SAMPLING_ERROR = 2;
+  localparam int TIE_ERROR = 3;
+  localparam int TRIP = 4;
+  localparam int NOISE = 5;
+  localparam int GATE_R = 6;
+  localparam int PLATE_R = 7;
+  localparam int TRACK_C = 8;
+  localparam int CURVES = 9;
   localparam int GRID = 128;
   localparam int TAU_POINTS = 512;
 
@@ -64,15 +63,16 @@ module trova_analog (
   int  p_fixed = 128;
   real r_source = 1000.0;
   int  seed = 1;
-  int  rows [CURVES] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+  int  rows [CURVES] = '{0, 0, 0, 0, 0, 0, 0, 0, 0};
   real xs [CURVES][ROWS];
   real ys [CURVES][ROWS];
   real charge [2][ROWS];
+  // leakage tables of each plate (CAP_P, CAP_N) against pin and plate voltage
   int  leak_points = 0;
   real leak_step = 1.0;
-  int  leak_pins = 0;
-  real leak_pin [GRID];
-  real leak_p [GRID][GRID];
+  int  leak_pins [2] = '{0, 0};
+  real leak_pin [2][GRID];
+  real leak [2][GRID][GRID];
   real tau_ns [TAU_POINTS];
   real tau_start;
   real tau_step;
@@ -87,8 +87,10 @@ module trova_analog (
   real     v_n;
   real     q_p;
   real     q_n;
-  realtime t_p;
-  realtime t_n;
+  bit      p_floating = 1'b0;
+  bit      n_floating = 1'b0;
+  realtime t_leak = 0.0;
+  real     v_pin = 0.0;
   real     v_cm;
   real     v_trip;
   real     v_noise;
@@ -167,23 +169,63 @@ module trova_analog (
     t_track = now;
   endtask
 
-  // Leakage into TOP_P through the off gate, bilinear in V_IN (a table of
-  // rising pin voltages) and V_P (a grid of leak_step)
-  function automatic real gate_leakage(input real pin, input real plate);
+  // Leakage into a held plate through the off gate and its replica (TOP_P and
+  // TOP_N) or the tie (TOP_N), bilinear in V_IN (a table of rising pin
+  // voltages) and the plate's voltage (a grid of leak_step)
+  function automatic real leakage(input int side, input real pin, input real plate);
     real x, y, fx, fy;
     int  i, j;
-    if (leak_pins < 2 || leak_points < 2) return 0.0;
+    if (leak_pins[side] < 2 || leak_points < 2) return 0.0;
     i = 0;
-    while (i < leak_pins - 2 && pin > leak_pin[i + 1]) i++;
-    fx = (pin - leak_pin[i]) / (leak_pin[i + 1] - leak_pin[i]);
+    while (i < leak_pins[side] - 2 && pin > leak_pin[side][i + 1]) i++;
+    fx = (pin - leak_pin[side][i]) / (leak_pin[side][i + 1] - leak_pin[side][i]);
     fx = fx < 0.0 ? 0.0 : (fx > 1.0 ? 1.0 : fx);
     y = plate / leak_step;
     y = y < 0.0 ? 0.0 : (y > leak_points - 1.001 ? leak_points - 1.001 : y);
     j = int'($floor(y));
     fy = y - j;
-    return (1.0 - fx) * ((1.0 - fy) * leak_p[i][j] + fy * leak_p[i][j + 1])
-           + fx * ((1.0 - fy) * leak_p[i + 1][j] + fy * leak_p[i + 1][j + 1]);
+    return (1.0 - fx) * ((1.0 - fy) * leak[side][i][j] + fy * leak[side][i][j + 1])
+           + fx * ((1.0 - fy) * leak[side][i + 1][j] + fy * leak[side][i + 1][j + 1]);
   endfunction
+
+  // Charge leaked into each floating plate since the last event, with the pin
+  // and plate voltages that held over that time
+  task automatic leak_until(input realtime now);
+    if (p_floating) q_p = q_p + leakage(CAP_P, v_pin, v_p) * (now - t_leak) * 1.0e-9;  // dq_P/dt = I_P(V_IN, V_P)
+    if (n_floating) q_n = q_n + leakage(CAP_N, v_pin, v_n) * (now - t_leak) * 1.0e-9;  // dq_N/dt = I_N(V_IN, V_N)
+    t_leak = now;
+    v_pin = vin;
+  endtask
+
+  // Floating plates' voltages from their charge as the bottom plates stand. A
+  // bottom plate pulled to VSS leaves its capacitor's charge against VREF, so
+  // that Q(V) = q + V_REF (C_switched - sum of the pulled C_i) (monotonic switching)
+  task automatic solve_plates();
+    real held_p, held_n;
+    held_p = P_SWITCHED_UNITS;
+    for (int i = 0; i < 7; i++) if (p_dn[i]) held_p -= 2 ** i;
+    held_n = N_UNITS;
+    for (int i = 0; i < 8; i++) if (n_dn[i]) held_n -= 2 ** i;
+    if (p_floating) v_p = plate_voltage(CAP_P, q_p + held_p * unit_f * vref, v_p);
+    if (n_floating) v_n = plate_voltage(CAP_N, q_n + held_n * unit_f * vref, v_n);
+  endtask
+
+  // One leakage point of a plate: pin voltages come in rising order, each with
+  // its points on the plate's grid
+  task automatic add_leak(input int side, input real pin, input int point, input real amps);
+    int last;
+    last = leak_pins[side] - 1;
+    if (last < 0 || pin != leak_pin[side][last]) begin
+      if (last >= 0 && pin < leak_pin[side][last])
+        $fatal(1, "trova_analog: leakage pin voltage %g is not in rising order", pin);
+      if (last >= GRID - 1) $fatal(1, "trova_analog: more than %0d leakage pin voltages", GRID);
+      last++;
+      leak_pin[side][last] = pin;
+      leak_pins[side] = last + 1;
+    end
+    if (point < 0 || point >= leak_points) $fatal(1, "trova_analog: leakage point %0d is off the grid", point);
+    leak[side][last][point] = amps;
+  endtask
 
   task automatic add_row(input int curve, input real x, input real y);
     if (rows[curve] >= ROWS) $fatal(1, "trova_analog: more than %0d rows in table %0d", ROWS, curve);
@@ -199,7 +241,7 @@ module trova_analog (
     int file;
     int count;
     int expected;
-    int i, j;
+    int j;
     logic [8*16-1:0] key;
     real a, b, c, d;
     file = $fopen(path, "r");
@@ -222,22 +264,10 @@ module trova_analog (
           count = $fscanf(file, "%d %f", leak_points, leak_step);
           if (leak_points > GRID || leak_points < 2) $fatal(1, "trova_analog: leakage grid of %0d points", leak_points);
         end
-        "leak_p": begin
-          expected = 3;
-          count = $fscanf(file, "%f %d %f", a, j, b);
-          if (leak_pins == 0 || a != leak_pin[leak_pins - 1]) begin
-            if (leak_pins > 0 && a < leak_pin[leak_pins - 1])
-              $fatal(1, "trova_analog: leakage pin voltage %g is not in rising order", a);
-            if (leak_pins >= GRID) $fatal(1, "trova_analog: more than %0d leakage pin voltages", GRID);
-            leak_pin[leak_pins] = a;
-            leak_pins++;
-          end
-          if (j < 0 || j >= leak_points) $fatal(1, "trova_analog: leakage point %0d is off the grid", j);
-          leak_p[leak_pins - 1][j] = b;
-        end
+        "leak_p":   begin expected = 3; count = $fscanf(file, "%f %d %f", a, j, b); add_leak(CAP_P, a, j, b); end
+        "leak_n":   begin expected = 3; count = $fscanf(file, "%f %d %f", a, j, b); add_leak(CAP_N, a, j, b); end
         "cap_p":    begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(CAP_P, a, b); end
         "cap_n":    begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(CAP_N, a, b); end
-        "leak_n":   begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(LEAK_N, a, b); end
         "trip":     begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(TRIP, a, b); end
         "noise":    begin expected = 2; count = $fscanf(file, "%f %f", a, b); add_row(NOISE, a, b); end
         "sampling": begin
@@ -286,7 +316,8 @@ module trova_analog (
   // Tracking from the plate's voltage as its bottom plates return to VREF, or
   // from VSS the first time
   always @(posedge sample) begin
-    q_p = q_p + gate_leakage(vin, v_p) * ($realtime - t_p) * 1.0e-9;
+    leak_until($realtime);
+    p_floating = 1'b0;
     v_track = plate_held ? plate_voltage(CAP_P, q_p + P_SWITCHED_UNITS * unit_f * vref, v_p) : 0.0;
     v_source = vin;
     t_track = $realtime;
@@ -301,36 +332,40 @@ module trova_analog (
   // every switched bottom plate on VREF. Without a tracking table TOP_P is the
   // source itself.
   always @(negedge sample) begin
+    leak_until($realtime);
     if (rows[GATE_R] > 0) track($realtime);
     else v_track = vin;
     v_sampled = v_track + interpolate(SAMPLING_ERROR, v_track);               // V_P = V_track + e(V_track)
     v_p = v_sampled;
     q_p = plate_charge(CAP_P, v_p) - P_SWITCHED_UNITS * unit_f * vref;        // q_P = Q_P(V_P) - C_switched V_REF
     plate_held = 1'b1;
-    t_p = $realtime;
+    p_floating = 1'b1;
+  end
+
+  always @(posedge tie) begin
+    leak_until($realtime);
+    n_floating = 1'b0;
   end
 
   always @(negedge tie) begin
+    leak_until($realtime);
     v_n = vref + interpolate(TIE_ERROR, vin);                                 // V_N = V_REF + e_tie(V_IN)
     q_n = plate_charge(CAP_N, v_n) - N_UNITS * unit_f * vref;
-    t_n = $realtime;
+    n_floating = 1'b1;
   end
 
-  // Decision on the plates as the bottom plates stand. A bottom plate pulled to
-  // VSS leaves its capacitor's charge against VREF, so that
-  // Q(V) = q + V_REF (C_switched - sum of the pulled C_i) (monotonic switching)
+  // The leakage follows the pin and each step of the plates
+  always @(vin) leak_until($realtime);
+
+  always @(p_dn or n_dn) begin
+    leak_until($realtime);
+    solve_plates();
+  end
+
+  // Decision on the plates as the bottom plates stand
   always @(posedge cmp_clk) begin
-    real held_p, held_n;
-    q_p = q_p + gate_leakage(vin, v_p) * ($realtime - t_p) * 1.0e-9;         // dq_P/dt = I_gate(V_IN, V_P)
-    q_n = q_n + interpolate(LEAK_N, v_n) * ($realtime - t_n) * 1.0e-9;        // dq_N/dt = I_tie(V_N)
-    t_p = $realtime;
-    t_n = $realtime;
-    held_p = P_SWITCHED_UNITS;
-    for (int i = 0; i < 7; i++) if (p_dn[i]) held_p -= 2 ** i;
-    held_n = N_UNITS;
-    for (int i = 0; i < 8; i++) if (n_dn[i]) held_n -= 2 ** i;
-    v_p = plate_voltage(CAP_P, q_p + held_p * unit_f * vref, v_p);
-    v_n = plate_voltage(CAP_N, q_n + held_n * unit_f * vref, v_n);
+    leak_until($realtime);
+    solve_plates();
     v_cm = (v_p + v_n) / 2.0;                                                 // V_cm = (V_P + V_N)/2
     v_trip = interpolate(TRIP, v_cm);
     v_noise = interpolate(NOISE, v_cm) * $dist_normal(seed, 0, 1000000) / 1.0e6;

@@ -19,7 +19,7 @@ xaon CLK EN VDD VSW VSS LCLK LRST_N LSAMPLE LTIE LCMPCLK
 * sampling
 * TOP_N is let go half a cycle before TOP_P, ahead of the N array's first step.
 xsampleb SAMPLE VSS VSS VDD VDD SAMPLEB sky130_fd_sc_hd__inv_2
-xtgate VIN TOPP SAMPLE SAMPLEB VDD VSS trova_tgate
+xtgate VIN TOPP TOPN SAMPLE SAMPLEB VDD VSS trova_tgate
 xtieb TIE VSS VSS VDD VDD TIEB sky130_fd_sc_hd__inv_1
 xtie VREF TOPN TIEB VDD trova_tie
 

@@ -6,7 +6,7 @@ LINEARITY_JOBS ?= 3
 CROSSING_BENCHES ?=
 MISMATCH_BENCHES ?= cmp_trip_cm adc_levels
 
-.PHONY: crossings mismatch linearity dynamic shares decisions gate_devices
+.PHONY: crossings mismatch linearity dynamic shares decisions gate_devices gate_leakage
 
 # A run whose row is missed exits non-zero too, so exit codes are only logged.
 # record.py then fails the target for any figure that no run gave.
@@ -65,3 +65,10 @@ gate_devices: all
 	  gate_devices --corner {} -j 1 --out build/gate_devices/{} > build/gate_devices/{}.log 2>&1 \
 	  || { cat build/gate_devices/{}.log; exit 1; }'
 	cat build/gate_devices/*.log
+
+# the gate's leakage into TOP_P against its replica's into TOP_N at ff_hot, 100 fixed-seed samples
+gate_leakage: all
+	@mkdir -p build/gate_leakage
+	signoff sim sweeps/gate.toml gate_leakage --corner ff_hot --samples 100 -j $(SWEEP_JOBS) \
+	  --out build/gate_leakage > build/gate_leakage.log 2>&1 || { cat build/gate_leakage.log; exit 1; }
+	cat build/gate_leakage.log

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import ends  # noqa: E402
+from records import write_codes  # noqa: E402
 
 VDD = 1.8
 TCLK = 1 / 24e6
@@ -80,16 +81,7 @@ def frame_record(folder, name, codes, inputs, delay=4.5e-9):
         pin[time > instant + delay] = rail * VDD
         if n + 1 < len(inputs):
             pin[time > instant + 8 * TCLK] = inputs[n + 1] * VDD / 256
-    done = np.zeros_like(time)
-    bits = np.zeros((8, len(time)))
-    for n, instant in enumerate(instants):
-        start = instant + 8.5 * TCLK
-        done[(time > start) & (time < start + TCLK)] = VDD
-        for position in range(8):
-            if codes[n] >> (7 - position) & 1:
-                bits[position, (time > start - 2e-9) & (time < start + 11 * TCLK)] = VDD
-    header = "time v(done) " + " ".join(f"v(data{bit})" for bit in range(7, -1, -1))
-    np.savetxt(folder / f"{name}.txt", np.column_stack([time, done] + list(bits)), header=header, comments="")
+    write_codes(folder / f"{name}.txt", time, instants, codes, VDD)
     np.savetxt(folder / f"{name}_top.txt", np.column_stack([time, pin, sample]),
                header="time v(vin) v(lsample)", comments="")
 

@@ -101,6 +101,25 @@ def test_leakage_into_top_p_raises_the_late_bits(image, tmp_path):
     assert convert(image, tmp_path, [(100 + 0.25) * LSB], flat(extra=grid)) == [99]
 
 
+def test_leakage_into_top_n_lowers_the_late_bits_and_alike_leakage_cancels(image, tmp_path):
+    def grid(side, amps):
+        return "".join(f"leak_{side} {pin} {j} {amps}\n" for pin in (0, 1.8) for j in range(2))
+    low = (100 + 0.25) * LSB
+    assert convert(image, tmp_path, [low], flat(extra="leak_grid 2 1.8\n" + grid("n", 1e-07))) == [99]
+    both = "leak_grid 2 1.8\n" + grid("p", 1e-07) + grid("n", 1e-07)
+    assert convert(image, tmp_path, [low, (100 + 0.75) * LSB], flat(extra=both)) == [100, 100]
+
+
+def test_leakage_follows_the_pin_after_the_sampling_instant(image, tmp_path):
+    # 200 nA into TOP_P only while the pin is above 1 V: a low input followed by
+    # a high one reads high, the same input followed by a low one does not
+    table = "leak_grid 2 1.8\n" + "".join(f"leak_p {pin} {j} {amps}\n" for pin, amps in
+                                         ((0, 0), (1.0, 0), (1.01, 2e-07), (1.8, 2e-07)) for j in range(2))
+    low = (20 + 0.5) * LSB
+    assert convert(image, tmp_path, [low, 1.5], flat(extra=table))[0] == 21
+    assert convert(image, tmp_path, [low, 0.2], flat(extra=table))[0] == 20
+
+
 def test_noise_is_drawn_from_its_seed(image, tmp_path):
     noisy = flat(extra=f"noise 0 {LSB}\nnoise {VREF} {LSB}\nseed 3\n")
     inputs = [(128 + 0.5) * LSB] * 40
@@ -117,6 +136,8 @@ def test_noise_is_drawn_from_its_seed(image, tmp_path):
     ("cap_p 0\n", "bad numbers"),
     ("leak_grid 2 1.8\nleak_p 0 2 1e-9\n", "off the grid"),
     ("leak_grid 2 1.8\nleak_p 0.9 0 1e-9\nleak_p 0.5 0 1e-9\n", "not in rising order"),
+    ("leak_grid 2 1.8\nleak_n 0 2 1e-9\n", "off the grid"),
+    ("leak_grid 2 1.8\nleak_n 0.2 0\n", "bad numbers"),
 ])
 def test_a_garbled_parameter_file_stops_the_model(image, tmp_path, text, message):
     with pytest.raises(RuntimeError, match=message):

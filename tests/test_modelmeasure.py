@@ -67,10 +67,17 @@ def test_parse_sampling_fails_on_garbage_and_nan():
         modelmeasure.parse_sampling(lines + ["vin_level0 = 0.5"])
 
 
+def test_parameter_text_refuses_a_leakage_row_off_the_grid():
+    capacitance = {"p": [(0.0, 1.0e-11)], "n": [(0.0, 1.0e-11)]}
+    with pytest.raises(ValueError, match="3 points, 2 expected"):
+        modelmeasure.parameter_text(3.9e-14, capacitance, 0.9, [(0.0, [0.0, -1e-9])], [(0.0, [0.0, 1e-9, 2e-9])],
+                                    [], {}, {}, 7, 125)
+
+
 def test_parameter_text_keeps_tables_in_rising_order():
     capacitance = {"p": [(0.0, 1.0e-11), (1.8, 0.99e-11)], "n": [(0.0, 1.01e-11), (1.8, 1.0e-11)]}
     text = modelmeasure.parameter_text(3.9e-14, capacitance, 0.9, [(0.0, [0.0, -1e-9]), (1.8, [2e-9, 0.0])],
-                                       [1e-12, 3e-12],
+                                       [(0.0, [1e-12, 3e-12]), (1.8, [4e-9, 2e-9])],
                                        [(0.1, 1e-3, 3e-4)], {0.9: -1e-4, 0.03: 2e-4}, {0.4: 5e-4}, 7, 125)
     lines = text.splitlines()
     assert lines[:3] == ["unit 3.9e-14", "p_fixed 125", "seed 7"]
@@ -78,13 +85,13 @@ def test_parameter_text_keeps_tables_in_rising_order():
     assert lines[7] == "leak_grid 2 0.9"
     # pin voltage first, then plate index
     assert lines[8:12] == ["leak_p 0 0 0", "leak_p 0 1 -1e-09", "leak_p 1.8 0 2e-09", "leak_p 1.8 1 0"]
-    assert lines[12:14] == ["leak_n 0 1e-12", "leak_n 0.9 3e-12"]
-    assert lines[14] == "sampling 0.1 0.001 0.0003"
-    assert lines[15:17] == ["trip 0.03 0.0002", "trip 0.9 -0.0001"]
-    assert lines[17] == "noise 0.4 0.0005"
-    assert len(lines) == 18
+    assert lines[12:16] == ["leak_n 0 0 1e-12", "leak_n 0 1 3e-12", "leak_n 1.8 0 4e-09", "leak_n 1.8 1 2e-09"]
+    assert lines[16] == "sampling 0.1 0.001 0.0003"
+    assert lines[17:19] == ["trip 0.03 0.0002", "trip 0.9 -0.0001"]
+    assert lines[19] == "noise 0.4 0.0005"
+    assert len(lines) == 20
     text = modelmeasure.parameter_text(3.9e-14, capacitance, 0.9, [(0.0, [0.0, -1e-9]), (1.8, [2e-9, 0.0])],
-                                       [1e-12, 3e-12], [(0.1, 1e-3, 3e-4)], {}, {}, 7, 125, 1000.0,
+                                       [(0.0, [1e-12, 3e-12])], [(0.1, 1e-3, 3e-4)], {}, {}, 7, 125, 1000.0,
                                        [(0.0, 14.2, 110.3, 1.0184e-11), (1.8, 216.7, 105.7, 1.0283e-11)])
     assert text.splitlines()[3:6] == ["source 1000", "tracking 0 14.2 110.3 1.0184e-11",
                                       "tracking 1.8 216.7 105.7 1.0283e-11"]

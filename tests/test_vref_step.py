@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import vref_step  # noqa: E402
+from records import write_codes  # noqa: E402
 
 VDD = 1.8
 LSB = VDD / 256
@@ -87,16 +88,7 @@ def write_run(folder, codes, shifts):
     topn = np.full_like(time, 0.3)
     np.savetxt(folder / "vref_top.txt", np.column_stack([time, time * 0 + 0.1, time * 0 + VDD, topp, topn, cmpclk, sample]),
                header="time v(vin) v(vref) v(xcore.topp) v(xcore.topn) v(lcmpclk) v(lsample)", comments="")
-    done = np.zeros_like(time)
-    bits = np.zeros((8, len(time)))
-    for f, instant in enumerate(instants):
-        start = instant + 8.5 * TCLK
-        done[(time > start) & (time < start + TCLK)] = VDD
-        for position in range(8):
-            if codes[f] >> (7 - position) & 1:
-                bits[position, (time > start - 2e-9) & (time < start + 11 * TCLK)] = VDD
-    header = "time v(done) " + " ".join(f"v(data{bit})" for bit in range(7, -1, -1))
-    np.savetxt(folder / "vref.txt", np.column_stack([time, done] + list(bits)), header=header, comments="")
+    write_codes(folder / "vref.txt", time, instants, codes, VDD)
 
 
 def run(folder):
