@@ -37,6 +37,10 @@ GRID_STEP = 0.025
 CAP_POINTS = 19
 PIN_STEPS = 16
 PIN_EDGES = (0.025, 0.05)
+# TOP_N follows the pin only through the gate's replica, which leaks into it from a
+# pin near VDD and out of it, while it floats at VREF, toward any pin well below, so
+# its table closes in on VDD and has one point below
+N_PIN_EDGES = (0.05, 0.1, 0.2, 0.4)
 
 # tracking network: the source's resistance as in every converter bench, and
 # one AC point a source voltage, near the plate's own pole
@@ -45,7 +49,9 @@ TRACK_POINTS = 37
 TRACK_HZ = 10e6
 
 
-def pin_voltages(vdd):
+def pin_voltages(vdd, side="p"):
+    if side == "n":
+        return sorted({0.0, round(vdd, 6)} | {round(vdd - edge, 6) for edge in N_PIN_EDGES})
     pins = {round(vdd * k / PIN_STEPS, 6) for k in range(PIN_STEPS + 1)}
     pins.update(PIN_EDGES)
     pins.update(round(vdd - edge, 6) for edge in PIN_EDGES)
@@ -221,9 +227,10 @@ def plates_deck(header, netlist, vdd):
                   f'  echo "capacitance {side} $&v $&c"', "  let k = k + 1", "end"]
     lines += ["ac lin 1 1meg 1meg", "let c = -imag(i(vunit))/(2*pi*1meg)", 'echo "capacitance unit 0 $&c"',
               f"alter vtopn dc = {vdd / 2}"]
-    for index, pin in enumerate(pin_voltages(vdd)):
-        lines += [f"alter vin dc = {pin}", f"dc vtopp 0 {top:.6g} {GRID_STEP}", f"wrdata leak_p_{index:02d}.txt i(vtopp)",
-                  f"dc vtopn 0 {top:.6g} {GRID_STEP}", f"wrdata leak_n_{index:02d}.txt i(vtopn)"]
+    for side in ("p", "n"):
+        for index, pin in enumerate(pin_voltages(vdd, side)):
+            lines += [f"alter vin dc = {pin}", f"dc vtop{side} 0 {top:.6g} {GRID_STEP}",
+                      f"wrdata leak_{side}_{index:02d}.txt i(vtop{side})"]
     control = "\n".join(lines)
     return f"""* TROVA model bench, held plates
 .include {header}
@@ -307,7 +314,7 @@ def main():
     points = round(math.ceil(vdd / GRID_STEP - 1e-9)) + 1
     leak = {side: [(pin, modelmeasure.read_sweep(Path(directory) / f"leak_{side}_{index:02d}.txt", f"i(vtop{side})",
                                                  GRID_STEP, points)[0])
-                   for index, pin in enumerate(pin_voltages(vdd))]
+                   for index, pin in enumerate(pin_voltages(vdd, side))]
             for side in ("p", "n")}
     p_fixed = modelmeasure.never_switched_units(ROOT / "build/xschem/trova_cdacp.spice")
     middle = CAP_POINTS // 2
