@@ -87,6 +87,9 @@ The blocks and their benches are listed below. The first four crossings are run 
      - adc_levels_source, adc_ends_source
      - the same two benches from 1 Ohm and 300 Ohm sources
    * - whole converter
+     - adc_rails
+     - worst error of the eight levels with the pin stepped to 0 V or VREF after each sampling instant, once to the rail opposite each level and once to the nearer one, from 1 Ohm and 1 kOhm, at tt and ff_hot_1v62 (``signoff/trova.toml`` runs it at ff_hot)
+   * - whole converter
      - adc_carries
      - the codes of inputs a quarter LSB either side of the centres of codes 127 and 251, next to the carries into 128 and 252 (stretch row, no limit of the specification)
 
@@ -925,10 +928,12 @@ The inputs either side of the centres of codes 127 and 251 read these codes in a
 
 The crossings found one block that needed mending. The logic supply's droop was held at ss_cold only, where the header is weakest, but vsw_droop gave 52.1 mV at ff_hot (1.98 V, 110 C), where the logic's edges are sharpest, against the 30 mV design limit. The header was widened from 60 to 200 um and the decoupling doubled to 64 decap_12 (doc/failures.rst), and row header_droop of ``signoff/trova.toml`` now holds at ff_hot as well as ss_cold. The other misses above are of two kinds. The hold droop with the pin stepped to the opposite rail (rows hold_droop and hold_droop_source_1ohm) is out of reach for a plain gate with its tracking held, and stays open in ``signoff/pending`` with its attempts (doc/failures.rst). TOP_P's fixed part leaves its 0.7 to 1.3 u window where the passives and the transistors part (0.65 u at ff_hot_rc_high, 1.38 u at ss_cold_rc_low), because the MIM unit moves with the passives' corner while the gate's and the comparator's capacitance on TOP_P moves with the transistors'. The never-switched capacitor is trimmed for the sign-off corners, where it holds 0.75 to 1.24 u. These crossings are listed here and not mended, since the trim is redone from the extracted arrays once they are drawn. Every levels and ends row holds at every crossing and with 1 Ohm and 300 Ohm sources.
 
+The tables above are from ``make crossings`` on commit 271c982, before the sampling gate got its leakage replica on TOP_N, and the whole target has not been rerun since. With the replica, on the netlists of commit 9a2477f, adc_rails read the eight levels within 0.84 LSB at tt and at ff_hot_1v62 in all four of its conditions, the rail opposite each level and the nearer one from 1 Ohm and 1 kOhm (``signoff sim sweeps/crossings.toml adc_rails --corner C``), and top_cap gave TOP_N's fixed part as 1.26 u at ff_hot_1v62, 0.93 u at ff_hot_rc_high and 1.29 u at ss_cold_rc_low, inside its window (``signoff sim sweeps/crossings.toml top_cap --corner C``). TOP_P's fixed part read as above, 0.65 u at ff_hot_rc_high and 1.38 u at ss_cold_rc_low.
+
 Mismatch of the whole converter
 -------------------------------
 
-The table below is from ``make mismatch`` on the build of commit 5447949, with the sampling gate and P array that came before the present ones (NMOS 60/0.15 um, PMOS 32/0.6 um, the never-switched capacitor cut to 123 units on VREF). ``make mismatch`` on commit 331542f, with the present gate, gave no table: in sample 9 ngspice backed up behind the Icarus logic once (XSPICE time is behind vtime), and adc_levels' post script fails such a run, so the record was not written. The other nine samples (seeds 1 to 8 and 10, schematic with the extracted comparator, ``build/mismatch/adc_levels.log``) read level 0 as 2 to 5 against 5, and their worst errors were 0.73, 0.95, 2.62, 0.95, 0.95, 0.95, 0.84, 1.62 and 0.84 LSB: 7 of 9 kept every level within 1 LSB, and sample 3, whose level 0 reads 2, is 2.62 LSB off, outside the 2 LSB that every sample kept with the gate before. Level 0 takes its last decisions near ground, where the comparator's trip point has a sigma of 6.6 mV, about one LSB, and the present gate leaves 0.82 LSB of the NMOS's charge on the plate at level 0 at tt (sw_hold on commit 271c982), which uses up part of the low end's room for the offset.
+The table below is from ``make mismatch`` on commit 9a2477f, with the present gate and its leakage replica on TOP_N (schematic with the extracted comparator). All ten samples ran, and each kept every level within 2 LSB. Sample 4 kept every level within 1 LSB, and the worst, sample 5, reads level 4 as 147 against 145.55 LSB (1.95 LSB). The replica is a new device ahead of the arrays and the comparator in the netlist, which we take to shift the fixed-seed draw of every device after it: at nominal matching the codes at tt are the same with and without it, while these ten samples read like other dies than the ten recorded before, of which 7 of 9 kept every level within 1 LSB and the worst was 2.62 LSB off (``make mismatch`` on commit 331542f). Level 0 takes its last decisions near ground, where the comparator's trip point has a sigma of 6.6 mV, about one LSB, and the gate leaves 0.79 LSB of the NMOS's charge on the plate at level 0 at tt (sw_hold), which uses up part of the low end's room for the offset.
 
 adc_levels runs at tt with ten mismatch samples (seeds 1 to 10, device mismatch only, no process variation). The row ``levels_mismatch`` in ``sweeps/mismatch.toml`` is a stretch row against the typical row's 1 LSB, so it records the yield and gates nothing. The error of a level is the distance of its input from the centre of its code, and the spread is the largest minus the smallest code over the samples.
 
@@ -948,51 +953,51 @@ adc_levels runs at tt with ten mismatch samples (seeds 1 to 10, device mismatch 
      - 3 to 6
      - 1.62
      - 3
-     - 1.03
+     - 1.10
    * - 1
      - 40.23
-     - 39 to 41
-     - 1.27
-     - 2
-     - 0.92
+     - 38 to 41
+     - 1.73
+     - 3
+     - 0.95
    * - 2
      - 75.34
      - 74 to 76
      - 1.16
      - 2
-     - 0.92
+     - 0.67
    * - 3
      - 110.45
      - 109 to 111
      - 1.05
      - 2
-     - 0.92
+     - 0.94
    * - 4
      - 145.55
-     - 144 to 146
-     - 1.05
-     - 2
-     - 0.88
+     - 144 to 147
+     - 1.95
+     - 3
+     - 0.84
    * - 5
      - 180.66
-     - 179 to 182
+     - 180 to 182
      - 1.84
-     - 3
-     - 0.92
+     - 2
+     - 0.71
    * - 6
      - 215.77
-     - 214 to 216
-     - 1.27
-     - 2
-     - 0.84
+     - 215 to 216
+     - 0.73
+     - 1
+     - 0.42
    * - 7
      - 250.88
-     - 249 to 252
+     - 250 to 252
      - 1.62
-     - 3
-     - 0.84
+     - 2
+     - 0.63
 
-Run: ``signoff sim sweeps/mismatch.toml adc_levels --corner tt`` (10 fixed-seed samples), extracted trova_comparator, schematic elsewhere. 1 of 10 samples kept every level within 1 LSB, and the worst level of the worst sample was 1.84 LSB off.
+Run: ``signoff sim sweeps/mismatch.toml adc_levels --corner tt`` (10 fixed-seed samples), extracted trova_comparator, schematic elsewhere. 1 of 10 samples kept every level within 1 LSB, and the worst level of the worst sample was 1.95 LSB off.
 
 .. end levels mismatch
 

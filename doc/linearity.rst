@@ -13,7 +13,7 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
 
 .. begin linearity
 
-.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit 331542f)
+.. list-table:: Model linearity and SNDR at 0.95 MHz (model, ``make linearity`` on commit 597dd46, with uncommitted changes)
    :header-rows: 1
 
    * - Corner
@@ -25,23 +25,23 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
    * - tt
      - 1.80
      - -0.03 / +0.04
-     - -0.03 / +0.15
+     - -0.05 / +0.15
      - 0
-     - 39.53
+     - 39.54
    * - ss_cold
      - 1.62
-     - -0.03 / +0.00
-     - -0.04 / +0.12
+     - -0.03 / +0.03
+     - -0.06 / +0.10
      - 0
      - 32.37
    * - ff_hot
      - 1.98
-     - -0.33 / +0.17
-     - +0.00 / +0.91
+     - -0.06 / +0.19
+     - -0.59 / +0.02
      - 0
-     - 42.60
+     - 42.30
 
-.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit 331542f)
+.. list-table:: TOP_P's time constant with 1 kOhm, in ns (model bench, ``make linearity`` on commit 597dd46, with uncommitted changes)
    :header-rows: 1
 
    * - Source voltage
@@ -67,13 +67,13 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
    * - VDD
      - 14.2
      - 17.1
-     - 12.0
+     - 12.1
    * - Largest
      - 16.7 at 1.15 V
      - 29.3 at 0.94 V
      - 13.0 at 1.43 V
 
-.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit 331542f)
+.. list-table:: Model SNDR against input frequency, -0.5 dBFS, 4096 conversions (``make linearity`` on commit 597dd46, with uncommitted changes)
    :header-rows: 1
 
    * - Input (kHz)
@@ -83,23 +83,23 @@ The comparator noise in the model is an estimate from ``.noise`` of the comparat
    * - 10.3
      - 48.45
      - 48.81
-     - 47.06
+     - 47.47
    * - 100.1
-     - 48.17
-     - 46.61
-     - 46.98
+     - 48.19
+     - 46.57
+     - 47.40
    * - 951.7
-     - 39.53
+     - 39.54
      - 32.37
-     - 42.60
+     - 42.30
    * - 46 dB held up to (kHz)
      - 293
-     - 114
-     - 408
+     - 113
+     - 348
 
 The crossing of 46 dB is interpolated in log frequency between the sines of 10, 100, 201, 400, 600, 800, 952 kHz.
 
-With the trip tables of the 30 comparator mismatch samples of ``make mismatch`` (typical corner, noise as at tt, 0.95 MHz), the model's SNDR spans 38.81 to 39.60 dB, median 39.41 dB.
+With the trip tables of the 30 comparator mismatch samples of ``make mismatch`` (typical corner, noise as at tt, 0.95 MHz), the model's SNDR spans 38.82 to 39.60 dB, median 39.41 dB.
 
 .. end linearity
 

@@ -3,8 +3,8 @@
 TROVA is a successive-approximation ADC hard macro for the SKY130 process (sky130A). It converts a ground-referred input anywhere from 0 to VREF in 12 clock cycles of a 24 MHz clock, and VREF is the supply itself, so its codes are ratiometric. The input is sampled on the top plate of a binary MIM array and resolved by monotonic switching against a second array whose top plate starts at VREF. A double-tail comparator with a PMOS sub-preamplifier decides from about 20 mV of common mode up to mid-supply. The control logic is SystemVerilog and runs on a supply that a header switches off in power-down.
 
 - 8 bits, 2 MS/s from a 24 MHz clock, straight binary output with a DONE strobe
-- input 0 to VREF from a source of 1 Ohm to 1 kOhm, free to move during a conversion from 5 ns after the sampling instant
-- 42.4 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit a46b955)
+- input 0 to VREF from a source of 1 Ohm to 1 kOhm, free to move anywhere in that range, rails included, from 5 ns after the sampling instant
+- 42.4 uA at 2 MS/s at the typical corner and 0.50 uA in power-down at the fast, hot corner (schematic with the extracted comparator, CI run of commit 597dd46)
 - no bias current, no reference buffer, no amplifier
 - behavioural model in SystemVerilog with real-number ports, parameterised from the transistors at each corner
 
@@ -45,18 +45,20 @@ Each row gives the specification's limit and the result at each corner of the si
 
 <!-- begin results: written by doc/datasheet.py -->
 
-Min and max are the specification's limits, and typ is the result at tt. Results are from the CI run (`.ci/run`, clean clone, 8 cores) of commit a46b955 for the corners, and `make mismatch` and `make linearity` on commit 331542f for the mismatch column. A blank corner is one that the row does not name.
+Min and max are the specification's limits, and typ is the result at tt. Results are from the CI run (`.ci/run`, clean clone, 8 cores) of commit 597dd46 for the corners, `make mismatch` on commit 9a2477f and `make linearity` on the CI's model bench runs for the mismatch column. A blank corner is one that the row does not name.
 
 | Parameter | Condition | Min | Typ | Max | Unit | tt | ss_cold | ff_hot | Mismatch | View | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | **Conversion** | | | | | | | | | | | |
-| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, tt |  | 0.837 | 1 | LSB | 0.837 |  |  | worst 2.62, 7 of 9 samples within 1 LSB; 1 of 10 samples gave no figure (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
-| Code error, eight levels | as above, every corner |  | 0.837 | 2 | LSB | 0.837 | 0.729 | 0.946 |  | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, tt |  | 0.837 | 1 | LSB | 0.837 |  |  | worst 1.95, 1 of 10 samples within 1 LSB (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error, eight levels | as above, every corner |  | 0.837 | 2 | LSB | 0.837 | 0.729 | 0.837 |  | schematic, extracted comparator, RTL logic | adc_levels |
 | Code error at the ends of the range | 0.25 to 2.25 and 253.75 to 255.75 LSB, pin stepped to the opposite rail after sampling, tt |  | 0.75 | 1 | LSB | 0.75 |  |  |  | schematic, extracted comparator, RTL logic | adc_ends |
 | Code error at the ends of the range | as above, tt and ff_hot |  | 0.75 | 2 | LSB | 0.75 |  | 0.75 |  | schematic, extracted comparator, RTL logic | adc_ends |
-| Code error of the first conversion | after EN rises, levels 0 and 7 |  |  | 2 | LSB |  |  | 1.62 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
+| Code error, eight levels, pin at a rail | pin stepped to 0 V or VREF 5 ns after each sampling instant, the rail opposite each level and the one nearer it, 1 Ohm and 1 kOhm source |  |  | 2 | LSB |  |  | 0.837 (nearer=0 rsource=1) / 0.837 (nearer=0 rsource=1000) / 0.729 (nearer=1 rsource=1) / 0.837 (nearer=1 rsource=1000) |  | schematic, extracted comparator, RTL logic | adc_rails |
+| Code error of the first conversion | after EN rises, levels 0 and 7 |  |  | 2 | LSB |  |  | 0.62 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
+| Code error of the first conversion, pin at a rail | after EN rises, level 0 or 7, pin stepped to VREF 5 ns after the sampling instant, 1 Ohm and 1 kOhm source |  |  | 2 | LSB |  |  | 0.38 (nearer=0 rsource=1) / 0.62 (nearer=0 rsource=1000) / 0.62 (nearer=1 rsource=1) / 0.62 (nearer=1 rsource=1000) |  | schematic, extracted comparator, RTL logic | adc_rails |
 | Model against transistors | largest code difference, eight levels |  | 0 | 1 | LSB | 0 | 0 | 1 |  | model and schematic | model |
-| SNDR (stretch) | model, 0.95 MHz at -0.5 dBFS, 2 MS/s, estimated noise | 46 | 39.5 |  | dB | 39.5 | 32.4 | 42.6 | 38.8 to 39.6 dB over 30 trip tables (model, make linearity) | model | model |
+| SNDR (stretch) | model, 0.95 MHz at -0.5 dBFS, 2 MS/s, estimated noise | 46 | 39.5 |  | dB | 39.5 | 32.4 | 42.3 | 38.8 to 39.6 dB over 30 trip tables (model, make linearity) | model | model |
 | **Supply** | | | | | | | | | | | |
 | Supply current | VDD and VREF together, 2 MS/s |  | 42.4 | 60 | uA | 42.4 |  |  |  | schematic, extracted comparator, kit-gate logic | adc_power |
 | Power-down current | EN low, CLK running |  |  | 2 | uA |  |  | 0.502 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
@@ -79,11 +81,11 @@ Min and max are the specification's limits, and typ is the result at tt. Results
 | Trip point (design limit) | 0.52 V common mode, nominal | -1 | 0 | 1 | mV | 0 |  |  |  | extracted | cmp_cm |
 | Decision time (design limit) | CLK rising to CMP settled, 1 mV input |  | 5.06 | 10 | ns | 5.06 | 8.2 | 4.29 |  | extracted | cmp_cm |
 | **Sampling** | | | | | | | | | | | |
-| Tracking error (design limit) | TOP_P against the source after a step from either rail, 1 kOhm |  | 0.00498 | 0.25 | LSB | 0.00498 | 0.194 | 0.000388 |  | schematic, extracted comparator | tracking |
-| Charge injection (design limit) | differential, levels 0, 3, 4 and 7 |  | 0.818 | 0.1 | LSB | 0.818 |  |  |  | schematic, extracted comparator | sw_hold |
-| Hold droop (design limit) | sampling instant to last decision, pin stepped to the opposite rail, levels 0, 3, 4 and 7 |  |  | 0.1 | LSB |  |  | 1.88 (vdd=1.62) / 1.52 (vdd=1.98) |  | schematic, extracted comparator | sw_hold |
-| Sensitivity to a VREF step (design limit) | VREF 5 mV lower after the sampling instant, levels 0 and 7 |  | 0.344 | 0.5 | LSB | 0.344 |  |  |  | schematic, extracted comparator, RTL logic | vref_step |
-| Fixed part of TOP_N (design limit) | tie, comparator input, wiring | 0.7 | 1.05 | 1.3 | u | 1.05 | 0.934 | 1.21 |  | schematic, extracted comparator | top_cap |
+| Tracking error (design limit) | TOP_P against the source after a step from either rail, 1 kOhm |  | 0.00469 | 0.25 | LSB | 0.00469 | 0.194 | 0.077 |  | schematic, extracted comparator | tracking |
+| Charge injection (design limit) | differential, levels 0, 3, 4 and 7 |  | 0.79 | 0.1 | LSB | 0.79 |  |  |  | schematic, extracted comparator | sw_hold |
+| Hold droop (design limit) | sampling instant to last decision, pin stepped to the opposite rail, levels 0, 3, 4 and 7 |  |  | 0.1 | LSB |  |  | 0.337 (vdd=1.62) / 0.347 (vdd=1.98) |  | schematic, extracted comparator | sw_hold |
+| Sensitivity to a VREF step (design limit) | VREF 5 mV lower after the sampling instant, levels 0 and 7 |  | 0.345 | 0.5 | LSB | 0.345 |  |  |  | schematic, extracted comparator, RTL logic | vref_step |
+| Fixed part of TOP_N (design limit) | tie, the gate's leakage replica, comparator input, wiring | 0.7 | 1.06 | 1.3 | u | 1.06 | 0.948 | 1.25 |  | schematic, extracted comparator | top_cap |
 | Fixed part of TOP_P (design limit) | beside its never-switched capacitor, less 255 units | 0.7 | 0.963 | 1.3 | u | 0.963 | 0.746 | 1.24 |  | schematic, extracted comparator | top_cap |
 | **Logic** | | | | | | | | | | | |
 | Failed checks | testbench of trova_sar around the model |  | 0 | 0 | checks | 0 |  |  |  | RTL in Icarus | logic |
@@ -128,21 +130,21 @@ After EN rises the logic leaves reset at the second rising edge of CLK and start
 
 ## Analog input
 
-VIN is sampled on TOP_P, which the source charges through the sampling gate while SAMPLE is high (167 ns in every frame, 145 ns in the first after EN rises). The source sees the plate's capacitance, 10.15 to 10.23 pF over the input range at tt (model bench, AC of the tracking network, schematic, `make linearity` on commit 331542f), with a time constant of 11.7 ns near ground, 12.9 ns at 0.9 V and 16.7 ns near 1.15 V through 1 kOhm at tt (the same runs). At the start of each window TOP_P still holds the previous sample, so the source takes up the charge of the difference, about 10.2 pC for each volt that VIN moved since the last sampling instant (18.4 pC for a step across the range at 1.8 V), plus the gate's own channel charge of at most about 0.2 pC (28 um x 3.2 fC/um of NMOS and 21 um x 4.7 fC/um of PMOS at tt, `make gate_devices` on commit 0b733e4, schematic devices). A source of up to 1 kOhm settles it within the window: TOP_P ends within 0.194 LSB of the source after a step from either rail at ss_cold, the slowest corner (row tracking, schematic with the extracted comparator, CI run of commit a46b955).
+VIN is sampled on TOP_P, which the source charges through the sampling gate while SAMPLE is high (167 ns in every frame, 145 ns in the first after EN rises). The source sees the plate's capacitance, 10.15 to 10.23 pF over the input range at tt (model bench, AC of the tracking network, schematic, `make linearity` on commit 331542f), with a time constant of 11.7 ns near ground, 12.9 ns at 0.9 V and 16.7 ns near 1.15 V through 1 kOhm at tt (the same runs). At the start of each window TOP_P still holds the previous sample, so the source takes up the charge of the difference, about 10.2 pC for each volt that VIN moved since the last sampling instant (18.4 pC for a step across the range at 1.8 V), plus the gate's own channel charge of at most about 0.2 pC (28 um x 3.2 fC/um of NMOS and 21 um x 4.7 fC/um of PMOS at tt, `make gate_devices` on commit 0b733e4, schematic devices). A source of up to 1 kOhm settles it within the window: TOP_P ends within 0.194 LSB of the source after a step from either rail at ss_cold, the slowest corner (row tracking, schematic with the extracted comparator, CI run of commit 597dd46).
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | Input range | | 0 | | VREF | V |
 | Sampling capacitance | tracking, tt | | 10.2 | | pF |
 | Charge taken at the start of tracking | per volt of input change since the last sample | | 10.2 | | pC/V |
-| Source resistance | levels and ends rows hold, 1 Ohm, 300 Ohm and 1 kOhm run (`make crossings` on commit 271c982, schematic) | 0.001 | | 1 | kOhm |
-| Input change during a conversion | from 5 ns after the sampling instant, levels and ends rows hold | 0 | | VREF | V |
+| Source resistance | levels and ends rows hold from 1 Ohm, 300 Ohm and 1 kOhm (`make crossings` on commit 271c982, schematic), rails rows from 1 Ohm and 1 kOhm (adc_rails, CI run of commit 597dd46) | 0.001 | | 1 | kOhm |
+| Input change during a conversion | from 5 ns after the sampling instant, to any voltage from 0 V to VREF itself, levels, ends and rails rows hold | 0 | | VREF | V |
 
-The input may move anywhere in its range from 5 ns after the sampling instant, as a multiplexed monitor moves it, and every conversion row holds with it (adc_levels, adc_ends). The gate then leaks toward the pin at the hot corner: at ff_hot a held plate near ground drifts up by 1.52 LSB (1.98 V) to 1.88 LSB (1.62 V) before the last decision when the pin moves to 0.98 VREF (sw_hold on commit 271c982, schematic with the extracted comparator, the same figures in the CI run of commit a46b955), against a design limit of 0.1 LSB that a plain gate cannot meet with its tracking held (doc/failures.rst). The gate's own charge sets the error band of a still input: at tt the lowest codes read up to 0.82 LSB low (the NMOS's charge from a 1 kOhm source) and the highest up to 0.78 LSB high (the PMOS's charge), and at ff_hot 1.05 LSB low and, with the still-pin drift of the PMOS, about 1.9 LSB high (sw_hold on commit 271c982, schematic with the extracted comparator). A stiff source takes back most of the NMOS's charge, so the low end reads higher from it: with 1 Ohm in place of 1 kOhm the inputs at 0.25 and 2.25 LSB read one code higher at ff_hot (1.25 LSB, adc_ends, `make crossings` on commit 271c982, schematic with the extracted comparator), and every levels and ends row still holds from 1 Ohm to 1 kOhm.
+The input may move anywhere in its range from 5 ns after the sampling instant, as a multiplexed monitor moves it, up to 0 V or VREF itself, and every conversion row holds with it (adc_levels, adc_ends, adc_rails). At 110 C the gate's off PMOS leaks toward a pin at VREF, about 0.8 uA into a held plate near ground at ff_hot, and an always-off replica of it leaks the same into TOP_N, so both plates move together. With the pin stepped to 0 V or VREF after every sampling instant the eight levels read within 0.84 LSB at ff_hot from 1 Ohm and from 1 kOhm, and the first conversion after EN within 0.62 LSB (adc_rails, schematic with the extracted comparator, CI run of commit 597dd46). Off the rail the two leakages part a little: with the pin at 0.98 VREF, TOP_P - TOP_N drifts by -0.35 LSB at ff_hot before the last decision (sw_hold, the same run), against a design limit of 0.1 LSB (doc/failures.rst). Under mismatch the cancelled leakage has a sigma of 101 nA at ff_hot, about 0.46 LSB over the hold, with the pin at VREF (100 fixed-seed samples, `make gate_leakage` on commit 9a2477f, schematic devices). While the plates track, the replica also draws about 0.6 uA from TOP_N, tied to VREF, into a pin below it at ff_hot, which a 1 kOhm source turns into 0.08 LSB of tracking error. The gate's own charge sets the error band of a still input: at tt the lowest codes read up to 0.79 LSB low (the NMOS's charge from a 1 kOhm source) and the highest up to 0.77 LSB high (the PMOS's charge), and at ff_hot 0.85 LSB low and 1.18 LSB high (sw_hold, the same run). A stiff source takes back most of the NMOS's charge, so the low end reads higher from it: with 1 Ohm in place of 1 kOhm the inputs at 0.25 and 2.25 LSB read one code higher at ff_hot (1.25 LSB, adc_ends, `make crossings` on commit 271c982, schematic with the extracted comparator), and every levels and ends row still holds from 1 Ohm to 1 kOhm.
 
 ## Reference
 
-VREF is the supply itself, fed through its own source impedance. The benches feed VDD and VREF from one ideal source through 10 Ohm each, and VREF supplies the bottom plates and the TOP_N reset, so its largest draw is the N array's first step at the sampling instant, when the other 127 units of that array take VREF/2 (about 4.5 pC at 1.8 V with the 39.6 fF unit of the model bench at tt, schematic, `make linearity` on commit 331542f). Both top plates hold their charge against VREF from the sampling instant, so a change of VREF during a conversion moves threshold T by d (T - 128)/256 (the never-switched P capacitor sits on VSS, so no threshold follows VREF at mid-scale). A step 5 mV lower from 5 ns after the sampling instant to the next window moves the decisions of levels 0 and 7 by 0.344 LSB (vref_step at tt, schematic with the extracted comparator, CI run of commit a46b955; design limit 0.5 LSB), so a reference source should hold VREF within a few mV over a conversion. A change between conversions is ratiometric and moves no code.
+VREF is the supply itself, fed through its own source impedance. The benches feed VDD and VREF from one ideal source through 10 Ohm each, and VREF supplies the bottom plates and the TOP_N reset, so its largest draw is the N array's first step at the sampling instant, when the other 127 units of that array take VREF/2 (about 4.5 pC at 1.8 V with the 39.6 fF unit of the model bench at tt, schematic, `make linearity` on commit 331542f). Both top plates hold their charge against VREF from the sampling instant, so a change of VREF during a conversion moves threshold T by d (T - 128)/256 (the never-switched P capacitor sits on VSS, so no threshold follows VREF at mid-scale). A step 5 mV lower from 5 ns after the sampling instant to the next window moves the decisions of levels 0 and 7 by 0.345 LSB (vref_step at tt, schematic with the extracted comparator, CI run of commit 597dd46; design limit 0.5 LSB), so a reference source should hold VREF within a few mV over a conversion. A change between conversions is ratiometric and moves no code.
 
 ## Power
 
@@ -168,12 +170,12 @@ The model's SNDR against input frequency at each corner, with TOP_P tracking the
 
 | SNDR, -0.5 dBFS, 2 MS/s | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| 10 kHz input | 48.5 | 48.8 | 47.1 | dB |
-| 100 kHz input | 48.2 | 46.6 | 47.0 | dB |
-| 0.95 MHz input (row model_sndr, stretch, at least 46) | 39.5 | 32.4 | 42.6 | dB |
-| Highest input frequency for 46 dB | 293 | 114 | 408 | kHz |
+| 10 kHz input | 48.5 | 48.8 | 47.5 | dB |
+| 100 kHz input | 48.2 | 46.6 | 47.4 | dB |
+| 0.95 MHz input (row model_sndr, stretch, at least 46) | 39.5 | 32.4 | 42.3 | dB |
+| Highest input frequency for 46 dB | 293 | 113 | 348 | kHz |
 
-These are the model's (`make linearity` on commit 331542f), with its tracking state and the comparator's estimated noise. TOP_P's time constant through 1 kOhm peaks where neither device of the gate has much overdrive (16.7 ns near 1.15 V at tt, 29.3 ns near 0.94 V at ss_cold, against 11.7 and 13.8 ns near ground), so a fast sine is sampled with a lag that depends on where it is, and the second harmonic sets the SNDR above about 300 kHz. The gate was sized for its injection and hold leakage within the conversion rows, and a flatter on-resistance would cost both (doc/failures.rst).
+These are the model's (`make linearity` on the model bench runs of the CI run of commit 597dd46), with its tracking state and the comparator's estimated noise. TOP_P's time constant through 1 kOhm peaks where neither device of the gate has much overdrive (16.7 ns near 1.15 V at tt, 29.3 ns near 0.94 V at ss_cold, against 11.7 and 13.8 ns near ground), so a fast sine is sampled with a lag that depends on where it is, and the second harmonic sets the SNDR above about 300 kHz. The gate was sized for its injection and hold leakage within the conversion rows, and a flatter on-resistance would cost both (doc/failures.rst).
 
 ## Comparator
 
@@ -187,12 +189,12 @@ The comparator's trip point against common mode, nominal at each corner from the
 
 ## Limits not met
 
-Three design limits of the project's own budget are not met, and stay open in `signoff/pending` with their attempts in `doc/failures.rst`. The first two are out of reach for a plain transmission gate that still tracks a full-scale step within 0.25 LSB in 167 ns at ss_cold, and each row carries its three recorded attempts:
+Three design limits of the project's own budget are not met, and stay open in `signoff/pending` with their attempts in `doc/failures.rst`. The first two are out of reach for a plain transmission gate that still tracks a full-scale step within 0.25 LSB in 167 ns at ss_cold, and each row carries its recorded attempts:
 
 | Design limit | Limit | Best figure | Reason |
 |---|---|---|---|
-| Hold droop of the held top plates, pin moved to the opposite rail | 0.1 LSB | 1.88 LSB at level 0, ff_hot, 1.62 V (sw_hold, schematic, CI run of commit a46b955) | the off LVT PMOS leaks from the pin into the held TOP_P at 110 C; a longer PMOS that leaks less cannot track at ss_cold |
-| Charge injection of the sampling switches | 0.1 LSB | 0.82 LSB at level 0, tt (sw_hold, schematic, CI run of commit a46b955) | the NMOS's channel charge that a 1 kOhm source leaves on the plate near ground, and the PMOS's near VDD; a PMOS dummy cancels it but bends the transfer curve |
+| Hold droop of the held top plates, pin moved to 0.98 or 0.02 VREF | 0.1 LSB | 0.347 LSB at level 0, ff_hot, 1.98 V (sw_hold, schematic, CI run of commit 597dd46) | the replica on TOP_N matches the gate's leakage with the pin at VREF, but its shorter channel leaks 1.2 times as much at 0.98 VREF; one of the gate's own length does not fit TOP_N's capacitance, and a longer gate PMOS cannot track at ss_cold |
+| Charge injection of the sampling switches | 0.1 LSB | 0.79 LSB at level 0, tt (sw_hold, schematic, CI run of commit 597dd46) | the NMOS's channel charge that a 1 kOhm source leaves on the plate near ground, and the PMOS's near VDD; a PMOS dummy cancels it but bends the transfer curve |
 | Comparator trip-point sigma at 0.45 V | 4 mV | 6.06 mV (extracted; 5.13 mV on the schematic with a larger sub pair) | the LVT sub pair decides alone at 0.45 V, and 4 mV needs about twice the area that the input capacitance allows (doc/comparator.rst) |
 
-The converter's rows hold with both: the conditions under which they do are the input's (source from 1 Ohm to 1 kOhm, VIN free to move from 5 ns after the sampling instant), given under Analog input. The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB for a 0.95 MHz sine, is not met with the model's tracking state: 39.5, 32.4 and 42.6 dB at tt, ss_cold and ff_hot (model, `make linearity` on commit 331542f), and 46 dB holds up to 293, 114 and 408 kHz of input.
+The converter's rows hold with both: the conditions under which they do are the input's (source from 1 Ohm to 1 kOhm, VIN free to move anywhere from 0 V to VREF from 5 ns after the sampling instant), given under Analog input. The specification's own limits are all met at every corner they name. Its one stretch line, the model's SNDR of at least 46 dB for a 0.95 MHz sine, is not met with the model's tracking state: 39.5, 32.4 and 42.3 dB at tt, ss_cold and ff_hot (model, `make linearity` on the model bench runs of the CI run of commit 597dd46), and 46 dB holds up to 293, 113 and 348 kHz of input.
