@@ -358,3 +358,10 @@ the copy at 4/0.42 um, the tie in two fingers            0.84 / 0.84       TOP_N
 A longer PMOS leaks less for its conductance but needs more width to track at ss_cold, and at 24/0.6 um it already tracks too slowly while the pin at VREF still moves a conversion by two codes. The copy works at the other end. It sits between the pin and TOP_N with its gate on VDD, so whatever the pin does after the sampling instant, it leaks into TOP_N about what the gate leaks into TOP_P, and since both plates hold 256 units the comparator sees the difference only. At full size it costs TOP_N 0.22 u, more than the plate's fixed part has room for. A shorter device leaks more per um, so the copy is 4/0.42 um in two 2 um fingers, which leaks 822 nA where the gate leaks 818 nA (pin at VREF, plate at 0.04 V, ff_hot), and the tie's drain on TOP_N was halved by putting the tie in two fingers. The last row is the design. Its cost is in three places. With the pin at 0.98 VREF the copy's shorter channel leaks 1.2 times what the gate does, so sw_hold's droop at ff_hot is now -0.35 LSB at level 0, against +1.52 to +1.88 LSB before (row hold_droop, still over its 0.1 LSB line). While the plates track, the copy leaks from TOP_N, tied to VREF, into a lower pin, about 0.6 uA at ff_hot, which a 1 kOhm source turns into 0.08 LSB of tracking error (row tracking at ff_hot, 0.077 against 0.0004 LSB). Between the tie opening and the sampling instant the same current leaves the floating TOP_N for 20.8 ns. Under mismatch the cancellation is only as good as the two devices match. Over 100 fixed-seed samples at ff_hot, with the pin at VREF and both plates at 0.04 V, the gate's leakage (819 nA at nominal matching) had a sigma of 50 nA and the copy's (821 nA) a sigma of 84 nA, and their difference had a sigma of 101 nA (-217 to +202 nA), about 0.46 LSB over the hold (``make gate_leakage``, schematic devices). That misses the design line of 84 nA, at which three sigma would stay within the 1.16 LSB that adc_rails leaves under its 2 LSB row. The copy's area is what the capacitance of TOP_N allows, so a real die at ff_hot keeps about 0.5 LSB of sigma from it with the pin at VREF, against the 3.5 LSB that every die had without it.
 
 top_cap first read TOP_N 6.8 ns before the N array's step, and over that time the copy drained the floating TOP_N toward the pin at VDD/2, which read as 0.1 u less capacitance at ff_hot (1.21 u for the 6/0.45 um copy, 1.29 u when read just before the step). The bench now reads TOP_N 0.8 ns before the step. The model's leakage tables now hold TOP_N's leakage against the pin as well as TOP_P's, and the model integrates both at every step of the pin and of the bottom plates, where before it took the pin and the plate voltages at each decision.
+
+Model bench with TOP_N's leakage table
+--------------------------------------
+
+With TOP_N's leakage swept at each of the 21 pin voltages of TOP_P's table, the model bench's plates deck ran 42 DC sweeps, and in the CI run of commit 9a2477f the bench passed its 20-minute time-out at every corner, while the comparator's own cmp_cm at tt passed its 15 minutes on its one core, because the machine carried more processes than cores for the whole of it. TOP_N follows the pin only through the replica, near VDD and, while it floats at VREF, toward any pin well below, so its table now has 0 V and VDD less 0.4, 0.2, 0.1, 0.05 and 0 V (27 sweeps). The model bench at ff_hot gives the same codes with it. The time-outs of the model bench and adc_rails are now 30 minutes. The CI run of commit 597dd46 passed in 59 minutes, against an aim of 30, with the model bench at ss_cold taking 19.4 minutes and every bench two to three times as long as in the CI run of commit a46b955; the CI time is left open.
+
+In the first model bench run with the replica, one operating point of the tracking deck's 37 at tt settled with the reset synchroniser's output low, so SAMPLE was low and the bench failed on its own check. The deck now sets the synchroniser's outputs as well as its latch nodes.

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l15 lab=A}
 C {lab_pin.sym} -20 400 0 0 {name=l16 lab=VDD}
 C {lab_pin.sym} 20 430 0 0 {name=l17 lab=C}
 C {lab_pin.sym} 20 400 0 0 {name=l18 lab=VDD}
-T {Always off. Leaks from the pin into TOP_N (C) as MP leaks into TOP_P, so that a pin at VREF after the sampling instant moves both held plates alike at 110 C. Short, so that 4 um gives 0.9 of MP's leakage at ff_hot for 1.4 fF, which is what TOP_N's fixed part has room for} 60 380 0 0 0.3 0.3 {}
+T {Always off. Leaks from the pin into TOP_N (C) as MP leaks into TOP_P, so that a pin at VREF after the sampling instant moves both held plates alike at 110 C. Short, so that 4 um in 2 um fingers matches MP's leakage at ff_hot (822 against 818 nA into a plate at 0.04 V) for 1.4 fF, which is what TOP_N's fixed part has room for} 60 380 0 0 0.3 0.3 {}
 C {capa.sym} 300 100 0 0 {name=CWA m=1 value=5f}
 C {lab_pin.sym} 300 70 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 300 130 0 0 {name=l10 lab=VSS}
