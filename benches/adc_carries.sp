@@ -1,4 +1,4 @@
-TROVA inputs a quarter LSB inside codes 127 and 251, pin stepped to the opposite rail while each converts
+TROVA inputs a quarter LSB inside codes 127 and 251, pin stepped to 0.98 or 0.02 VREF while each converts
 .include $ROOT/spice/trova_core.spice
 .include $ROOT/spice/trova_aon.spice
 .include $ROOT/spice/trova_sar_cosim.spice
@@ -18,8 +18,8 @@ rvref supply vref 10
 .param railhigh={0.98*vdd} raillow={0.02*vdd}
 .param twindow={8*tclk}
 
-* as adc_ends: each input is held from its sampling instant + 5 ns to the next window
-* at the rail farther from it
+* as adc_ends: each input is followed from its sampling instant + 5 ns to the next window
+* by 0.98 or 0.02 VREF, whichever is farther from it
 vin vinsrc 0 pwl(0 {railhigh}
 + {tfirst + 3*tclk} {railhigh} {tfirst + 3*tclk + 1n} {input0*lsb}
 + {tsample0 + 0*tframe + 5n} {input0*lsb} {tsample0 + 0*tframe + 6n} {railhigh}

@@ -1,4 +1,4 @@
-TROVA inputs near both ends of the range, pin stepped to the opposite rail while each converts
+TROVA inputs near both ends of the range, pin stepped to 0.98 or 0.02 VREF while each converts
 .include $ROOT/spice/trova_core.spice
 .include $ROOT/spice/trova_aon.spice
 .include $ROOT/spice/trova_sar_cosim.spice
@@ -18,10 +18,10 @@ rvref supply vref 10
 .param railhigh={0.98*vdd} raillow={0.02*vdd}
 .param twindow={8*tclk}
 
-* Each input is held from its sampling instant + 5 ns to the next window (c11 falling)
-* at the opposite rail. Low and high inputs alternate, so the top plate starts each
-* window from the other end of the range; the first frame tracks from the rail
-* for 145 ns only, from c0 rising at edge 3
+* Each input is followed from its sampling instant + 5 ns to the next window (c11 falling)
+* by 0.98 or 0.02 VREF, whichever is farther from it. Low and high inputs alternate, so
+* the top plate starts each window from the other end of the range; the first frame
+* tracks from 0.98 VREF for 145 ns only, from c0 rising at edge 3
 vin vinsrc 0 pwl(0 {railhigh}
 + {tfirst + 3*tclk} {railhigh} {tfirst + 3*tclk + 1n} {input0*lsb}
 + {tsample0 + 0*tframe + 5n} {input0*lsb} {tsample0 + 0*tframe + 6n} {railhigh}

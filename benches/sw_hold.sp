@@ -9,7 +9,7 @@ TROVA sampling switches, injection and hold droop
 .param rsource=1k
 * tie opens at c3 rising, the gate and the N array's first step at c3 falling, the rest at c4 falling
 .param ttie=146n tsample={146n + 20.8n} tswitch={146n + 20.8n + 41.7n}
-* pin step to the opposite rail; the still-pin run puts it past the end
+* pin step to 0.98 or 0.02 VREF, the end farther from the level; the still-pin run puts it past the end
 .param tmove=1u
 
 vsupply supply 0 {vdd}
@@ -74,7 +74,7 @@ let worst_droop = 0
 * made here, before any analysis, so that a later run can read them
 let still_end = 0
 let still_drift = 0
-* level, the pin's opposite rail, then P and N pull-downs of its ideal code (5, 110, 145, 250)
+* level, the pin's step (0.98 or 0.02 VREF, the end farther from it), then P and N pull-downs of its ideal code (5, 110, 145, 250)
 foreach level 0 3 4 7
   if $level = 0
     alterparam frac=0.02

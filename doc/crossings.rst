@@ -64,7 +64,7 @@ The blocks and their benches are listed below. The first four crossings are run 
      - What it shows
    * - sampling gate and tie
      - sw_hold, tracking
-     - droop of the held top plates with the pin stepped to the opposite rail and charge injection at levels 0, 3, 4 and 7, and the tracking lag after a step from either rail
+     - droop of the held top plates with the pin stepped to 0.98 or 0.02 VREF and charge injection at levels 0, 3, 4 and 7, and the tracking lag after a step from either rail
    * - sampling gate and tie
      - sw_hold_source
      - the same droop and injection from a 1 Ohm source
@@ -82,7 +82,7 @@ The blocks and their benches are listed below. The first four crossings are run 
      - worst error of the eight levels, logic through d_cosim
    * - whole converter
      - adc_ends
-     - worst error of inputs a quarter LSB inside codes 0 to 2 and 253 to 255, each held while the pin is stepped to the opposite rail
+     - worst error of inputs a quarter LSB inside codes 0 to 2 and 253 to 255, each held while the pin is stepped to 0.98 or 0.02 VREF, whichever is farther from it
    * - whole converter
      - adc_levels_source, adc_ends_source
      - the same two benches from 1 Ohm and 300 Ohm sources
@@ -926,7 +926,7 @@ The inputs either side of the centres of codes 127 and 251 read these codes in a
 
 .. end crossings carry codes
 
-The crossings found one block that needed mending. The logic supply's droop was held at ss_cold only, where the header is weakest, but vsw_droop gave 52.1 mV at ff_hot (1.98 V, 110 C), where the logic's edges are sharpest, against the 30 mV design limit. The header was widened from 60 to 200 um and the decoupling doubled to 64 decap_12 (doc/failures.rst), and row header_droop of ``signoff/trova.toml`` now holds at ff_hot as well as ss_cold. The other misses above are of two kinds. The hold droop with the pin stepped to the opposite rail (rows hold_droop and hold_droop_source_1ohm) is out of reach for a plain gate with its tracking held, and stays open in ``signoff/pending`` with its attempts (doc/failures.rst). TOP_P's fixed part leaves its 0.7 to 1.3 u window where the passives and the transistors part (0.65 u at ff_hot_rc_high, 1.38 u at ss_cold_rc_low), because the MIM unit moves with the passives' corner while the gate's and the comparator's capacitance on TOP_P moves with the transistors'. The never-switched capacitor is trimmed for the sign-off corners, where it holds 0.75 to 1.24 u. These crossings are listed here and not mended, since the trim is redone from the extracted arrays once they are drawn. Every levels and ends row holds at every crossing and with 1 Ohm and 300 Ohm sources.
+The crossings found one block that needed mending. The logic supply's droop was held at ss_cold only, where the header is weakest, but vsw_droop gave 52.1 mV at ff_hot (1.98 V, 110 C), where the logic's edges are sharpest, against the 30 mV design limit. The header was widened from 60 to 200 um and the decoupling doubled to 64 decap_12 (doc/failures.rst), and row header_droop of ``signoff/trova.toml`` now holds at ff_hot as well as ss_cold. The other misses above are of two kinds. The hold droop with the pin stepped to 0.98 or 0.02 VREF (rows hold_droop and hold_droop_source_1ohm) is out of reach for a plain gate with its tracking held, and stays open in ``signoff/pending`` with its attempts (doc/failures.rst). TOP_P's fixed part leaves its 0.7 to 1.3 u window where the passives and the transistors part (0.65 u at ff_hot_rc_high, 1.38 u at ss_cold_rc_low), because the MIM unit moves with the passives' corner while the gate's and the comparator's capacitance on TOP_P moves with the transistors'. The never-switched capacitor is trimmed for the sign-off corners, where it holds 0.75 to 1.24 u. These crossings are listed here and not mended, since the trim is redone from the extracted arrays once they are drawn. Every levels and ends row holds at every crossing and with 1 Ohm and 300 Ohm sources.
 
 The tables above are from ``make crossings`` on commit 271c982, before the sampling gate got its leakage replica on TOP_N, and the whole target has not been rerun since. With the replica, on the netlists of commit 9a2477f, adc_rails read the eight levels within 0.84 LSB at tt and at ff_hot_1v62 in all four of its conditions, the rail opposite each level and the nearer one from 1 Ohm and 1 kOhm (``signoff sim sweeps/crossings.toml adc_rails --corner C``), and top_cap gave TOP_N's fixed part as 1.26 u at ff_hot_1v62, 0.93 u at ff_hot_rc_high and 1.29 u at ss_cold_rc_low, inside its window (``signoff sim sweeps/crossings.toml top_cap --corner C``). TOP_P's fixed part read as above, 0.65 u at ff_hot_rc_high and 1.38 u at ss_cold_rc_low.
 

@@ -185,11 +185,12 @@ END = "<!-- end results -->"
 # the view (the comparator is always its extracted layout)
 ROWS = [
     ("Conversion", "levels_typical", "Code error, eight levels",
-     "0.02 to 0.98 VREF, 1 kOhm source, tt", "schematic, extracted comparator, RTL logic"),
+     "0.02 to 0.98 VREF, 1 kOhm source, the pin moved to the next level in the order 0, 7, 1, 6, 2, 5, 3, 4 "
+     "5 ns after each sampling instant, tt", "schematic, extracted comparator, RTL logic"),
     ("Conversion", "levels_corners", "Code error, eight levels",
      "as above, every corner", "schematic, extracted comparator, RTL logic"),
     ("Conversion", "ends_typical", "Code error at the ends of the range",
-     "0.25 to 2.25 and 253.75 to 255.75 LSB, pin stepped to the opposite rail after sampling, tt",
+     "0.25 to 2.25 and 253.75 to 255.75 LSB, pin stepped to 0.98 or 0.02 VREF after sampling, tt",
      "schematic, extracted comparator, RTL logic"),
     ("Conversion", "ends_corners", "Code error at the ends of the range",
      "as above, tt and ff_hot", "schematic, extracted comparator, RTL logic"),
@@ -248,7 +249,7 @@ ROWS = [
     ("Sampling", "sampling_injection", "Charge injection (design limit)",
      "differential, levels 0, 3, 4 and 7", "schematic, extracted comparator"),
     ("Sampling", "hold_droop", "Hold droop (design limit)",
-     "sampling instant to last decision, pin stepped to the opposite rail, levels 0, 3, 4 and 7",
+     "sampling instant to last decision, pin stepped to 0.98 or 0.02 VREF, levels 0, 3, 4 and 7",
      "schematic, extracted comparator"),
     ("Sampling", "vref_step", "Sensitivity to a VREF step (design limit)",
      "VREF 5 mV lower after the sampling instant, levels 0 and 7", "schematic, extracted comparator, RTL logic"),

@@ -242,7 +242,7 @@ level 7      droop -0.017, still +0.696, inj +2.262  droop -0.016, still +0.532,
 worst        droop_lsb 1.377                         droop_lsb 1.135                         droop_lsb 0.003, inj_lsb 1.712
 ===========  ======================================  ======================================  ======================================
 
-Figures are in LSB: droop with the pin stepped to the opposite rail, droop with the pin still, and injection. The ff_hot runs were ``--at vdd=1.62,1.98``, and the tt run ``--at vdd=1.8`` on commit 2058f3b, whose sw_hold deck is that of 29e868c. With the pin stepped toward VDD the off LVT gate charges a held low TOP_P by 1.1 to 1.4 LSB at ff_hot, while a pin stepped toward ground leaves a held high TOP_P within 0.02 LSB. With the pin still, level 7 drifts up by 0.53 to 0.70 LSB through the sampling PMOS, as recorded before. Row hold_droop now reads the stepped pin and stays open at 1.38 LSB (level 0, 1.62 V).
+Figures are in LSB: droop with the pin stepped to 0.98 or 0.02 VREF, droop with the pin still, and injection. The ff_hot runs were ``--at vdd=1.62,1.98``, and the tt run ``--at vdd=1.8`` on commit 2058f3b, whose sw_hold deck is that of 29e868c. With the pin stepped toward VDD the off LVT gate charges a held low TOP_P by 1.1 to 1.4 LSB at ff_hot, while a pin stepped toward ground leaves a held high TOP_P within 0.02 LSB. With the pin still, level 7 drifts up by 0.53 to 0.70 LSB through the sampling PMOS, as recorded before. Row hold_droop now reads the stepped pin and stays open at 1.38 LSB (level 0, 1.62 V).
 
 The source runs of the crossings (1 Ohm and 300 Ohm in adc_levels and adc_ends, 1 Ohm in sw_hold) and adc_carries, with inputs either side of the centres of codes 127 and 251, are recorded by ``make crossings`` in doc/crossings.rst. Three of them were run here on their own (``signoff sim sweeps/crossings.toml BENCH --corner C``, with the decks and post scripts of commit 29e868c):
 
@@ -304,7 +304,7 @@ tracking (lag_lsb)                     0.005 LSB                       0.194 LSB
 top_cap, fixed_p / fixed_n             0.963 / 1.048 u                 0.746 / 0.934 u                 1.238 / 1.210 u
 =====================================  ==============================  ==============================  ==============================
 
-vref_step at tt gives 0.344 LSB for both levels, with level 0 reading 4 steady and 3 with VREF 5 mV low, against 0.69 LSB with the capacitor on VREF. sw_hold at ff_hot gives a droop with the stepped pin of 1.88 LSB at 1.62 V and 1.52 LSB at 1.98 V (level 0), and injection of -1.05 to +1.16 LSB at 1.98 V. Every converter row holds at every corner, with the error band now set by the gate alone: low codes read low at tt by up to 0.84 LSB (the NMOS charge with the 1 kOhm source) and the top by up to 0.9 LSB (the PMOS charge), while at ff_hot the leakage toward a pin moved to the opposite rail pulls both ends back toward the middle.
+vref_step at tt gives 0.344 LSB for both levels, with level 0 reading 4 steady and 3 with VREF 5 mV low, against 0.69 LSB with the capacitor on VREF. sw_hold at ff_hot gives a droop with the stepped pin of 1.88 LSB at 1.62 V and 1.52 LSB at 1.98 V (level 0), and injection of -1.05 to +1.16 LSB at 1.98 V. Every converter row holds at every corner, with the error band now set by the gate alone: low codes read low at tt by up to 0.84 LSB (the NMOS charge with the 1 kOhm source) and the top by up to 0.9 LSB (the PMOS charge), while at ff_hot the leakage toward a pin moved to 0.98 or 0.02 VREF pulls both ends back toward the middle.
 
 The smaller gate costs input bandwidth. TOP_P's time constant through 1 kOhm peaks at 16.7 ns near 1.15 V at tt and 29.3 ns near 0.94 V at ss_cold, against 15.4 and 26.9 ns with the gate before, so the model's SNDR for the 0.95 MHz sine fell from 40.94, 33.60 and 43.67 dB to 39.53, 32.37 and 42.60 dB at tt, ss_cold and ff_hot (``make linearity`` on commits a996da4 and 271c982). Row model_sndr is a stretch line and stays under 46 dB, which holds up to 293, 114 and 408 kHz of input.
 

@@ -25,7 +25,7 @@ TROVA is an 8-bit, 2 MS/s single-ended SAR ADC hard macro for SKY130 (sky130A). 
 | VSS | ground | |
 | VIN | analog input | 0 to VREF, from a source of 1 Ohm to 1 kOhm; it may move anywhere in its range from 5 ns after each sampling instant |
 | CLK | input | 24 MHz conversion clock, 12 cycles a conversion; it may keep running in power-down |
-| EN | input | asynchronous enable; low is power-down and clears the logic |
+| EN | input | asynchronous enable; low is power-down and clears the logic; must be low while VDD ramps up |
 | DATA[7:0] | output | code of the last completed conversion, straight binary; low in power-down |
 | DONE | output | high for one cycle when DATA takes a new code, and never for a conversion cut short by EN |
 
@@ -43,7 +43,7 @@ The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/
 |---|---|---|---|---|
 | Eight levels, worst error, typical | at most 1 LSB | 0.84 LSB | schematic, extracted comparator | adc_levels, tt |
 | Eight levels, worst error, every corner | at most 2 LSB | 0.84 / 0.73 / 0.84 LSB | schematic, extracted comparator | adc_levels, tt / ss_cold / ff_hot |
-| Inputs a quarter LSB inside codes 0 to 2 and 253 to 255, pin stepped to the opposite rail after sampling, typical | at most 1 LSB | 0.75 LSB | schematic, extracted comparator | adc_ends, tt |
+| Inputs a quarter LSB inside codes 0 to 2 and 253 to 255, pin stepped to 0.98 or 0.02 VREF after sampling, typical | at most 1 LSB | 0.75 LSB | schematic, extracted comparator | adc_ends, tt |
 | The same, at the corners where it binds | at most 2 LSB | 0.75 / 0.75 LSB | schematic, extracted comparator | adc_ends, tt / ff_hot |
 | Eight levels, pin stepped to 0 V or VREF 5 ns after each sampling instant (the rail opposite each level, and the one nearer it), 1 Ohm and 1 kOhm source | at most 2 LSB | 0.84 LSB | schematic, extracted comparator | adc_rails, ff_hot |
 | First conversion after EN rises, pin stepped to VREF after sampling (level 0 or 7), 1 Ohm and 1 kOhm source | at most 2 LSB | 0.62 LSB | schematic, extracted comparator | adc_rails, ff_hot |
@@ -71,12 +71,12 @@ The figures below are from `signoff run signoff/trova.toml` in the CI run (`.ci/
 | Setup / hold slack of the logic, 5 % derate | at least 0 ns | 6.684 / 0.243 ns | routed layout | flow (OpenROAD, worst of slow and fast) |
 | Flip-flops of the logic (design limit) | at most 24 | 24 | netlist | adc_power, tt |
 | Drop of the logic supply VSW (design limit) | at most 30 mV | 9.1 / 17.3 mV | schematic | adc_power, ss_cold / ff_hot |
-| Hold droop of the top plates, pin stepped to the opposite rail, levels 0, 3, 4 and 7 (design limit) | at most 0.1 LSB | 0.338 / 0.347 LSB, out of reach | schematic, extracted comparator | sw_hold, ff_hot at 1.62 / 1.98 V |
+| Hold droop of the top plates, pin stepped to 0.98 or 0.02 VREF, levels 0, 3, 4 and 7 (design limit) | at most 0.1 LSB | 0.338 / 0.347 LSB, out of reach | schematic, extracted comparator | sw_hold, ff_hot at 1.62 / 1.98 V |
 | Charge injection of the sampling switches (design limit) | at most 0.1 LSB | 0.79 LSB, out of reach | schematic, extracted comparator | sw_hold, tt |
 
 The comparator's trip-point rows and its spread over common mode read 0 mV on the schematic, where the two halves are identical, and mean something only on the extracted netlist, which is what they are judged on. The drawn comparator measures 17.2 x 26.45 um (455 um2, from `signoff run signoff/trova_comparator.toml`), and `signoff run signoff/trova_comparator.toml` judges it alone: DRC, LVS against the schematic, and the window row at all three corners on its extracted netlist, with two planted layout faults.
 
-The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF), each with the pin moved to the next level 5 ns after its sampling instant, were as follows. adc_ends read its inputs at 0.25, 1.25 and 2.25 LSB as 0, 0, 1 and those at 253.75, 254.75 and 255.75 LSB as 254, 255, 255 at tt and ff_hot. With the pin stepped to 0 V or VREF instead (adc_rails), every code at ff_hot is within one of the ff_hot row below.
+The codes of the eight levels (VIN = (0.02 + 0.96 k/7) VREF), converted in the order 0, 7, 1, 6, 2, 5, 3, 4 with the pin moved to the next level 5 ns after each sampling instant, were as follows. The ff_hot codes and the ff_hot levels figure hold for that order, since at 110 C the held plates leak toward the level that follows: with the pin moved from level 0 to 0.98 VREF, level 7's voltage, TOP_P - TOP_N drifts by -0.35 LSB before the last decision at ff_hot, against 0.001 LSB with the pin still (sw_hold, CI run of commit 597dd46). adc_ends read its inputs at 0.25, 1.25 and 2.25 LSB as 0, 0, 1 and those at 253.75, 254.75 and 255.75 LSB as 254, 255, 255 at tt and ff_hot. With the pin stepped to 0 V or VREF instead (adc_rails), every code at ff_hot is within one of the ff_hot row below. With adc_ends' steps moved from 0.98 and 0.02 VREF to VREF and 0 V themselves, its inputs read the same codes at ff_hot through 1 kOhm, and 0, 1, 2 and 254, 255, 255 through 1 Ohm, 0.75 LSB at worst (`signoff sim signoff/trova.toml adc_ends --corner ff_hot` on a scratch copy of commit 8356ae3 with only the two step levels changed, not kept).
 
 | Level k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -102,8 +102,8 @@ The logic bench runs trova_sar with the model in Icarus and checks every code ag
 
 | Bench | Purpose | View | Corners | Time (longest corner) |
 |---|---|---|---|---|
-| adc_levels | eight levels, 0 to 7, in an order with large steps, the pin moved to the next level 5 ns after each sampling instant; logic in Icarus | schematic, extracted comparator | all | 10.6 min |
-| adc_ends | inputs a quarter LSB inside codes 0 to 2 and 253 to 255, each followed 5 ns after its sampling instant by a step to the opposite rail; logic in Icarus | schematic, extracted comparator | tt, ff_hot | 7.9 min |
+| adc_levels | eight levels in the order 0, 7, 1, 6, 2, 5, 3, 4, the pin moved to the next level 5 ns after each sampling instant; logic in Icarus | schematic, extracted comparator | all | 10.6 min |
+| adc_ends | inputs a quarter LSB inside codes 0 to 2 and 253 to 255, each followed 5 ns after its sampling instant by a step to 0.98 or 0.02 VREF, whichever is farther from it; logic in Icarus | schematic, extracted comparator | tt, ff_hot | 7.9 min |
 | adc_rails | the eight levels, each followed 5 ns after its sampling instant by a step to 0 V or VREF, once to the rail opposite it and once to the one nearer it, from 1 Ohm and 1 kOhm; its first conversion after EN has the pin then at VREF; logic in Icarus | schematic, extracted comparator | ff_hot (tt and ff_hot at 1.62 V in `make crossings`) | 11.7 min |
 | vref_step | levels 0 and 7, each with VREF steady and 5 mV lower from 5 ns after the sampling instant, and the change of TOP_P - TOP_N at the decisions before the first bit that differs | schematic, extracted comparator | tt | 6.7 min |
 | adc_carries | inputs at 127.25, 127.75, 251.25 and 251.75 LSB, where the arrays' largest weights change hands (`make crossings` only) | schematic, extracted comparator | tt, ff_hot | not recorded |
@@ -112,7 +112,7 @@ The logic bench runs trova_sar with the model in Icarus and checks every code ag
 | adc_powerdown | power-down current with CLK running, and the first code after EN rises | schematic, extracted comparator | ff_hot | 18.9 min |
 | cmp_cm | comparator and latch: trip point from 15 mV to VDD - 0.03 V, decisions at +-2 and +-1 mV | extracted | all | 13.8 min (21.8 min in the comparator's sign-off, on its one core) |
 | cmp_offset | comparator trip point at VDD/2, 30 fixed-seed mismatch samples | extracted | tt | 0.2 min a sample |
-| sw_hold | at levels 0, 3, 4 and 7: the gate's injection with the pin still, and the droop of the held plates from the sampling instant to the last decision with the pin stepped to the opposite rail 5 ns after it | schematic, extracted comparator | tt, ff_hot at 1.62 and 1.98 V | 6.3 min |
+| sw_hold | at levels 0, 3, 4 and 7: the gate's injection with the pin still, and the droop of the held plates from the sampling instant to the last decision with the pin stepped to 0.98 or 0.02 VREF, whichever is farther from the level, 5 ns after it | schematic, extracted comparator | tt, ff_hot at 1.62 and 1.98 V | 6.3 min |
 | top_cap | fixed capacitance of TOP_N and TOP_P in units | schematic, extracted comparator | all | 0.8 min |
 | tracking | TOP_P against the open-circuit source after steps from either rail to 35 to 80 % of VDD | schematic, extracted comparator | all | 4.4 min |
 | vsw_droop | logic supply droop over two frames (`make crossings` only) | schematic, extracted comparator | crossings | about 3 min at 0.1 ns |

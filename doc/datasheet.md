@@ -21,7 +21,7 @@ The drawn comparator (trova_comparator, without the set-reset latch), 17.2 x 26.
 | VSS | ground | |
 | VIN | analog input | 0 to VREF |
 | CLK | digital input | conversion clock, 24 MHz; may keep running in power-down |
-| EN | digital input | asynchronous enable; low is power-down and clears the logic |
+| EN | digital input | asynchronous enable; low is power-down and clears the logic; must be low while VDD ramps up |
 | DATA[7:0] | digital output | code of the last completed conversion; low in power-down |
 | DONE | digital output | high for one clock cycle when DATA takes a new code; never for a conversion that EN cut short |
 
@@ -50,9 +50,9 @@ Min and max are the specification's limits, and typ is the result at tt. Results
 | Parameter | Condition | Min | Typ | Max | Unit | tt | ss_cold | ff_hot | Mismatch | View | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | **Conversion** | | | | | | | | | | | |
-| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, tt |  | 0.837 | 1 | LSB | 0.837 |  |  | worst 1.95, 1 of 10 samples within 1 LSB (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, the pin moved to the next level in the order 0, 7, 1, 6, 2, 5, 3, 4 5 ns after each sampling instant, tt |  | 0.837 | 1 | LSB | 0.837 |  |  | worst 1.95, 1 of 10 samples within 1 LSB (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
 | Code error, eight levels | as above, every corner |  | 0.837 | 2 | LSB | 0.837 | 0.729 | 0.837 |  | schematic, extracted comparator, RTL logic | adc_levels |
-| Code error at the ends of the range | 0.25 to 2.25 and 253.75 to 255.75 LSB, pin stepped to the opposite rail after sampling, tt |  | 0.75 | 1 | LSB | 0.75 |  |  |  | schematic, extracted comparator, RTL logic | adc_ends |
+| Code error at the ends of the range | 0.25 to 2.25 and 253.75 to 255.75 LSB, pin stepped to 0.98 or 0.02 VREF after sampling, tt |  | 0.75 | 1 | LSB | 0.75 |  |  |  | schematic, extracted comparator, RTL logic | adc_ends |
 | Code error at the ends of the range | as above, tt and ff_hot |  | 0.75 | 2 | LSB | 0.75 |  | 0.75 |  | schematic, extracted comparator, RTL logic | adc_ends |
 | Code error, eight levels, pin at a rail | pin stepped to 0 V or VREF 5 ns after each sampling instant, the rail opposite each level and the one nearer it, 1 Ohm and 1 kOhm source |  |  | 2 | LSB |  |  | 0.837 (nearer=0 rsource=1) / 0.837 (nearer=0 rsource=1000) / 0.729 (nearer=1 rsource=1) / 0.837 (nearer=1 rsource=1000) |  | schematic, extracted comparator, RTL logic | adc_rails |
 | Code error of the first conversion | after EN rises, levels 0 and 7 |  |  | 2 | LSB |  |  | 0.62 |  | schematic, extracted comparator, kit-gate logic | adc_powerdown |
@@ -83,7 +83,7 @@ Min and max are the specification's limits, and typ is the result at tt. Results
 | **Sampling** | | | | | | | | | | | |
 | Tracking error (design limit) | TOP_P against the source after a step from either rail, 1 kOhm |  | 0.00469 | 0.25 | LSB | 0.00469 | 0.194 | 0.077 |  | schematic, extracted comparator | tracking |
 | Charge injection (design limit) | differential, levels 0, 3, 4 and 7 |  | 0.79 | 0.1 | LSB | 0.79 |  |  |  | schematic, extracted comparator | sw_hold |
-| Hold droop (design limit) | sampling instant to last decision, pin stepped to the opposite rail, levels 0, 3, 4 and 7 |  |  | 0.1 | LSB |  |  | 0.337 (vdd=1.62) / 0.347 (vdd=1.98) |  | schematic, extracted comparator | sw_hold |
+| Hold droop (design limit) | sampling instant to last decision, pin stepped to 0.98 or 0.02 VREF, levels 0, 3, 4 and 7 |  |  | 0.1 | LSB |  |  | 0.337 (vdd=1.62) / 0.347 (vdd=1.98) |  | schematic, extracted comparator | sw_hold |
 | Sensitivity to a VREF step (design limit) | VREF 5 mV lower after the sampling instant, levels 0 and 7 |  | 0.345 | 0.5 | LSB | 0.345 |  |  |  | schematic, extracted comparator, RTL logic | vref_step |
 | Fixed part of TOP_N (design limit) | tie, the gate's leakage replica, comparator input, wiring | 0.7 | 1.06 | 1.3 | u | 1.06 | 0.948 | 1.25 |  | schematic, extracted comparator | top_cap |
 | Fixed part of TOP_P (design limit) | beside its never-switched capacitor, less 255 units | 0.7 | 0.963 | 1.3 | u | 0.963 | 0.746 | 1.24 |  | schematic, extracted comparator | top_cap |
@@ -126,7 +126,7 @@ SAMPLE, TIE and CMPCLK are internal. TOP_P tracks VIN from the falling edge of c
 
 The rows above are the frame of `rtl/trova_sar.sv`. The logic bench (row logic_bench, RTL in Icarus) checks the tracking windows of the first and later frames, the TIE, CMPCLK, DAC and DATA edges and the N array's first step at the sampling instant in every frame it runs.
 
-After EN rises the logic leaves reset at the second rising edge of CLK and starts a frame, and the first DONE carries the code of that frame. When EN falls the logic is cleared at once: DATA and DONE go low, and a frame that EN cuts is never reported.
+After EN rises the logic leaves reset at the second rising edge of CLK and starts a frame, and the first DONE carries the code of that frame. When EN falls the logic is cleared at once: DATA and DONE go low, and a frame that EN cuts is never reported. The logic is cleared only while EN is low, so EN must be low while VDD ramps up. After a power-up with EN high, the reset synchroniser and the six-bit Johnson frame counter keep whatever state their flip-flops took, and the counter, a twisted ring without correction, never reaches its 12-state frame from any of its 52 other states, so DONE and DATA are wrong until EN has been low (from the structure of `rtl/trova_sar.sv`; the reset test of the logic bench starts with EN low).
 
 ## Analog input
 
@@ -140,7 +140,7 @@ VIN is sampled on TOP_P, which the source charges through the sampling gate whil
 | Source resistance | levels and ends rows hold from 1 Ohm, 300 Ohm and 1 kOhm (`make crossings` on commit 271c982, schematic), rails rows from 1 Ohm and 1 kOhm (adc_rails, CI run of commit 597dd46) | 0.001 | | 1 | kOhm |
 | Input change during a conversion | from 5 ns after the sampling instant, to any voltage from 0 V to VREF itself, levels, ends and rails rows hold | 0 | | VREF | V |
 
-The input may move anywhere in its range from 5 ns after the sampling instant, as a multiplexed monitor moves it, up to 0 V or VREF itself, and every conversion row holds with it (adc_levels, adc_ends, adc_rails). At 110 C the gate's off PMOS leaks toward a pin at VREF, about 0.8 uA into a held plate near ground at ff_hot, and an always-off replica of it leaks the same into TOP_N, so both plates move together. With the pin stepped to 0 V or VREF after every sampling instant the eight levels read within 0.84 LSB at ff_hot from 1 Ohm and from 1 kOhm, and the first conversion after EN within 0.62 LSB (adc_rails, schematic with the extracted comparator, CI run of commit 597dd46). Off the rail the two leakages part a little: with the pin at 0.98 VREF, TOP_P - TOP_N drifts by -0.35 LSB at ff_hot before the last decision (sw_hold, the same run), against a design limit of 0.1 LSB (doc/failures.rst). Under mismatch the cancelled leakage has a sigma of 101 nA at ff_hot, about 0.46 LSB over the hold, with the pin at VREF (100 fixed-seed samples, `make gate_leakage` on commit 9a2477f, schematic devices). While the plates track, the replica also draws about 0.6 uA from TOP_N, tied to VREF, into a pin below it at ff_hot, which a 1 kOhm source turns into 0.08 LSB of tracking error. The gate's own charge sets the error band of a still input: at tt the lowest codes read up to 0.79 LSB low (the NMOS's charge from a 1 kOhm source) and the highest up to 0.77 LSB high (the PMOS's charge), and at ff_hot 0.85 LSB low and 1.18 LSB high (sw_hold, the same run). A stiff source takes back most of the NMOS's charge, so the low end reads higher from it: with 1 Ohm in place of 1 kOhm the inputs at 0.25 and 2.25 LSB read one code higher at ff_hot (1.25 LSB, adc_ends, `make crossings` on commit 271c982, schematic with the extracted comparator), and every levels and ends row still holds from 1 Ohm to 1 kOhm.
+The input may move anywhere in its range from 5 ns after the sampling instant, as a multiplexed monitor moves it, up to 0 V or VREF itself, and every conversion row holds with it (adc_levels, adc_ends, adc_rails). At 110 C the gate's off PMOS leaks toward a pin at VREF, about 0.8 uA into a held plate near ground at ff_hot, and an always-off replica of it leaks the same into TOP_N, so both plates move together. With the pin stepped to 0 V or VREF after every sampling instant the eight levels read within 0.84 LSB at ff_hot from 1 Ohm and from 1 kOhm, and the first conversion after EN within 0.62 LSB (adc_rails, schematic with the extracted comparator, CI run of commit 597dd46). The inputs a quarter LSB inside codes 0 to 2 and 253 to 255 read within 0.75 LSB at ff_hot from 1 Ohm and from 1 kOhm with the pin stepped to the rail farther from each (adc_ends with its steps moved from 0.98 and 0.02 VREF to the rails, `signoff sim` on a scratch copy of commit 8356ae3, not kept, schematic with the extracted comparator). Off the rail the two leakages part a little: with the pin at 0.98 VREF, TOP_P - TOP_N drifts by -0.35 LSB at ff_hot before the last decision (sw_hold, the same run), against a design limit of 0.1 LSB (doc/failures.rst). Under mismatch the cancelled leakage has a sigma of 101 nA at ff_hot, about 0.46 LSB over the hold, with the pin at VREF (100 fixed-seed samples, `make gate_leakage` on commit 9a2477f, schematic devices). While the plates track, the replica also draws about 0.6 uA from TOP_N, tied to VREF, into a pin below it at ff_hot, which a 1 kOhm source turns into 0.08 LSB of tracking error. The gate's own charge sets the error band of a still input: at tt the lowest codes read up to 0.79 LSB low (the NMOS's charge from a 1 kOhm source) and the highest up to 0.77 LSB high (the PMOS's charge), and at ff_hot 0.85 LSB low and 1.18 LSB high (sw_hold, the same run). A stiff source takes back most of the NMOS's charge, so the low end reads higher from it: with 1 Ohm in place of 1 kOhm the inputs at 0.25 and 2.25 LSB read one code higher at ff_hot (1.25 LSB, adc_ends, `make crossings` on commit 271c982, schematic with the extracted comparator), and every levels and ends row still holds from 1 Ohm to 1 kOhm.
 
 ## Reference
 
@@ -193,7 +193,7 @@ Three design limits of the project's own budget are not met, and stay open in `s
 
 | Design limit | Limit | Best figure | Reason |
 |---|---|---|---|
-| Hold droop of the held top plates, pin moved to 0.98 or 0.02 VREF | 0.1 LSB | 0.347 LSB at level 0, ff_hot, 1.98 V (sw_hold, schematic, CI run of commit 597dd46) | the replica on TOP_N matches the gate's leakage with the pin at VREF, but its shorter channel leaks 1.2 times as much at 0.98 VREF; one of the gate's own length does not fit TOP_N's capacitance, and a longer gate PMOS cannot track at ss_cold |
+| Hold droop of the held top plates, pin stepped to 0.98 or 0.02 VREF | 0.1 LSB | 0.347 LSB at level 0, ff_hot, 1.98 V (sw_hold, schematic, CI run of commit 597dd46) | the replica on TOP_N matches the gate's leakage with the pin at VREF, but its shorter channel leaks 1.2 times as much at 0.98 VREF; one of the gate's own length does not fit TOP_N's capacitance, and a longer gate PMOS cannot track at ss_cold |
 | Charge injection of the sampling switches | 0.1 LSB | 0.79 LSB at level 0, tt (sw_hold, schematic, CI run of commit 597dd46) | the NMOS's channel charge that a 1 kOhm source leaves on the plate near ground, and the PMOS's near VDD; a PMOS dummy cancels it but bends the transfer curve |
 | Comparator trip-point sigma at 0.45 V | 4 mV | 6.06 mV (extracted; 5.13 mV on the schematic with a larger sub pair) | the LVT sub pair decides alone at 0.45 V, and 4 mV needs about twice the area that the input capacitance allows (doc/comparator.rst) |
 
