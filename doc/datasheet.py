@@ -185,8 +185,8 @@ END = "<!-- end results -->"
 # the view (the comparator is always its extracted layout)
 ROWS = [
     ("Conversion", "levels_typical", "Code error, eight levels",
-     "0.02 to 0.98 VREF, 1 kOhm source, the pin moved to the next level in the order 0, 7, 1, 6, 2, 5, 3, 4 "
-     "5 ns after each sampling instant, tt", "schematic, extracted comparator, RTL logic"),
+     "0.02 to 0.98 VREF, 1 kOhm source, the pin moved 5 ns after each sampling instant to the next level "
+     "in the order 0, 7, 1, 6, 2, 5, 3, 4, tt", "schematic, extracted comparator, RTL logic"),
     ("Conversion", "levels_corners", "Code error, eight levels",
      "as above, every corner", "schematic, extracted comparator, RTL logic"),
     ("Conversion", "ends_typical", "Code error at the ends of the range",

@@ -191,7 +191,7 @@ A review of the built design read its schematics, core, logic, model, benches an
      - With the pin moved toward VDD after the sampling instant, as a multiplexed monitor moves it, the LVT gate leaks into a held low TOP_P at ff_hot (3.9 to 18.8 mV over the conversion at code 0), and the centres of codes 0 and 1 read two codes high. sw_hold keeps the pin still and reports 0.003 LSB.
      - serious
      - The benches move the pin 5 ns after the sampling instant (c3 falling). The NMOS went from L = 0.15 to 0.25 um, which cuts its hold leakage about tenfold, and the PMOS has two fingers of 21/0.5 um, the least sum of injection and leakage at the conductance that tracking needs. Every levels and ends row now holds with the moving pin at every corner and crossing (worst 0.95 LSB in adc_levels and 0.75 LSB in adc_ends at ff_hot). The held plate still drifts 1.5 to 1.9 LSB at ff_hot with the pin moved to 0.98 VREF, and the design limit of 0.1 LSB is out of reach for a plain gate (doc/failures.rst).
-     - sw_hold@ff_hot at 1.62 and 1.98 V with the pin stepped to 0.98 or 0.02 VREF (row hold_droop, out of reach at 1.88 LSB). adc_levels with its steps 5 ns after the sampling instant at every corner. adc_ends@tt and ff_hot (rows ends_typical and ends_corners), and at the crossings. Starting figures and the gate's attempts in doc/failures.rst.
+     - sw_hold@ff_hot at 1.62 and 1.98 V with the pin stepped to 0.98 or 0.02 VREF (row hold_droop, out of reach: 1.88 LSB with this gate, 0.347 LSB with the replica of row 30). adc_levels with its steps 5 ns after the sampling instant at every corner. adc_ends@tt and ff_hot (rows ends_typical and ends_corners), and at the crossings. Starting figures and the gate's attempts in doc/failures.rst.
    * - 28
      - The model samples the ideal source plus a static error table, so it has no input bandwidth. The tracking time constants of the gate and source give a third harmonic near 3 LSB for the 0.95 MHz sine at ss_cold, about 33 dB SNDR, against the 48.1 dB that the model reports.
      - serious

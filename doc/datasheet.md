@@ -50,7 +50,7 @@ Min and max are the specification's limits, and typ is the result at tt. Results
 | Parameter | Condition | Min | Typ | Max | Unit | tt | ss_cold | ff_hot | Mismatch | View | Bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | **Conversion** | | | | | | | | | | | |
-| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, the pin moved to the next level in the order 0, 7, 1, 6, 2, 5, 3, 4 5 ns after each sampling instant, tt |  | 0.837 | 1 | LSB | 0.837 |  |  | worst 1.95, 1 of 10 samples within 1 LSB (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
+| Code error, eight levels | 0.02 to 0.98 VREF, 1 kOhm source, the pin moved 5 ns after each sampling instant to the next level in the order 0, 7, 1, 6, 2, 5, 3, 4, tt |  | 0.837 | 1 | LSB | 0.837 |  |  | worst 1.95, 1 of 10 samples within 1 LSB (tt, make mismatch) | schematic, extracted comparator, RTL logic | adc_levels |
 | Code error, eight levels | as above, every corner |  | 0.837 | 2 | LSB | 0.837 | 0.729 | 0.837 |  | schematic, extracted comparator, RTL logic | adc_levels |
 | Code error at the ends of the range | 0.25 to 2.25 and 253.75 to 255.75 LSB, pin stepped to 0.98 or 0.02 VREF after sampling, tt |  | 0.75 | 1 | LSB | 0.75 |  |  |  | schematic, extracted comparator, RTL logic | adc_ends |
 | Code error at the ends of the range | as above, tt and ff_hot |  | 0.75 | 2 | LSB | 0.75 |  | 0.75 |  | schematic, extracted comparator, RTL logic | adc_ends |
